@@ -1,0 +1,140 @@
+Design review findings
+======================
+
+Each of the twelve findings in *Design review of the architecture* changed
+the plan, and this table records how we cover each one. The first build holds
+rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__tap_1. In CI,
+``make test`` runs the Tcl unit tests and the signoff run of
+``signoff/rrsrc.toml``, whose checks are DRC, abutment with the kit's
+neighbours in every flip, LVS, PEX, LEF, original, lock and rebuilt. Where a
+part is not built yet, its row says so. Such a part stays open in the pending
+list, which CI prints on every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An nFET painted 0.15 um above the rail, so that LVTN merges across it,
+       sits 0.16 um from the LVTN of a flipped cell (lvtn.2 needs 0.38 um).
+       Two such cells offset by one site leave 0.06 um necks (lvtn.1a).
+     - serious
+     - The merged option is dropped. Every lvt nFET diffusion starts at
+       y = 0.37 um or above (the architecture, section Low-Vt implant at the
+       cell edges).
+     - The signoff abutment check on every rrsrc cell against the kit's
+       neighbours in every flip. A Tcl unit test holds the paint helper to an
+       nFET diffusion bottom of at least y = 0.37 um. The routed block is not
+       built yet and is open in the pending list.
+   * - R2
+     - The NSDM and PSDM that Magic grows from diffusion leave gaps of 0.03 to
+       0.06 um to an abutted kit or mirrored cell, against 0.38 um for nsdm.1
+       and psdm.1. Moving the diffusion cannot close them.
+     - serious
+     - The paint helper writes full-width implant bands at the template's
+       implant edges as MASKHINTS_NSDM and MASKHINTS_PSDM (the architecture,
+       section Implants).
+     - The signoff abutment check with the kit's neighbours in every flip. A
+       Tcl unit test checks that the paint helper writes both properties. The
+       retargeter, which must carry the bands, is not built yet and is open in
+       the pending list.
+   * - R3
+     - The passing case with one cut of a doubled contact removed was planned
+       as a ``[[fault]]``, so the faults check could never pass. The spacing
+       one grid step under the relaxed value had no ``[[fault]]`` at all.
+     - serious
+     - The removed cut of a doubled contact is an ordinary test. The four
+       cases that must fail are ``[[fault]]`` entries, added with the part
+       they test.
+     - Not built yet. The retargeter, the relaxed deck, the redundancy check
+       and source against target LVS carry these cases and are open in the
+       pending list.
+   * - R4
+     - Kit value plus margin on every rule flags each 0.17 um cut and each gate
+       at its drawn L. A fixed W of 0.42 um against a relaxed minimum above
+       0.42 um is a positive cycle, and the retargeter cannot converge on
+       nand2_1.
+     - serious
+     - The margin applies only to spacing, enclosure and wire width. Cut sizes
+       and device W and L carry zero margin (the architecture, section Own
+       checks).
+     - The rule table gives zero margin with its reason on the cut-size and
+       device W and L rows. The rule-table test, the relaxed deck and the
+       retargeter are not built yet and are open in the pending list.
+   * - R5
+     - Seven rr12t cells (inv_2, buf_2, nand3_1, nor3_1, aoi22_1, conb_1 and
+       fill) had no rrsrc layout to retarget.
+     - serious
+     - The seven cells are painted in the source template with their own
+       schematics first, then retargeted (the architecture, section Order of
+       work).
+     - Not built yet. The seven source cells and the rr12t cells are open in
+       the pending list.
+   * - R6
+     - With an L = 0.35 um pMOS, the stacked inverter reaches only 0.9 for
+       Ion,n / Ioff,p at tt, 0.30 V, far short of 50.
+     - serious
+     - Every pMOS starts at L = 1.0 um (the architecture, section Device facts
+       that set the sizing).
+     - Every pMOS in the four schematics is drawn at L = 1 um, and signoff LVS
+       compares the layout sizes with them. The ratio bench and its spec row
+       at the low corners are not built yet and are open in the pending list.
+   * - R7
+     - The kit's nor2_1 and nor3_1 settle at 61% and 41% of the supply at ss,
+       0.30 V. Their delay and slew measures then fail and the kit comparison
+       stops.
+     - serious
+     - The characteriser checks static output levels first and reports a
+       cell that does not swing as not functional at that corner.
+     - Not built yet. The characteriser and its test with a cell that does not
+       swing are open in the pending list.
+   * - R8
+     - Magic fills each contact area with cuts at the kit pitch. A kit-style
+       two-cut area on a W = 0.62 um diffusion needs 0.65 um at a 0.02 um
+       margin, and counting cuts in the .mag counts areas instead.
+     - serious
+     - The retargeter expands areas into single cuts and reduces a pair that
+       no longer fits to one cut with its reason. The redundancy check counts
+       cuts in the GDS.
+     - Not built yet. The retargeter, the redundancy check and the no-doubling
+       fault are open in the pending list.
+   * - R9
+     - The default gmin of 1e-12 S makes a stacked inverter leak 7.7 times its
+       true figure at ss, 0.30 V, hides the stack, and moves the direct
+       Vdd,min by 15 to 28 mV.
+     - serious
+     - Every leakage, off-current and ratio simulation runs with
+       ``.option gmin=1e-15``, and so do the signoff configurations.
+     - ``signoff/rrsrc.toml`` sets the spice option gmin=1e-15. The leakage
+       test against a hand sum of device off-currents comes with the
+       characteriser, which is not built yet and is open in the pending list.
+   * - R10
+     - Snapping pins after the margins are solved puts the input landing of
+       inv_1 on the output strip and shorts A to Y.
+     - minor
+     - Pin landings are placed before the margins are solved and are held
+       fixed (the architecture, section Retargeter).
+     - Not built yet. The retargeter and source against target LVS are open
+       in the pending list.
+   * - R11
+     - Characterising the kit cells at four corners in CI costs about
+       6 minutes more on 2 cores, past the 15-minute stage budget.
+     - minor
+     - The kit comparison is a make target with a committed report, outside
+       CI (the architecture, section Views and characterisation).
+     - Not built yet. The characteriser and the kit comparison target are
+       open in the pending list. The stage time will be measured for the CI
+       time table in the README.
+   * - R12
+     - The Ioff column of the device table included gmin current and read up
+       to 3 times high.
+     - minor
+     - The table was measured again with gmin = 1e-15 (the architecture,
+       section Device facts that set the sizing).
+     - Not built yet. The Vdd,min tool, whose report restates these figures,
+       is open in the pending list.

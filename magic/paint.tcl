@@ -1,0 +1,203 @@
+# Paint helpers for cell scripts run in magic -dnull -noconsole with the
+# kit's magicrc. Every coordinate is in um, relative to the cell origin.
+
+source [file join [file dirname [file normalize [info script]]] limits.tcl]
+
+namespace eval paint {
+    variable template {}
+    variable cell ""
+    variable width 0
+    variable ports {}
+    variable outdir ""
+}
+
+proc paint::begin {name sites {template_name source}} {
+    variable template
+    variable cell
+    variable width
+    variable ports
+    set template [limits::template $template_name]
+    set cell [limits::cell_name $template $name]
+    set width [limits::cell_width $template $sites]
+    set ports {}
+    snap internal
+    load $cell -silent
+    select top cell
+    erase *
+    box values 0 0 0 0
+}
+
+proc paint::at {x1 y1 x2 y2} {
+    variable template
+    foreach value [list $x1 $y1 $x2 $y2] {
+        limits::steps $template $value
+    }
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+}
+
+proc paint::rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# CONTACTS
+# One 0.17 um cut with its lower left corner at x y.
+proc paint::cut {layer x y} {
+    set size 0.17
+    rect $layer $x $y [format %.3f [expr {$x + $size}]] [format %.3f [expr {$y + $size}]]
+}
+
+# DEVICES
+# Paint the diffusion first, then the gate, so the channel is the lvt type.
+proc paint::nfet {x1 y1 x2 y2} {
+    variable template
+    variable width
+    limits::check_gate $template nfet $width $x1 $y1 $x2 $y2
+    rect nfetlvt $x1 $y1 $x2 $y2
+}
+
+proc paint::pfet {x1 y1 x2 y2} {
+    variable template
+    variable width
+    limits::check_gate $template pfet $width $x1 $y1 $x2 $y2
+    rect pfetlvt $x1 $y1 $x2 $y2
+}
+
+proc paint::diff {layer x1 y1 x2 y2} {
+    variable template
+    variable width
+    limits::check_diff $template $width $x1 $x2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+# RAILS, WELLS AND IMPLANTS
+proc paint::rails {} {
+    variable template
+    variable width
+    set rail [expr {[limits::get $template rail_met1] / 2.0}]
+    set li [expr {[limits::get $template rail_li1] / 2.0}]
+    set height [limits::get $template height]
+    set top [format %.3f [expr {$height + $rail}]]
+    set bottom [format %.3f [expr {-$rail}]]
+
+    rect metal1 0 $bottom $width [format %.3f $rail]
+    rect metal1 0 [format %.3f [expr {$height - $rail}]] $width $top
+    rect locali 0 [format %.3f [expr {-$li}]] $width [format %.3f $li]
+    rect locali 0 [format %.3f [expr {$height - $li}]] $width [format %.3f [expr {$height + $li}]]
+
+    set offset [limits::get $template mcon_offset]
+    set pitch [limits::get $template mcon_pitch]
+    for {set x $offset} {$x < $width} {set x [expr {$x + $pitch}]} {
+        set x1 [format %.3f [expr {$x - 0.085}]]
+        cut viali $x1 [format %.3f [expr {-0.085}]]
+        cut viali $x1 [format %.3f [expr {$height - 0.085}]]
+    }
+
+    set overhang [limits::get $template nwell_overhang]
+    rect nwell [format %.3f [expr {-$overhang}]] [limits::get $template nwell_bottom] \
+        [format %.3f [expr {$width + $overhang}]] [limits::get $template nwell_top]
+
+    hvtp_strip
+    label_port VPWR metal1 0 [expr {$height - $rail}] $width $top inout power abutment
+    label_port VGND metal1 0 $bottom $width $rail inout ground abutment
+}
+
+# Full-width implant bands, so abutted cells never leave implant slivers.
+proc paint::implants {bands} {
+    variable template
+    variable width
+    foreach layer {NSDM PSDM} {
+        set values {}
+        foreach band $bands {
+            lassign $band name y1 y2
+            if {$name ne $layer} {
+                continue
+            }
+            limits::steps $template $y1
+            limits::steps $template $y2
+            lappend values 0um ${y1}um ${width}um ${y2}um
+        }
+        if {[llength $values]} {
+            property MASKHINTS_$layer {*}$values
+        }
+    }
+}
+
+proc paint::hvtp_strip {} {
+    variable template
+    variable width
+    set y1 [limits::get $template hvtp_bottom]
+    set y2 [limits::get $template hvtp_top]
+    limits::steps $template $y1
+    limits::steps $template $y2
+    property MASKHINTS_HVTP 0um ${y1}um ${width}um ${y2}um
+}
+
+proc paint::core_implants {} {
+    variable template
+    implants [list \
+        [list NSDM [limits::get $template nsdm_bottom] [limits::get $template nsdm_top]] \
+        [list PSDM [limits::get $template psdm_bottom] [limits::get $template psdm_top]]]
+}
+
+# Substrate region under the nFETs, labelled as VNB at the ground rail.
+proc paint::body_labels {pwell_top} {
+    variable width
+    variable template
+    rect pwell 0.145 -0.085 [format %.3f [expr {$width - 0.145}]] $pwell_top
+    label_port VNB pwell 0.145 -0.085 0.315 0.085 inout ground
+    set height [limits::get $template height]
+    label_port VPB nwell 0.145 [format %.3f [expr {$height - 0.085}]] 0.315 \
+        [format %.3f [expr {$height + 0.085}]] inout power
+}
+
+# PINS
+proc paint::label_port {name layer x1 y1 x2 y2 class use {shape ""}} {
+    variable ports
+    at [format %.3f $x1] [format %.3f $y1] [format %.3f $x2] [format %.3f $y2]
+    label $name FreeSans 0.2um 0 0 0 c $layer
+    port make
+    port $name class $class
+    port $name use $use
+    if {$shape ne ""} {
+        port $name shape $shape
+    }
+    if {$name ni $ports} {
+        lappend ports $name
+    }
+}
+
+proc paint::pin {name x1 y1 x2 y2 class} {
+    label_port $name locali $x1 $y1 $x2 $y2 $class signal
+}
+
+# SAVE
+# Port indices follow the schematic's order, which the cell script gives.
+proc paint::finish {order outdir {class CORE}} {
+    variable cell
+    variable width
+    variable ports
+    variable template
+    foreach name $ports {
+        if {$name ni $order} {
+            error "port $name of $cell is missing from the port order"
+        }
+    }
+    set index 1
+    foreach name $order {
+        if {$name ni $ports} {
+            error "port $name of $cell is not drawn"
+        }
+        port $name index $index
+        incr index
+    }
+    set height [limits::get $template height]
+    property FIXED_BBOX 0um 0um ${width}um ${height}um
+    property LEFclass $class
+    property LEFsite [dict get $template site]
+    property LEFsymmetry "X Y R90"
+    select top cell
+    box values 0 0 0 0
+    file mkdir $outdir
+    save [file join $outdir $cell]
+}

@@ -1,0 +1,68 @@
+# Cell templates of both libraries, in um. Every paint script and the
+# retargeter read this table through magic/limits.tcl.
+
+namespace eval templates {
+    variable table [dict create]
+
+    # SOURCE TEMPLATE (rrsrc)
+    # The HVTP strip across the VPWR edge continues the kit's HVTP band, so a
+    # kit cell's band never meets another's at a lone corner across a row
+    # boundary (hvtp.1, hvtp.2). It reaches past the edge as PSDM does, to be
+    # 0.38 um wide in a lone cell.
+    dict set table source {
+        library       rrsrc
+        height        2.72
+        site          unithd
+        site_width    0.46
+        grid          0.005
+        rail_met1     0.48
+        rail_li1      0.17
+        mcon_offset   0.23
+        mcon_pitch    0.46
+        nwell_bottom  1.305
+        nwell_top     2.91
+        nwell_overhang 0.19
+        nsdm_bottom   -0.19
+        nsdm_top      1.015
+        psdm_bottom   1.355
+        psdm_top      2.91
+        gate_edge_min 0.37
+        diff_edge_min 0.135
+        ndiff_bottom_min 0.37
+        pdiff_top_max 2.215
+        hvtp_bottom   2.53
+        hvtp_top      2.91
+        hvtp_pfet_space 0.36
+        tap_cell      rrsrc__tap_1
+    }
+
+    # TARGET TEMPLATE (rr12t)
+    # Rail width, well and implant edges are our own choice here; the
+    # retargeter will revise them when it is built.
+    dict set table target {
+        library       rr12t
+        height        4.08
+        tracks        12
+        track_pitch   0.34
+        site          rr12t
+        site_width    0.46
+        grid          0.005
+        rail_met1     0.48
+        rail_li1      0.17
+        mcon_offset   0.23
+        mcon_pitch    0.46
+        nwell_bottom  1.985
+        nwell_top     4.27
+        nwell_overhang 0.19
+        nsdm_bottom   -0.19
+        nsdm_top      1.695
+        psdm_bottom   2.035
+        psdm_top      4.27
+        pin_x_offset  0.23
+        pin_x_pitch   0.46
+        pin_y_offset  0.17
+        pin_y_pitch   0.34
+        pin_landing   0.17
+        tap_cell      rr12t__tap_1
+    }
+}
