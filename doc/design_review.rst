@@ -2,11 +2,13 @@ Design review findings
 ======================
 
 Each of the twelve findings in *Design review of the architecture* changed
-the plan, and this table records how we cover each one. The first build holds
+the plan, and this table records how we cover each one. R13 was found later,
+by the signoff abutment check on the first cells, and changed the source
+template. The first build holds
 rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
 ``signoff/rrsrc.toml``, whose checks are DRC, abutment with the kit's
-neighbours in every flip, LVS, PEX, LEF, original, lock and rebuilt. Where a
+neighbours in every flip, LVS, PEX, LEF, original, logic, lock and rebuilt. Where a
 part is not built yet, its row says so. Such a part stays open in the pending
 list, which CI prints on every run.
 
@@ -39,10 +41,10 @@ list, which CI prints on every run.
      - The paint helper writes full-width implant bands at the template's
        implant edges as MASKHINTS_NSDM and MASKHINTS_PSDM (the architecture,
        section Implants).
-     - The signoff abutment check with the kit's neighbours in every flip. A
-       Tcl unit test checks that the paint helper writes both properties. The
-       retargeter, which must carry the bands, is not built yet and is open in
-       the pending list.
+     - The signoff abutment check with the kit's neighbours in every flip. No
+       unit test reads the properties back from a built cell. The retargeter,
+       which must carry the bands, is not built yet and is open in the pending
+       list.
    * - R3
      - The passing case with one cut of a doubled contact removed was planned
        as a ``[[fault]]``, so the faults check could never pass. The spacing
@@ -64,8 +66,9 @@ list, which CI prints on every run.
        and device W and L carry zero margin (the architecture, section Own
        checks).
      - The rule table gives zero margin with its reason on the cut-size and
-       device W and L rows. The rule-table test, the relaxed deck and the
-       retargeter are not built yet and are open in the pending list.
+       device W and L rows, and the rule-table unit tests (rules-2, rules-3
+       and rules-5) hold that. The relaxed deck and the retargeter are not
+       built yet and are open in the pending list.
    * - R5
      - Seven rr12t cells (inv_2, buf_2, nand3_1, nor3_1, aoi22_1, conb_1 and
        fill) had no rrsrc layout to retarget.
@@ -138,3 +141,16 @@ list, which CI prints on every run.
        section Device facts that set the sizing).
      - Not built yet. The Vdd,min tool, whose report restates these figures,
        is open in the pending list.
+   * - R13
+     - The kit's HVTP band covers the top of every kit cell. With an rrsrc
+       cell, which has no HVTP, beside a kit cell in one row and the same
+       pair swapped in the flipped row above, two kit bands meet at a single
+       corner on the row boundary (hvtp.1 and hvtp.2, found by the signoff
+       abutment check).
+     - serious
+     - Every rrsrc cell carries a full-width HVTP strip from y = 2.53 um to
+       2.91 um as MASKHINTS_HVTP, so the kit bands always join through it.
+       The strip is 0.38 um wide in a lone cell. The pFET diffusion must then
+       end at least 0.36 um below it (hvtp.4), at y = 2.17 um or lower.
+     - The signoff drc and abutment checks on every rrsrc cell. Tcl unit tests
+       hvtp-1 and hvtp-2 hold the paint helper to the pFET limit.

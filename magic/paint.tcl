@@ -173,7 +173,8 @@ proc paint::pin {name x1 y1 x2 y2 class} {
 
 # SAVE
 # Port indices follow the schematic's order, which the cell script gives.
-proc paint::finish {order outdir {class CORE}} {
+proc paint::finish {order {class CORE}} {
+    variable outdir
     variable cell
     variable width
     variable ports
@@ -198,6 +199,10 @@ proc paint::finish {order outdir {class CORE}} {
     property LEFsymmetry "X Y R90"
     select top cell
     box values 0 0 0 0
-    file mkdir $outdir
-    save [file join $outdir $cell]
+    set folder $outdir
+    if {$folder eq ""} {
+        set folder [file join build mag [dict get $template library]]
+    }
+    file mkdir $folder
+    save [file join $folder $cell]
 }

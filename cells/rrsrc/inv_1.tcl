@@ -1,5 +1,3 @@
-source [file join [file dirname [file normalize [info script]]] .. .. magic paint.tcl]
-
 paint::begin inv_1 4
 paint::rails
 paint::core_implants
@@ -33,5 +31,4 @@ paint::rect locali 1.465 0.465 1.635 2.065
 
 paint::pin A 0.44 1.09 1.02 1.42 input
 paint::pin Y 1.465 1.09 1.635 1.42 output
-paint::finish {A VGND VNB VPB VPWR Y} build/mag/rrsrc
-quit -noprompt
+paint::finish {A VGND VNB VPB VPWR Y}

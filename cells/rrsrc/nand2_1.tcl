@@ -1,5 +1,3 @@
-source [file join [file dirname [file normalize [info script]]] .. .. magic paint.tcl]
-
 paint::begin nand2_1 7
 paint::rails
 paint::core_implants
@@ -41,5 +39,4 @@ paint::rect locali 1.52 0.545 1.69 2.065
 paint::pin A 0.52 1.09 1.30 1.42 input
 paint::pin B 1.86 1.09 2.64 1.42 input
 paint::pin Y 1.52 1.09 1.69 1.42 output
-paint::finish {A B VGND VNB VPB VPWR Y} build/mag/rrsrc
-quit -noprompt
+paint::finish {A B VGND VNB VPB VPWR Y}

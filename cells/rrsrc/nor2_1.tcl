@@ -1,5 +1,3 @@
-source [file join [file dirname [file normalize [info script]]] .. .. magic paint.tcl]
-
 paint::begin nor2_1 7
 paint::rails
 paint::core_implants
@@ -41,5 +39,4 @@ paint::rect locali 2.765 0.965 2.935 2.115
 paint::pin A 0.55 1.09 1.355 1.42 input
 paint::pin B 1.865 1.305 2.595 1.565 input
 paint::pin Y 2.765 1.305 2.935 1.645 output
-paint::finish {A B VGND VNB VPB VPWR Y} build/mag/rrsrc
-quit -noprompt
+paint::finish {A B VGND VNB VPB VPWR Y}

@@ -1,5 +1,3 @@
-source [file join [file dirname [file normalize [info script]]] .. .. magic paint.tcl]
-
 paint::begin tap_1 1
 paint::rails
 paint::implants {{NSDM -0.19 0.19} {PSDM 0.19 0.975} {NSDM 1.395 2.53} {PSDM 2.53 2.91}}
@@ -16,5 +14,4 @@ paint::cut nsubdiffcont 0.145 1.705
 paint::cut nsubdiffcont 0.145 2.045
 paint::rect locali 0.145 1.625 0.315 2.805
 
-paint::finish {VGND VPWR} build/mag/rrsrc {CORE WELLTAP}
-quit -noprompt
+paint::finish {VGND VPWR} {CORE WELLTAP}
