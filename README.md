@@ -38,13 +38,14 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 ## CI stage times
 
-| stage | time | budget on 2 cores |
-|---|---|---|
-| unit tests | 0 s | 1 min |
-| paint all cells and write LEF | 2 s | 2 min |
-| signoff run | 14 s | 25 min |
+| stage | 8 cores | 2 cores | budget on 2 cores |
+|---|---|---|---|
+| unit tests | 0 s | 0 s | 1 min |
+| paint all cells and write LEF | 1 s | 3 s | 2 min |
+| signoff run | 14 s | 19 s | 25 min |
+| whole `.ci/run`, with the Debian packages | 21 s | | 60 min |
 
-Measured by `make test` on an 8-core machine at commit 4a98c4e plus the uncommitted Makefile of this change. The times are not yet measured on 2 cores.
+Measured at commit 517b3d9 in a clean clone: `CI=true HOME=$(mktemp -d) bash .ci/run` on 8 cores, and `taskset -c 0,1 make test` for 2 cores.
 
 ## Repository
 
