@@ -4,20 +4,34 @@ endif
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+export OMP_NUM_THREADS := 1
 
 SOURCE_CELLS := inv_1 nand2_1 nor2_1 tap_1
+LOGIC_CELLS := inv_1 nand2_1 nor2_1
+CORNERS := tt_025C_1v80 ss_100C_1v60 tt_025C_0v30 ss_025C_0v30
+VERILOG_CORNER := tt_025C_1v80
+
 SOURCE_MAG := $(SOURCE_CELLS:%=build/mag/rrsrc/rrsrc__%.mag)
 SOURCE_LEF := $(SOURCE_CELLS:%=build/lef/rrsrc/rrsrc__%.lef)
+EXTRACTED := $(LOGIC_CELLS:%=build/extracted/rrsrc__%.spice)
+LIBERTY := $(CORNERS:%=build/lib/rrsrc__%.lib)
+VERILOG := $(SOURCE_CELLS:%=build/verilog/rrsrc/rrsrc__%.v)
 HELPERS := magic/paint.tcl magic/limits.tcl magic/build_cell.tcl tech/templates.tcl
+CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logic.tcl \
+	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 
-.PHONY: all cells lef unit rebuild signoff pending test clean
+.PHONY: all cells lef liberty verilog unit built rebuild signoff pending test clean
 
-all: cells lef
+all: cells lef liberty verilog
 
 cells: $(SOURCE_MAG)
 
 lef: $(SOURCE_LEF)
+
+liberty: $(LIBERTY)
+
+verilog: $(VERILOG)
 
 # SOURCE CELLS
 build/mag/rrsrc/rrsrc__%.mag: cells/rrsrc/%.tcl $(HELPERS)
@@ -32,13 +46,38 @@ build/lef/rrsrc/rrsrc__%.lef: build/mag/rrsrc/rrsrc__%.mag magic/write_lef.tcl
 		|| { tail -5 build/log/rrsrc__$*.lef.log; exit 1; }
 	@test -f $@
 
+# CHARACTERISATION
+# signoff extract writes the netlist that the arcs check simulates again.
+$(EXTRACTED) &: $(SOURCE_MAG) $(wildcard cdl/rrsrc/*.cdl) signoff/rrsrc.toml
+	@mkdir -p build/log
+	signoff extract signoff/rrsrc.toml $(LOGIC_CELLS:%=rrsrc__%) >build/log/extract.log 2>&1 \
+		|| { tail -5 build/log/extract.log; exit 1; }
+
+define corner_rules
+build/char/$(1)/rrsrc__%.tcl: build/extracted/rrsrc__%.spice $(CHARACTERISER) signoff/rrsrc.limits.toml
+	@mkdir -p build/char/$(1) build/log
+	tclsh char/characterise.tcl rrsrc__$$* $(1) $$< $$@ >build/log/char_$(1)_$$*.log 2>&1 \
+		|| { tail -5 build/log/char_$(1)_$$*.log; exit 1; }
+
+build/lib/rrsrc__$(1).lib: $(LOGIC_CELLS:%=build/char/$(1)/rrsrc__%.tcl) $(SOURCE_LEF) char/liberty.tcl
+	tclsh char/liberty.tcl $(1) $$@ build/lef/rrsrc $(LOGIC_CELLS:%=build/char/$(1)/rrsrc__%.tcl)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
+
+$(VERILOG) &: build/lib/rrsrc__$(VERILOG_CORNER).lib char/verilog.tcl char/libparse.tcl
+	tclsh char/verilog.tcl $< build/verilog/rrsrc
+
 # CHECKS
+unit: SHELL := /bin/bash
 unit:
-	@mkdir -p build/test
-	tclsh tests/run.tcl | tee build/test/unit.txt; test $${PIPESTATUS[0]} -eq 0
+	tclsh tests/run.tcl tests/unit build/test/unit.counts
+
+built: SHELL := /bin/bash
+built:
+	tclsh tests/run.tcl tests/built build/test/built.counts
 
 rebuild:
-	rm -rf build/mag build/lef
+	rm -rf build/mag build/lef build/extracted build/char build/lib build/verilog
 	$(MAKE) -j$(JOBS) all
 
 signoff:
@@ -54,12 +93,11 @@ test:
 	@set -e; \
 	stage() { local name=$$1; shift; local start=$$(date +%s); "$$@"; echo "stage $$name: $$(( $$(date +%s) - start )) s"; }; \
 	stage unit $(MAKE) --no-print-directory unit; \
-	stage cells $(MAKE) --no-print-directory rebuild; \
+	stage build $(MAKE) --no-print-directory rebuild; \
+	stage built $(MAKE) --no-print-directory built; \
 	stage signoff $(MAKE) --no-print-directory signoff; \
 	$(MAKE) --no-print-directory pending; \
-	tail -n 1 build/test/unit.txt
-
-unit: SHELL := /bin/bash
+	cat build/test/unit.counts build/test/built.counts | awk '{p += $$1; f += $$2} END {print p " passed, " f " failed"}'
 
 clean:
 	rm -rf build

@@ -1,0 +1,31 @@
+# Cells to characterise: inputs, outputs and Liberty functions.
+
+namespace eval cells {
+    variable table {
+        rrsrc__inv_1   {inputs {A}   outputs {Y} function {Y "!A"}}
+        rrsrc__nand2_1 {inputs {A B} outputs {Y} function {Y "!(A&B)"}}
+        rrsrc__nor2_1  {inputs {A B} outputs {Y} function {Y "!(A|B)"}}
+    }
+    variable kit {
+        sky130_fd_sc_hd__inv_1   {inputs {A}   outputs {Y} function {Y "!A"}}
+        sky130_fd_sc_hd__nand2_1 {inputs {A B} outputs {Y} function {Y "!(A&B)"}}
+        sky130_fd_sc_hd__nor2_1  {inputs {A B} outputs {Y} function {Y "!(A|B)"}}
+    }
+}
+
+proc cells::get {name} {
+    variable table
+    variable kit
+    if {[dict exists $table $name]} {
+        return [dict merge [dict get $table $name] {owner project}]
+    }
+    if {[dict exists $kit $name]} {
+        return [dict merge [dict get $kit $name] {owner kit}]
+    }
+    error "no cell named '$name' to characterise"
+}
+
+proc cells::names {} {
+    variable table
+    return [dict keys $table]
+}

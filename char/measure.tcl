@@ -1,0 +1,42 @@
+# Reading ngspice's echo records. A missing or garbled figure is an error
+# that names the cell, corner and arc, never a zero.
+
+namespace eval measure {}
+
+proc measure::records {text tag} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] ne $tag} {
+            continue
+        }
+        set record {}
+        foreach field [lrange $line 1 end] {
+            if {![regexp {^(\w+)=(.*)$} $field -> key value]} {
+                error "cannot read field '$field' of record: $line"
+            }
+            dict set record $key $value
+        }
+        lappend found $record
+    }
+    return $found
+}
+
+proc measure::number {record key context} {
+    if {![dict exists $record $key]} {
+        error "$context: measure '$key' is missing"
+    }
+    set value [dict get $record $key]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "$context: measure '$key' is garbled: '$value'"
+    }
+    return $value
+}
+
+# Exactly one record of the tag, or an error naming what was asked.
+proc measure::one {text tag context} {
+    set found [records $text $tag]
+    if {[llength $found] != 1} {
+        error "$context: expected one $tag record from ngspice, found [llength $found]"
+    }
+    return [lindex $found 0]
+}

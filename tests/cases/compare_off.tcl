@@ -1,0 +1,1 @@
+set figures {cell sky130_fd_sc_hd__nor2_1 corner tt_025C_0v30 vdd 0.30 slews {100 1500 5000} loads {0.002 0.006 0.015} levels {{state {A 0 B 0} supply 1e-12 leakage 0.3} {state {A 0 B 1} supply 1e-12 leakage 0.3} {state {A 1 B 0} supply 1e-12 leakage 0.3} {state {A 1 B 1} supply 1e-12 leakage 0.3}} functional 0 faults {{Y = 0.1234 V in state !A&!B, expected 0.3 V}}}

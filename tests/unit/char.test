@@ -1,0 +1,134 @@
+source [file join $root char characterise.tcl]
+
+proc message_of {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+# LOGIC
+test logic-1 {functions evaluate in every state} -body {
+    set found {}
+    foreach state [logic::states {A B}] {
+        lappend found [logic::evaluate "!(A&B)" $state] [logic::evaluate "!(A|B)" $state]
+    }
+    set found
+} -result {1 1 1 0 1 0 0 0}
+
+test logic-2 {a function with a foreign character fails} -body {
+    message_of {logic::evaluate {!A; exit} {A 1}}
+} -result {function '!A; exit' holds characters that are not Liberty operators}
+
+test logic-3 {a function naming an unknown pin fails} -body {
+    message_of {logic::evaluate "!(A&C)" {A 1 B 0}}
+} -result {function '!(A&C)' names a pin that has no value in 'A 1 B 0'}
+
+test logic-4 {nand2 arcs are negative unate with the other input high} -body {
+    set found {}
+    foreach arc [logic::arcs {inputs {A B} outputs {Y} function {Y "!(A&B)"}}] {
+        lappend found [dict get $arc pin] [dict get $arc sense] [dict get $arc sides]
+    }
+    set found
+} -result {A negative_unate {{B 1}} B negative_unate {{A 1}}}
+
+test logic-5 {a positive arc is found as positive} -body {
+    dict get [lindex [logic::arcs {inputs {A} outputs {X} function {X "A"}}] 0] sense
+} -result positive_unate
+
+test logic-6 {a non-unate arc fails} -body {
+    message_of {logic::arcs {inputs {A B} outputs {Y} function {Y "A^B"}}}
+} -result {arc A to Y is not unate, which the characteriser does not handle}
+
+# SLOWEST SIDE STATE
+test slowest-1 {the larger delay wins when it comes last} -body {
+    logic::slowest {{B 1 C 0} 2.0e-9 {B 0 C 1} 3.5e-9}
+} -result {B 0 C 1}
+
+test slowest-2 {the larger delay wins when it comes first} -body {
+    logic::slowest {{B 0 C 1} 3.5e-9 {B 1 C 0} 2.0e-9}
+} -result {B 0 C 1}
+
+test slowest-3 {no side state fails} -body {
+    message_of {logic::slowest {}}
+} -result {no side state to choose from}
+
+test slowest-4 {a garbled delay fails} -body {
+    message_of {logic::slowest {{B 1} 2.0e-9 {B 0} {}}}
+} -result {delay '' of side state 'B 0' is not a number}
+
+# MEASURES
+test measure-1 {a missing measure names the cell, corner and arc} -body {
+    message_of {measure::number {delay 1e-10} slew "rrsrc__inv_1 at tt_025C_1v80, arc A to Y fall"}
+} -result {rrsrc__inv_1 at tt_025C_1v80, arc A to Y fall: measure 'slew' is missing}
+
+test measure-2 {an empty measure from ngspice fails and is never a zero} -body {
+    set record [measure::one [read_case point_garbled.txt] POINT "rrsrc__inv_1 at tt_025C_1v80, arc A to Y rise"]
+    list [message_of {measure::number $record slew "rrsrc__inv_1 at tt_025C_1v80, arc A to Y rise"}] \
+        [measure::number $record delay "rrsrc__inv_1 at tt_025C_1v80, arc A to Y rise"]
+} -result {{rrsrc__inv_1 at tt_025C_1v80, arc A to Y rise: measure 'slew' is garbled: ''} 1.65164E-10}
+
+test measure-3 {a nan measure fails} -body {
+    message_of {measure::number {delay nan} delay "rrsrc__nor2_1 at ss_025C_0v30, arc B to Y rise"}
+} -result {rrsrc__nor2_1 at ss_025C_0v30, arc B to Y rise: measure 'delay' is garbled: 'nan'}
+
+test measure-4 {a missing record fails} -body {
+    message_of {measure::one "ngspice 3 -> op\n" LEVEL "rrsrc__inv_1 at tt_025C_0v30, state A"}
+} -result {rrsrc__inv_1 at tt_025C_0v30, state A: expected one LEVEL record from ngspice, found 0}
+
+test measure-5 {a record with a field that has no value fails} -body {
+    message_of {measure::records "POINT delay=1 slew" POINT}
+} -result {cannot read field 'slew' of record: POINT delay=1 slew}
+
+# CORNERS
+test corners-1 {the four corners of the locked limits have grids} -body {
+    set found {}
+    foreach corner [corners::read_limits [file join $root signoff rrsrc.limits.toml]] {
+        set full [corners::get [file join $root signoff rrsrc.limits.toml] [dict get $corner name]]
+        lappend found [dict get $full name] [llength [dict get $full slews]] [llength [dict get $full loads]]
+    }
+    set found
+} -result {tt_025C_1v80 5 5 ss_100C_1v60 5 5 tt_025C_0v30 5 5 ss_025C_0v30 5 5}
+
+test corners-2 {a garbled value fails with its line} -body {
+    message_of {corners::read_limits [file join $root tests cases corners_garbled.toml]}
+} -match glob -result {*corners_garbled.toml:6: vdd has an unread value '1.8.0'}
+
+test corners-3 {a corner without vdd fails} -body {
+    message_of {corners::read_limits [file join $root tests cases corners_no_vdd.toml]}
+} -match glob -result {*: a corner has no vdd}
+
+test corners-4 {an unknown corner fails} -body {
+    message_of {corners::get [file join $root signoff rrsrc.limits.toml] nokit_corner}
+} -match glob -result {no corner named 'nokit_corner' in *}
+
+test corners-5 {a missing limits file fails} -body {
+    message_of {corners::read_limits [file join $root tests cases no_such_limits.toml]}
+} -match glob -result {limits file * cannot be read}
+
+# ENERGY
+# Hand figures: 20 fC drawn at 1.8 V is 36 fJ. Leakage of 1 nA before and
+# 2 nA after the 1 ns crossing of a 3 ns window is 5 aC, or 0.009 fJ. A
+# 2 fF load charged to 1.8 V takes 6.48 fJ, which leaves 29.51 fJ.
+test energy-1 {a rising output has the load's CV2 taken out} -body {
+    set point {cross 1e-9 stop 3e-9 charge -2e-14 out_rising 1}
+    format %.6f [char::energy $point 1.8 0.002 1e-9 2e-9]
+} -result [format %.6f [expr {(2e-14 * 1.8 - 1.8 * 5e-18 - 0.002e-12 * 1.8 * 1.8) * 1e12}]]
+
+test energy-2 {a falling output keeps the drawn charge less leakage} -body {
+    set point {cross 1e-9 stop 3e-9 charge -2e-14 out_rising 0}
+    format %.6f [char::energy $point 1.8 0.002 1e-9 2e-9]
+} -result [format %.6f [expr {(2e-14 * 1.8 - 1.8 * 5e-18) * 1e12}]]
+
+test energy-3 {the hand figure of energy-1 is 0.02951 pJ} -body {
+    format %.5f [char::energy {cross 1e-9 stop 3e-9 charge -2e-14 out_rising 1} 1.8 0.002 1e-9 2e-9]
+} -result 0.02951
+
+# TEMPLATES
+test fill-1 {a placeholder left unfilled fails} -body {
+    message_of {char::fill "tran @STEP@ @STOP@" {@STEP@ 1e-12}}
+} -result {template leaves @STOP@ unfilled}
+
+test cell-1 {an unknown cell fails} -body {
+    message_of {cells::get nokit__inv_1}
+} -result {no cell named 'nokit__inv_1' to characterise}
