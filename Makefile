@@ -21,7 +21,7 @@ HELPERS := magic/paint.tcl magic/limits.tcl magic/build_cell.tcl tech/templates.
 CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logic.tcl \
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 
-.PHONY: all cells lef liberty verilog unit built rebuild signoff pending test clean
+.PHONY: all cells lef liberty verilog unit built rebuild signoff pending test clean kit_compare
 
 all: cells lef liberty verilog
 
@@ -66,6 +66,29 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 $(VERILOG) &: build/lib/rrsrc__$(VERILOG_CORNER).lib char/verilog.tcl char/libparse.tcl
 	tclsh char/verilog.tcl $< build/verilog/rrsrc
+
+# KIT COMPARISON
+# Outside CI: make -j6 kit_compare rewrites doc/kit_compare.md.
+KIT_CELLS := inv_1 nand2_1 nor2_1
+KIT_CORNERS := tt_025C_1v80 tt_025C_0v30
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
+KIT_RESULTS := $(foreach corner,$(KIT_CORNERS),$(KIT_CELLS:%=build/char/$(corner)/sky130_fd_sc_hd__%.tcl))
+
+$(KIT_EXTRACTED) &: signoff/rrsrc.toml
+	@mkdir -p build/log
+	signoff extract signoff/rrsrc.toml $(KIT_CELLS:%=sky130_fd_sc_hd__%) >build/log/extract_kit.log 2>&1 \
+		|| { tail -5 build/log/extract_kit.log; exit 1; }
+
+define kit_rules
+build/char/$(1)/sky130_fd_sc_hd__%.tcl: build/extracted/sky130_fd_sc_hd__%.spice $(CHARACTERISER) signoff/rrsrc.limits.toml
+	@mkdir -p build/char/$(1) build/log
+	tclsh char/characterise.tcl sky130_fd_sc_hd__$$* $(1) $$< $$@ >build/log/char_$(1)_kit_$$*.log 2>&1 \
+		|| { tail -5 build/log/char_$(1)_kit_$$*.log; exit 1; }
+endef
+$(foreach corner,$(KIT_CORNERS),$(eval $(call kit_rules,$(corner))))
+
+kit_compare: $(KIT_RESULTS) build/lib/rrsrc__tt_025C_1v80.lib build/lib/rrsrc__tt_025C_0v30.lib char/compare.tcl
+	tclsh char/compare.tcl doc/kit_compare.md
 
 # CHECKS
 unit: SHELL := /bin/bash

@@ -58,9 +58,9 @@ library (rrsrc__ss_025C_0v30) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00307501;
-            rise_capacitance : 0.00308686;
-            fall_capacitance : 0.00306317;
+            capacitance : 0.00307773;
+            rise_capacitance : 0.00308946;
+            fall_capacitance : 0.00306601;
         }
         pin (Y) {
             direction : output;
@@ -76,44 +76,44 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1822.69, 2933.34, 5872.64, 12487.9, 30857.5", \
-                        "2376.06, 3499.54, 6452.02, 13071.1, 31439", \
-                        "4775.05, 5907.81, 8876.85, 15509.1, 33890.5", \
-                        "13035.1, 15274.2, 18500.3, 25141.9, 43544.1", \
-                        "29329.9, 36845.8, 46918, 57307.3, 75736.4" \
+                        "1813.7, 2927, 5856.32, 12480.4, 30857.5", \
+                        "2373.46, 3496.52, 6447.47, 13059.7, 31410.2", \
+                        "4776.19, 5907.78, 8874.85, 15504.8, 33875.2", \
+                        "13034.5, 15274.1, 18502, 25146.4, 43559.2", \
+                        "29329.4, 36845.6, 46918.4, 57309.3, 75744.2" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1307.07, 2679.99, 6338.33, 14566.8, 37422.5", \
-                        "1306.83, 2679.98, 6338.28, 14566.9, 37422.4", \
-                        "1313.79, 2679.88, 6338.24, 14566.8, 37422.4", \
-                        "3918.41, 4406.78, 6657.11, 14566.7, 37422.3", \
-                        "13932.5, 15659.9, 17088.7, 19116, 37454.4" \
+                        "1308.56, 2678.75, 6336.82, 14565.5, 37420.9", \
+                        "1308.71, 2678.87, 6336.73, 14565.3, 37421", \
+                        "1316.66, 2679.71, 6336.73, 14565.3, 37421", \
+                        "3919.75, 4408, 6656.44, 14565.1, 37420.8", \
+                        "13928.2, 15657.2, 17087.6, 19115.6, 37453.5" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1361.94, 2263.32, 4619.12, 9892.1, 24494.6", \
-                        "1899.55, 2817.06, 5183.53, 10455.5, 25054.2", \
-                        "4192.87, 5117.54, 7507.04, 12796.4, 27400.7", \
-                        "10680.8, 13289.9, 16694.8, 21992, 36625.5", \
-                        "20685.1, 28681.9, 39743.3, 51438, 67367.6" \
+                        "1354.11, 2257.32, 4604.5, 9883.93, 24494.7", \
+                        "1893.74, 2811.13, 5177.29, 10445.2, 25026.4", \
+                        "4195.67, 5120.77, 7503.96, 12787.2, 27387.8", \
+                        "10684.4, 13292.6, 16698, 21997.9, 36632.4", \
+                        "20691.1, 28685.8, 39745.8, 51440.6, 67375.5" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1089.3, 2241.87, 5304.96, 12178.7, 31248.9", \
-                        "1080.57, 2230.1, 5290.35, 12165.2, 31240.2", \
-                        "1258.5, 2229.24, 5278.78, 12151.4, 31227.8", \
-                        "4717.22, 5272.43, 6429.52, 12160.7, 31216.4", \
-                        "15078.2, 17525.6, 19652.8, 21064.7, 32551.4" \
+                        "1090.48, 2240.17, 5303.8, 12177.4, 31247.7", \
+                        "1082, 2228.38, 5289.57, 12164.3, 31238.6", \
+                        "1260.04, 2229.87, 5277.82, 12150.5, 31226.5", \
+                        "4713.31, 5268.53, 6427.57, 12161.2, 31214.9", \
+                        "15072.3, 17521.3, 19648.9, 21062.3, 32549.8" \
                     );
                 }
             }
@@ -123,22 +123,22 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-7.17352e-05, -7.13417e-05, -7.13059e-05, -7.16265e-05, -7.2795e-05", \
-                        "-7.31356e-05, -7.18514e-05, -7.10618e-05, -7.08046e-05, -7.09054e-05", \
-                        "-7.62092e-05, -7.43942e-05, -7.25939e-05, -7.15153e-05, -7.07156e-05", \
-                        "-7.79813e-05, -7.68233e-05, -7.51916e-05, -7.35131e-05, -7.19357e-05", \
-                        "-6.97763e-05, -7.173e-05, -7.33048e-05, -7.3798e-05, -7.32426e-05" \
+                        "-7.21673e-05, -7.18824e-05, -7.21342e-05, -7.29658e-05, -7.44573e-05", \
+                        "-7.31122e-05, -7.19211e-05, -7.13877e-05, -7.11867e-05, -7.15377e-05", \
+                        "-7.6205e-05, -7.42898e-05, -7.25676e-05, -7.14338e-05, -7.07909e-05", \
+                        "-7.79474e-05, -7.67945e-05, -7.51507e-05, -7.34611e-05, -7.18905e-05", \
+                        "-6.97493e-05, -7.17033e-05, -7.32838e-05, -7.37725e-05, -7.3204e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000194012, 0.00019501, 0.000196257, 0.000196956, 0.000199367", \
-                        "0.000190217, 0.000192788, 0.000194702, 0.000195817, 0.000196356", \
-                        "0.000183215, 0.000187145, 0.000191487, 0.000194421, 0.000195887", \
-                        "0.000180138, 0.000182001, 0.000185621, 0.000189889, 0.000193628", \
-                        "0.000191522, 0.000189357, 0.000187568, 0.000187587, 0.00018969" \
+                        "0.000194388, 0.000195319, 0.000197097, 0.000198765, 0.000200897", \
+                        "0.000189729, 0.00019239, 0.000194408, 0.00019544, 0.000195457", \
+                        "0.000183373, 0.000187178, 0.000191332, 0.000193974, 0.000195137", \
+                        "0.000180222, 0.000182118, 0.000185704, 0.000189919, 0.000193328", \
+                        "0.000191573, 0.000189405, 0.000187616, 0.000187614, 0.00018969" \
                     );
                 }
             }
@@ -159,17 +159,17 @@ library (rrsrc__ss_025C_0v30) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00259634;
-            rise_capacitance : 0.00259414;
-            fall_capacitance : 0.00259853;
+            capacitance : 0.00259734;
+            rise_capacitance : 0.00259683;
+            fall_capacitance : 0.00259784;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00250919;
-            rise_capacitance : 0.00251175;
-            fall_capacitance : 0.00250663;
+            capacitance : 0.00250983;
+            rise_capacitance : 0.00251262;
+            fall_capacitance : 0.00250704;
         }
         pin (Y) {
             direction : output;
@@ -185,44 +185,44 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1509.85, 2409.41, 4789.74, 10139.1, 24996.7", \
-                        "1988.57, 2900.59, 5291.82, 10646.9, 25504.7", \
-                        "4122.43, 5037.92, 7441.26, 12808.2, 27679.1", \
-                        "10110.7, 12479.8, 15981.1, 21371.9, 36246.2", \
-                        "20135.3, 26795.1, 36727.4, 48176.2, 64901.3" \
+                        "1504.33, 2404.49, 4779.45, 10132.3, 24996.8", \
+                        "1987.04, 2898.59, 5288.13, 10638.2, 25475.8", \
+                        "4121.61, 5037.05, 7440.32, 12806, 27670.6", \
+                        "10111.4, 12480.5, 15981.9, 21371, 36242.1", \
+                        "20136.2, 26795.8, 36728.4, 48178.2, 64905.4" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1236.14, 2342.51, 5293.39, 11930.6, 30365.5", \
-                        "1236.13, 2342.48, 5293.36, 11930.6, 30365.3", \
-                        "1467.34, 2375.95, 5293.4, 11930.6, 30365.3", \
-                        "4824.95, 5405.57, 6686.83, 12039.5, 30365.4", \
-                        "14486.5, 16465.8, 18706, 21269.9, 32333.5" \
+                        "1237.09, 2341.78, 5291.72, 11929.1, 30363.6", \
+                        "1237.21, 2341.92, 5291.67, 11928.7, 30363.5", \
+                        "1470.33, 2377.17, 5291.63, 11929, 30363.5", \
+                        "4822.85, 5404.88, 6685.87, 12039.2, 30362.7", \
+                        "14482.9, 16463.5, 18704, 21267.9, 32329.5" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1536.6, 2432.51, 4773.72, 10024.4, 24593.9", \
-                        "2034.15, 2951.58, 5316.96, 10578.4, 25152.3", \
-                        "4309.36, 5218.53, 7599.51, 12886.3, 27484.3", \
-                        "11128.9, 13507.2, 16779.1, 22057.4, 36680.7", \
-                        "22968.1, 29924.1, 40227.6, 51596.8, 67421.1" \
+                        "1529.53, 2426.59, 4759.13, 10016.3, 24594", \
+                        "2031.82, 2948.79, 5312.58, 10568.7, 25125.3", \
+                        "4307.76, 5216.61, 7598.17, 12883.1, 27471.8", \
+                        "11132, 13510.1, 16782.2, 22063.7, 36668.1", \
+                        "22972.9, 29927.5, 40229.8, 51599.9, 67428.7" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1253.95, 2397.69, 5447.48, 12309.5, 31370.4", \
-                        "1253.86, 2397.73, 5447.55, 12309.5, 31370.2", \
-                        "1418.67, 2403.83, 5447.54, 12309.4, 31370.3", \
-                        "5010.41, 5476, 6619.49, 12331.2, 31370.2", \
-                        "15131.7, 17474, 19714.3, 21205.5, 32734" \
+                        "1253.56, 2396.5, 5446.83, 12308.7, 31369", \
+                        "1254.46, 2396.5, 5446.42, 12308.6, 31368.8", \
+                        "1421.35, 2403.73, 5446.39, 12308.6, 31368", \
+                        "5006.16, 5472.62, 6617.89, 12331.2, 31368.3", \
+                        "15126.4, 17469.9, 19711.1, 21203.7, 32731.5" \
                     );
                 }
             }
@@ -232,22 +232,22 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-6.48929e-05, -6.4414e-05, -6.42919e-05, -6.45831e-05, -6.56536e-05", \
-                        "-6.69036e-05, -6.53863e-05, -6.43869e-05, -6.38934e-05, -6.38179e-05", \
-                        "-7.02156e-05, -6.82695e-05, -6.61729e-05, -6.48828e-05, -6.39594e-05", \
-                        "-6.9277e-05, -6.91564e-05, -6.82657e-05, -6.68095e-05, -6.51864e-05", \
-                        "-4.91932e-05, -5.35312e-05, -5.87328e-05, -6.25181e-05, -6.45473e-05" \
+                        "-6.54271e-05, -6.50469e-05, -6.51265e-05, -6.58865e-05, -6.73003e-05", \
+                        "-6.6858e-05, -6.5369e-05, -6.4528e-05, -6.42048e-05, -6.44558e-05", \
+                        "-7.03593e-05, -6.82897e-05, -6.62437e-05, -6.48751e-05, -6.39558e-05", \
+                        "-6.92362e-05, -6.91245e-05, -6.8218e-05, -6.67889e-05, -6.52093e-05", \
+                        "-4.91647e-05, -5.35048e-05, -5.87091e-05, -6.24914e-05, -6.45064e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000199793, 0.000201297, 0.000202406, 0.000202444, 0.000203675", \
-                        "0.000194636, 0.000198047, 0.000200493, 0.000201334, 0.000200924", \
-                        "0.000189063, 0.000191949, 0.000195783, 0.000198771, 0.000199953", \
-                        "0.000189656, 0.000189801, 0.00019102, 0.000193415, 0.00019627", \
-                        "0.000210473, 0.000206198, 0.000200556, 0.000195962, 0.00019323" \
+                        "0.000200293, 0.000201558, 0.000203271, 0.000204274, 0.000205205", \
+                        "0.000194512, 0.000197876, 0.000200331, 0.000201004, 0.000200115", \
+                        "0.000188952, 0.000191721, 0.000195717, 0.00019854, 0.000199234", \
+                        "0.000189729, 0.000189915, 0.000191089, 0.000193472, 0.000195761", \
+                        "0.000210518, 0.00020624, 0.000200598, 0.000195979, 0.0001932" \
                     );
                 }
             }
@@ -259,44 +259,44 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1753.07, 2646.17, 5020.87, 10370.1, 25225.1", \
-                        "2328.36, 3225.11, 5606.94, 10957.9, 25812.1", \
-                        "4666.02, 5566.79, 7955.42, 13312.8, 28181.2", \
-                        "11727, 13590.4, 16664.7, 22034.2, 36910", \
-                        "23387.4, 29437.5, 38584.2, 49348.3, 65811.3" \
+                        "1744.89, 2640.3, 5005, 10361.4, 25229.2", \
+                        "2326.33, 3222.8, 5602.79, 10947.9, 25785.9", \
+                        "4667.48, 5568.79, 7956.64, 13314.4, 28173.7", \
+                        "11722.9, 13587.1, 16662.6, 22034.7, 36909.4", \
+                        "23384, 29435.7, 38583, 49348.3, 65813.5" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1236.31, 2342.49, 5293.43, 11930.5, 30365.5", \
-                        "1236.48, 2342.46, 5293.4, 11930.5, 30365.4", \
-                        "1253.71, 2342.27, 5293.4, 11930.5, 30365.3", \
-                        "3357.44, 4252.83, 6109.14, 11955.4, 30365.2", \
-                        "12342.1, 14168.6, 16603.6, 19695.9, 31863.6" \
+                        "1237.11, 2341.67, 5291.41, 11929, 30363.6", \
+                        "1236.88, 2341.99, 5292, 11929, 30363.4", \
+                        "1255.51, 2342.57, 5291.56, 11929, 30363.4", \
+                        "3362.4, 4253.46, 6110.9, 11954, 30363.2", \
+                        "12329.5, 14161.7, 16601.3, 19693.6, 31860.6" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1838.79, 2755.28, 5125.92, 10405.5, 25003.3", \
-                        "2364.07, 3287.87, 5670.85, 10956.5, 25555", \
-                        "4660.61, 5585.35, 7981.33, 13277.9, 27892.3", \
-                        "12385.2, 14271.9, 17178.7, 22475.9, 37108.1", \
-                        "26933.5, 32557.8, 41625.9, 52274.5, 67873.8" \
+                        "1828.26, 2744.22, 5113.95, 10399.8, 25006", \
+                        "2358.03, 3280.9, 5669.64, 10948.9, 25529.3", \
+                        "4652.49, 5579.23, 7979.49, 13277.4, 27882.4", \
+                        "12395.9, 14280, 17185.1, 22485.1, 37115.2", \
+                        "26950.6, 32568.7, 41632.6, 52280, 67883.8" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1489.53, 2665.81, 5756.26, 12661.5, 31772.4", \
-                        "1489.13, 2665.79, 5756.18, 12661.5, 31772.3", \
-                        "1528.71, 2666, 5756.3, 12661.5, 31772.4", \
-                        "4556.32, 5155.59, 6678.43, 12668.9, 31772.4", \
-                        "14495.6, 16806.7, 19234.8, 20998.9, 33027.3" \
+                        "1488.35, 2665.1, 5759.16, 12663.5, 31773", \
+                        "1488.76, 2665.11, 5759.12, 12663.4, 31773", \
+                        "1529.31, 2664.94, 5759.36, 12663.5, 31772.7", \
+                        "4556.47, 5153.95, 6679.6, 12669.8, 31772.7", \
+                        "14499.6, 16807.6, 19234.1, 20998.3, 33029.3" \
                     );
                 }
             }
@@ -306,22 +306,22 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-6.43742e-05, -6.43069e-05, -6.44419e-05, -6.47983e-05, -6.59059e-05", \
-                        "-6.46986e-05, -6.42904e-05, -6.39829e-05, -6.38245e-05, -6.39846e-05", \
-                        "-6.61476e-05, -6.54774e-05, -6.47359e-05, -6.42328e-05, -6.36995e-05", \
-                        "-6.7148e-05, -6.66726e-05, -6.60184e-05, -6.53191e-05, -6.45434e-05", \
-                        "-5.9097e-05, -6.07789e-05, -6.26308e-05, -6.39386e-05, -6.46817e-05" \
+                        "-6.49313e-05, -6.48888e-05, -6.51861e-05, -6.60568e-05, -6.75803e-05", \
+                        "-6.45061e-05, -6.41923e-05, -6.41327e-05, -6.41557e-05, -6.4605e-05", \
+                        "-6.6144e-05, -6.53585e-05, -6.46812e-05, -6.41254e-05, -6.36797e-05", \
+                        "-6.71046e-05, -6.66307e-05, -6.59699e-05, -6.52648e-05, -6.45201e-05", \
+                        "-5.90566e-05, -6.07418e-05, -6.25937e-05, -6.3908e-05, -6.46391e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000251939, 0.000252915, 0.000254164, 0.000255058, 0.000257483", \
-                        "0.000249195, 0.000250828, 0.000252404, 0.000253706, 0.000254192", \
-                        "0.000245545, 0.000247303, 0.000249901, 0.000252178, 0.000253642", \
-                        "0.000244725, 0.00024524, 0.000246786, 0.000249171, 0.000251579", \
-                        "0.00026276, 0.000260026, 0.000256135, 0.000252883, 0.000250672" \
+                        "0.000252121, 0.000252894, 0.000255286, 0.000257132, 0.000259252", \
+                        "0.000248817, 0.000250411, 0.000252545, 0.000253598, 0.000253533", \
+                        "0.000245059, 0.00024689, 0.000249976, 0.000252286, 0.000253192", \
+                        "0.000245114, 0.000245618, 0.000247173, 0.000249525, 0.000251459", \
+                        "0.000262978, 0.000260232, 0.000256345, 0.000253108, 0.000250881" \
                     );
                 }
             }
@@ -342,17 +342,17 @@ library (rrsrc__ss_025C_0v30) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00307817;
-            rise_capacitance : 0.00308884;
-            fall_capacitance : 0.0030675;
+            capacitance : 0.00308191;
+            rise_capacitance : 0.00309351;
+            fall_capacitance : 0.00307031;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00333529;
-            rise_capacitance : 0.00334623;
-            fall_capacitance : 0.00332434;
+            capacitance : 0.00333858;
+            rise_capacitance : 0.00334993;
+            fall_capacitance : 0.00332722;
         }
         pin (Y) {
             direction : output;
@@ -368,44 +368,44 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "2234.21, 3355.44, 6313.11, 12944.8, 31327.3", \
-                        "2800.75, 3928.24, 6894.6, 13528.4, 31908.4", \
-                        "5210.25, 6347.73, 9326.53, 15969.7, 34360.9", \
-                        "14127.9, 15897.1, 18956.5, 25608.9, 44017.6", \
-                        "33155.5, 39118, 48009.5, 57807.4, 76210.5" \
+                        "2227.25, 3350.03, 6297.52, 12937.8, 31327.6", \
+                        "2799.89, 3926.27, 6890.77, 13517.5, 31879.9", \
+                        "5212.32, 6348.31, 9324.98, 15966, 34346", \
+                        "14128.7, 15897.8, 18958.6, 25613.9, 44033", \
+                        "33156.6, 39119.3, 48010.5, 57809.3, 76218.5" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1791.15, 3177.13, 6854.36, 15103.2, 37980.5", \
-                        "1790.96, 3177.09, 6854.36, 15103.2, 37980.4", \
-                        "1790.07, 3177.04, 6854.22, 15103.1, 37980.4", \
-                        "4014.91, 4508.3, 7074.1, 15103, 37980.2", \
-                        "14327.3, 15732.5, 17069.4, 19349.1, 38000.9" \
+                        "1790.95, 3175.76, 6852.78, 15101.7, 37979.1", \
+                        "1790.97, 3175.71, 6853.08, 15102, 37979", \
+                        "1791.71, 3176.28, 6852.92, 15101.8, 37978.6", \
+                        "4014.99, 4510.84, 7073.16, 15101.7, 37978.8", \
+                        "14323.5, 15730, 17067.6, 19348.4, 37999.5" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "3633.18, 5628.46, 10877.2, 22616.4, 55123.7", \
-                        "4146.69, 6167.27, 11430.2, 23174.6, 55681.8", \
-                        "6170.15, 8220.67, 13533.2, 25309.4, 57836.5", \
-                        "13576.7, 16198.1, 21538.5, 33352.3, 65931.7", \
-                        "26880.1, 34267.4, 45818, 60234.5, 92839.2" \
+                        "3625.24, 5621.85, 10863, 22608.2, 55124.2", \
+                        "4138.01, 6159.26, 11425.4, 23165.4, 55655.4", \
+                        "6172.66, 8222.49, 13532.4, 25305.2, 57827.2", \
+                        "13578.3, 16199.5, 21541.9, 33356.9, 65932.9", \
+                        "26886.2, 34271.5, 45820.6, 60237.2, 92845.2" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "3047.25, 5535.34, 12143.7, 26976.2, 68140.2", \
-                        "3025.71, 5510.05, 12118.4, 26957.5, 68130.4", \
-                        "3007.2, 5487.45, 12092.3, 26933, 68113.8", \
-                        "5045.39, 6530.28, 12149.4, 26909.8, 68094.7", \
-                        "15725.2, 18205.5, 21914.7, 30339.3, 68075.5" \
+                        "3046.98, 5534.61, 12142.7, 26975.2, 68139.7", \
+                        "3025.21, 5509.36, 12118.2, 26956.9, 68129.2", \
+                        "3007.16, 5487.48, 12092.1, 26932.5, 68113.2", \
+                        "5044.38, 6528.68, 12148.6, 26909.6, 68094.1", \
+                        "15719.2, 18201.1, 21911.5, 30337.5, 68074.2" \
                     );
                 }
             }
@@ -415,22 +415,22 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-5.07941e-05, -5.06666e-05, -5.05361e-05, -5.06731e-05, -5.18672e-05", \
-                        "-5.13484e-05, -5.07528e-05, -5.01479e-05, -4.98154e-05, -4.99742e-05", \
-                        "-5.37189e-05, -5.25751e-05, -5.12346e-05, -5.03233e-05, -4.97257e-05", \
-                        "-5.57093e-05, -5.48318e-05, -5.33928e-05, -5.19093e-05, -5.07539e-05", \
-                        "-4.9375e-05, -5.06472e-05, -5.18501e-05, -5.22784e-05, -5.2014e-05" \
+                        "-5.11869e-05, -5.11496e-05, -5.13279e-05, -5.20144e-05, -5.35376e-05", \
+                        "-5.12947e-05, -5.07471e-05, -5.04585e-05, -5.01899e-05, -5.06017e-05", \
+                        "-5.36832e-05, -5.24473e-05, -5.1189e-05, -5.02261e-05, -4.97864e-05", \
+                        "-5.56583e-05, -5.47874e-05, -5.33346e-05, -5.18424e-05, -5.06974e-05", \
+                        "-4.93438e-05, -5.06115e-05, -5.18198e-05, -5.22402e-05, -5.19626e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000230432, 0.000231304, 0.000232529, 0.000234147, 0.000235866", \
-                        "0.000227484, 0.000229401, 0.000231064, 0.000232493, 0.000233756", \
-                        "0.000220887, 0.000224233, 0.000228127, 0.000231053, 0.000232808", \
-                        "0.000215232, 0.000217787, 0.000221948, 0.000226487, 0.000230437", \
-                        "0.000220497, 0.000219973, 0.000220324, 0.000222214, 0.000225658" \
+                        "0.000231077, 0.00023212, 0.000233501, 0.00023493, 0.000237306", \
+                        "0.000227078, 0.000229116, 0.000231097, 0.000232682, 0.000234176", \
+                        "0.000221058, 0.000224215, 0.000228061, 0.000230852, 0.000232688", \
+                        "0.000215276, 0.000217856, 0.000222062, 0.000226568, 0.000230317", \
+                        "0.000220547, 0.000220021, 0.000220375, 0.000222277, 0.000225748" \
                     );
                 }
             }
@@ -442,44 +442,44 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "2281.55, 3393.79, 6334.19, 12948.8, 31314.8", \
-                        "2827.27, 3955.93, 6911.82, 13531.6, 31896.4", \
-                        "5198.81, 6345.59, 9327.41, 15965, 34345.8", \
-                        "13952.7, 15827, 18923.1, 25581, 43991.1", \
-                        "32105, 38535, 47781.8, 57739.2, 76158.5" \
+                        "2272.19, 3387.15, 6317.81, 12941.2, 31314.7", \
+                        "2824, 3952.98, 6907.28, 13520.1, 31867.5", \
+                        "5200, 6345.47, 9325.48, 15960.6, 34330.4", \
+                        "13952, 15827.4, 18924.6, 25585.4, 44006.1", \
+                        "32104.4, 38534.6, 47782.1, 57740.7, 76166.1" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "1673.14, 3045.98, 6703.67, 14931.1, 37783.6", \
-                        "1673, 3045.98, 6703.59, 14931.1, 37783.6", \
-                        "1672.9, 3045.85, 6703.6, 14931.1, 37783.6", \
-                        "3927.46, 4384.38, 6911.12, 14930.9, 37783.6", \
-                        "14339.9, 15662.8, 16938.1, 19164.5, 37800.6" \
+                        "1672.41, 3044.08, 6701.95, 14929.6, 37782.2", \
+                        "1672.47, 3044.83, 6701.89, 14929.7, 37782.1", \
+                        "1673.04, 3043.63, 6701.86, 14929.7, 37781.8", \
+                        "3927.83, 4386.63, 6909.93, 14929.3, 37781.9", \
+                        "14335.8, 15660.2, 16936.2, 19163.1, 37801.2" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "3673.63, 5682.12, 10938.5, 22678.4, 55185.2", \
-                        "4073.95, 6120.82, 11405.7, 23151.7, 55663.6", \
-                        "5880.55, 7957.3, 13301.5, 25097.4, 57639.5", \
-                        "12800.7, 15589.1, 20963.4, 32779.9, 65372", \
-                        "24909.8, 32353.8, 44084.1, 58845.4, 91307.8" \
+                        "3667.67, 5675.36, 10927.4, 22669.2, 55185.3", \
+                        "4063.14, 6111.3, 11395.9, 23144.3, 55636.1", \
+                        "5884.19, 7961.27, 13301.8, 25093.2, 57623.8", \
+                        "12804.4, 15592.3, 20967.1, 32785.9, 65374.1", \
+                        "24915.9, 32358, 44086.9, 58848.1, 91313.5" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "3047.07, 5533.47, 12141, 26973.6, 68138.2", \
-                        "3027.81, 5510.45, 12117.8, 26955.6, 68128.7", \
-                        "3007.21, 5487.43, 12091.7, 26931.9, 68112.7", \
-                        "5591.11, 6918.9, 12251.5, 26908.5, 68093.5", \
-                        "16536.1, 19181.1, 23001.4, 31050, 68074.5" \
+                        "3046.69, 5533.11, 12140.3, 26972.6, 68137.8", \
+                        "3027.04, 5509.67, 12116.9, 26955, 68127.5", \
+                        "3007.35, 5487.51, 12091.6, 26931.4, 68111.8", \
+                        "5587.74, 6916.04, 12251, 26908.3, 68092.9", \
+                        "16531, 19176.8, 22997.9, 31047.6, 68073.8" \
                     );
                 }
             }
@@ -489,22 +489,22 @@ library (rrsrc__ss_025C_0v30) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-6.99924e-05, -6.95174e-05, -6.9437e-05, -6.97598e-05, -7.10626e-05", \
-                        "-7.18857e-05, -7.0287e-05, -6.92902e-05, -6.89821e-05, -6.91819e-05", \
-                        "-7.66808e-05, -7.39977e-05, -7.14063e-05, -6.99628e-05, -6.91151e-05", \
-                        "-8.05356e-05, -7.86118e-05, -7.57722e-05, -7.30313e-05, -7.08645e-05", \
-                        "-7.43205e-05, -7.54841e-05, -7.61084e-05, -7.55369e-05, -7.37483e-05" \
+                        "-7.04218e-05, -7.00403e-05, -7.0254e-05, -7.11003e-05, -7.2706e-05", \
+                        "-7.1865e-05, -7.03644e-05, -6.96233e-05, -6.93581e-05, -6.97902e-05", \
+                        "-7.66679e-05, -7.38942e-05, -7.13841e-05, -6.98851e-05, -6.91978e-05", \
+                        "-8.04888e-05, -7.85854e-05, -7.5734e-05, -7.29793e-05, -7.08221e-05", \
+                        "-7.42923e-05, -7.54556e-05, -7.6088e-05, -7.55116e-05, -7.37114e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("300, 1200, 5000, 20000, 70000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000239822, 0.000240996, 0.000242365, 0.000243546, 0.000245913", \
-                        "0.000236044, 0.000238636, 0.000240941, 0.000242368, 0.000243532", \
-                        "0.000227782, 0.000232044, 0.000236994, 0.000240557, 0.000242698", \
-                        "0.000222905, 0.000225389, 0.000229913, 0.000235144, 0.000239765", \
-                        "0.000232548, 0.000231237, 0.00023051, 0.000231641, 0.000234907" \
+                        "0.000240234, 0.000241365, 0.00024319, 0.000245083, 0.000247473", \
+                        "0.000235523, 0.000238225, 0.000240743, 0.000242368, 0.000243202", \
+                        "0.000227982, 0.000232137, 0.00023694, 0.000240347, 0.000242339", \
+                        "0.000223005, 0.0002255, 0.000230036, 0.0002353, 0.000239675", \
+                        "0.000232611, 0.000231297, 0.00023057, 0.000231707, 0.000234997" \
                     );
                 }
             }

@@ -58,9 +58,9 @@ library (rrsrc__ss_100C_1v60) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.0057188;
-            rise_capacitance : 0.00577008;
-            fall_capacitance : 0.00566753;
+            capacitance : 0.00571909;
+            rise_capacitance : 0.00577121;
+            fall_capacitance : 0.00566697;
         }
         pin (Y) {
             direction : output;
@@ -76,44 +76,44 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0878993, 0.121253, 0.196284, 0.362253, 0.822497", \
-                        "0.105473, 0.137494, 0.214573, 0.381689, 0.842366", \
-                        "0.164379, 0.206662, 0.287464, 0.457231, 0.919555", \
-                        "0.23149, 0.333913, 0.509682, 0.753115, 1.2254", \
-                        "0.152328, 0.377854, 0.770866, 1.32767, 2.25378" \
+                        "0.0878747, 0.121184, 0.196162, 0.362188, 0.822536", \
+                        "0.105532, 0.137494, 0.214524, 0.381567, 0.841772", \
+                        "0.164403, 0.206673, 0.287452, 0.457204, 0.919441", \
+                        "0.231497, 0.333922, 0.509691, 0.753114, 1.22539", \
+                        "0.152252, 0.377769, 0.770811, 1.32767, 2.25376" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0456168, 0.0838033, 0.185186, 0.412932, 1.04531", \
-                        "0.0456254, 0.0838078, 0.185191, 0.412932, 1.04531", \
-                        "0.0641717, 0.0927095, 0.185572, 0.412932, 1.04532", \
-                        "0.139005, 0.205631, 0.319377, 0.493399, 1.05014", \
-                        "0.38967, 0.531086, 0.759391, 1.07927, 1.64719" \
+                        "0.0456705, 0.0838488, 0.185227, 0.412979, 1.04537", \
+                        "0.0456785, 0.083833, 0.185233, 0.412979, 1.04536", \
+                        "0.0642188, 0.0927646, 0.185607, 0.412962, 1.04534", \
+                        "0.139016, 0.205665, 0.319406, 0.49347, 1.0503", \
+                        "0.389823, 0.5312, 0.759458, 1.07932, 1.64731" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.183664, 0.328202, 0.580327, 1.10166, 2.53991", \
-                        "0.208317, 0.328023, 0.586174, 1.11709, 2.55994", \
-                        "0.270326, 0.372332, 0.62958, 1.17281, 2.62752", \
-                        "0.487932, 0.644261, 0.92021, 1.45089, 2.91055", \
-                        "0.968435, 1.25313, 1.79581, 2.62387, 4.15037" \
+                        "0.183238, 0.327906, 0.58002, 1.10151, 2.53988", \
+                        "0.208285, 0.328048, 0.586166, 1.11703, 2.55941", \
+                        "0.270144, 0.3722, 0.629502, 1.17275, 2.62742", \
+                        "0.487825, 0.644173, 0.920196, 1.45083, 2.91048", \
+                        "0.968432, 1.25312, 1.7958, 2.62386, 4.1503" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.144113, 0.266322, 0.594339, 1.33238, 3.38138", \
-                        "0.144012, 0.266291, 0.594105, 1.33204, 3.38122", \
-                        "0.14049, 0.264219, 0.592792, 1.33098, 3.38054", \
-                        "0.260932, 0.386712, 0.631546, 1.3288, 3.37906", \
-                        "0.464857, 0.714797, 1.16993, 1.81046, 3.48129" \
+                        "0.144123, 0.266339, 0.594354, 1.33237, 3.38131", \
+                        "0.144027, 0.266302, 0.594108, 1.33206, 3.38123", \
+                        "0.140477, 0.264196, 0.592787, 1.33098, 3.38053", \
+                        "0.261008, 0.386837, 0.631612, 1.32882, 3.37906", \
+                        "0.464997, 0.714955, 1.17, 1.81056, 3.48138" \
                     );
                 }
             }
@@ -123,22 +123,22 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00370663, -0.00328265, -0.00325949, -0.00321976, -0.00322827", \
-                        "-0.00387199, -0.00357652, -0.00335096, -0.00325514, -0.00320693", \
-                        "-0.00455222, -0.00418055, -0.00372685, -0.00344374, -0.00329089", \
-                        "-0.00478242, -0.00462438, -0.00426745, -0.0038467, -0.00349609", \
-                        "-0.00257764, -0.00283122, -0.00315952, -0.00336361, -0.00336027" \
+                        "-0.00364421, -0.00328619, -0.00325945, -0.00324077, -0.00323674", \
+                        "-0.00387244, -0.00357556, -0.00334997, -0.00325866, -0.00327399", \
+                        "-0.00455543, -0.00418627, -0.00372292, -0.00344028, -0.0032894", \
+                        "-0.00478391, -0.0046259, -0.0042676, -0.00384637, -0.00349472", \
+                        "-0.00257777, -0.00283129, -0.00316002, -0.00336442, -0.00335947" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.00921867, 0.0105018, 0.010982, 0.011062, 0.0111675", \
-                        "0.00930291, 0.0100153, 0.0106118, 0.0108981, 0.0110503", \
-                        "0.0088356, 0.00918057, 0.00978377, 0.0103722, 0.0108079", \
-                        "0.0091585, 0.00918209, 0.00931556, 0.009652, 0.0102316", \
-                        "0.0118723, 0.0116625, 0.0112952, 0.0108601, 0.0104863" \
+                        "0.00925518, 0.0105665, 0.01101, 0.011117, 0.0112081", \
+                        "0.00930486, 0.0100174, 0.0106123, 0.0108977, 0.0111003", \
+                        "0.00883104, 0.00917729, 0.00978409, 0.0103709, 0.0108076", \
+                        "0.00915786, 0.00918185, 0.00931604, 0.00965184, 0.0102303", \
+                        "0.0118729, 0.0116631, 0.0112959, 0.0108606, 0.0104861" \
                     );
                 }
             }
@@ -159,17 +159,17 @@ library (rrsrc__ss_100C_1v60) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00483661;
-            rise_capacitance : 0.00483703;
-            fall_capacitance : 0.00483619;
+            capacitance : 0.00483672;
+            rise_capacitance : 0.00483764;
+            fall_capacitance : 0.00483579;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00475066;
-            rise_capacitance : 0.00475974;
-            fall_capacitance : 0.00474157;
+            capacitance : 0.0047506;
+            rise_capacitance : 0.00475984;
+            fall_capacitance : 0.00474136;
         }
         pin (Y) {
             direction : output;
@@ -185,44 +185,44 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.101606, 0.136483, 0.22472, 0.420138, 0.961851", \
-                        "0.110982, 0.14741, 0.23775, 0.434514, 0.976811", \
-                        "0.155311, 0.201856, 0.295747, 0.495234, 1.03934", \
-                        "0.178169, 0.279748, 0.464332, 0.736132, 1.29012", \
-                        "-0.0353161, 0.170492, 0.549075, 1.11372, 2.10679" \
+                        "0.101629, 0.136439, 0.224635, 0.42009, 0.961868", \
+                        "0.111035, 0.147433, 0.237735, 0.434433, 0.976409", \
+                        "0.155328, 0.20189, 0.295755, 0.495214, 1.03924", \
+                        "0.178161, 0.279735, 0.464326, 0.736129, 1.29011", \
+                        "-0.0353752, 0.170418, 0.549046, 1.11371, 2.10676" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0647964, 0.110118, 0.230362, 0.500377, 1.25004", \
-                        "0.0647798, 0.110116, 0.230359, 0.500378, 1.25005", \
-                        "0.0843551, 0.119705, 0.230719, 0.50038, 1.25004", \
-                        "0.160662, 0.230235, 0.362147, 0.582781, 1.2552", \
-                        "0.423853, 0.56114, 0.797342, 1.15044, 1.83896" \
+                        "0.064799, 0.110152, 0.230393, 0.500414, 1.25009", \
+                        "0.0648154, 0.110152, 0.230393, 0.500389, 1.25007", \
+                        "0.084373, 0.119742, 0.230762, 0.500419, 1.25008", \
+                        "0.16075, 0.23031, 0.362221, 0.582851, 1.25525", \
+                        "0.42397, 0.561148, 0.797437, 1.15056, 1.83911" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.190475, 0.327286, 0.57548, 1.09556, 2.53116", \
-                        "0.211987, 0.327393, 0.585302, 1.11568, 2.55718", \
-                        "0.278787, 0.377356, 0.631032, 1.17264, 2.62621", \
-                        "0.511631, 0.659762, 0.927867, 1.45419, 2.91017", \
-                        "1.10748, 1.36234, 1.86685, 2.66361, 4.1696" \
+                        "0.190184, 0.327298, 0.575322, 1.09502, 2.53118", \
+                        "0.211979, 0.327384, 0.58528, 1.11559, 2.5568", \
+                        "0.278799, 0.377355, 0.631028, 1.17263, 2.6261", \
+                        "0.511627, 0.65976, 0.927865, 1.45418, 2.91015", \
+                        "1.10747, 1.36233, 1.86686, 2.66362, 4.16962" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.156243, 0.279326, 0.607295, 1.34506, 3.39419", \
-                        "0.156242, 0.279326, 0.607329, 1.34512, 3.39435", \
-                        "0.156245, 0.27933, 0.607329, 1.34512, 3.39435", \
-                        "0.288885, 0.403223, 0.64988, 1.34512, 3.39435", \
-                        "0.490638, 0.718297, 1.16086, 1.80583, 3.49515" \
+                        "0.156249, 0.279342, 0.607312, 1.34509, 3.39422", \
+                        "0.156248, 0.279338, 0.607336, 1.34513, 3.39437", \
+                        "0.156264, 0.279344, 0.607342, 1.34513, 3.39437", \
+                        "0.288921, 0.403246, 0.64991, 1.34513, 3.39438", \
+                        "0.490784, 0.71837, 1.16092, 1.80586, 3.49522" \
                     );
                 }
             }
@@ -232,22 +232,22 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00328967, -0.00313877, -0.00311388, -0.00307393, -0.00308403", \
-                        "-0.00362919, -0.00341007, -0.00320953, -0.00311093, -0.0030604", \
-                        "-0.00423978, -0.00393967, -0.00355389, -0.00329223, -0.00314249", \
-                        "-0.00426881, -0.00418214, -0.0039306, -0.00359876, -0.00330559", \
-                        "-0.00125652, -0.00157953, -0.00207035, -0.00250271, -0.00277013" \
+                        "-0.00321968, -0.00312858, -0.00311721, -0.003101, -0.00309313", \
+                        "-0.00363076, -0.00340946, -0.00320846, -0.00311507, -0.00312656", \
+                        "-0.00423899, -0.00394144, -0.0035533, -0.00329035, -0.00314101", \
+                        "-0.00426963, -0.00418185, -0.00393034, -0.0035986, -0.00330534", \
+                        "-0.0012562, -0.00157971, -0.00207046, -0.00250269, -0.00277001" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0092097, 0.0103765, 0.0108202, 0.0109075, 0.0109788", \
-                        "0.00922067, 0.00989836, 0.0105464, 0.0108561, 0.0110047", \
-                        "0.00894693, 0.00923664, 0.00979233, 0.010371, 0.0108016", \
-                        "0.00952063, 0.00949946, 0.0095436, 0.00977328, 0.0102655", \
-                        "0.0129229, 0.0126743, 0.0122279, 0.0116471, 0.011009" \
+                        "0.00925032, 0.010451, 0.010854, 0.0109532, 0.0110225", \
+                        "0.00922371, 0.00989955, 0.0105466, 0.010855, 0.0110578", \
+                        "0.0089468, 0.00923674, 0.00979441, 0.0103707, 0.010801", \
+                        "0.00952055, 0.00950012, 0.00954376, 0.00977344, 0.0102654", \
+                        "0.0129228, 0.0126743, 0.0122279, 0.0116471, 0.011009" \
                     );
                 }
             }
@@ -259,44 +259,44 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.12049, 0.155769, 0.244013, 0.439318, 0.980928", \
-                        "0.134436, 0.171093, 0.261248, 0.45771, 0.99991", \
-                        "0.169412, 0.212546, 0.306568, 0.505883, 1.0498", \
-                        "0.192798, 0.270404, 0.419181, 0.665906, 1.22283", \
-                        "-0.0412706, 0.127481, 0.444472, 0.914959, 1.75903" \
+                        "0.120426, 0.155657, 0.243849, 0.439207, 0.981038", \
+                        "0.134449, 0.171103, 0.261225, 0.457652, 0.999606", \
+                        "0.169473, 0.212555, 0.30658, 0.505877, 1.04982", \
+                        "0.192847, 0.270431, 0.419233, 0.665911, 1.22284", \
+                        "-0.0412582, 0.127483, 0.444462, 0.914955, 1.75902" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0648086, 0.110121, 0.230362, 0.500374, 1.25", \
-                        "0.0648156, 0.110115, 0.230362, 0.500377, 1.25005", \
-                        "0.078338, 0.117119, 0.231165, 0.50038, 1.25004", \
-                        "0.171935, 0.218257, 0.329525, 0.561093, 1.25925", \
-                        "0.500471, 0.571643, 0.731127, 1.01652, 1.68048" \
+                        "0.0648399, 0.110154, 0.230393, 0.500414, 1.24999", \
+                        "0.0648453, 0.110149, 0.230367, 0.500415, 1.25006", \
+                        "0.07837, 0.117168, 0.231196, 0.500419, 1.25011", \
+                        "0.171968, 0.218279, 0.32951, 0.561158, 1.25931", \
+                        "0.500501, 0.571729, 0.731182, 1.01659, 1.6806" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.364526, 0.453699, 0.686333, 1.20471, 2.64135", \
-                        "0.362676, 0.455736, 0.692811, 1.21417, 2.65168", \
-                        "0.416633, 0.510498, 0.752069, 1.27964, 2.72265", \
-                        "0.71653, 0.821465, 1.05476, 1.57649, 3.02036", \
-                        "1.49028, 1.6822, 2.10721, 2.82903, 4.2947" \
+                        "0.364521, 0.453522, 0.686631, 1.2053, 2.64141", \
+                        "0.362634, 0.455698, 0.692783, 1.21407, 2.65097", \
+                        "0.41662, 0.510454, 0.752045, 1.2796, 2.72255", \
+                        "0.716464, 0.821445, 1.05476, 1.57647, 3.02035", \
+                        "1.49031, 1.68222, 2.10722, 2.82898, 4.29469" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.278158, 0.402474, 0.732487, 1.47274, 3.52515", \
-                        "0.278158, 0.402474, 0.732456, 1.47269, 3.52513", \
-                        "0.278157, 0.402471, 0.732455, 1.47269, 3.52511", \
-                        "0.377522, 0.470878, 0.753118, 1.47269, 3.52512", \
-                        "0.678556, 0.872235, 1.26734, 1.88005, 3.6102" \
+                        "0.278202, 0.402539, 0.732574, 1.47278, 3.52516", \
+                        "0.278164, 0.402487, 0.732482, 1.47273, 3.52517", \
+                        "0.278177, 0.402477, 0.732449, 1.47269, 3.52515", \
+                        "0.377529, 0.47091, 0.753172, 1.4727, 3.52513", \
+                        "0.678693, 0.872386, 1.26747, 1.8801, 3.61025" \
                     );
                 }
             }
@@ -306,22 +306,22 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00331699, -0.00313768, -0.00311604, -0.00307915, -0.00309166", \
-                        "-0.00361701, -0.003381, -0.00318884, -0.00310797, -0.00306442", \
-                        "-0.00425197, -0.00393271, -0.00353733, -0.00328279, -0.0031427", \
-                        "-0.00447046, -0.00430939, -0.00398243, -0.00361285, -0.0033093", \
-                        "-0.00182559, -0.00204768, -0.00236764, -0.00263146, -0.00278044" \
+                        "-0.00327974, -0.00316189, -0.00311261, -0.00310096, -0.00309576", \
+                        "-0.00361821, -0.00338004, -0.00318807, -0.00310841, -0.00313094", \
+                        "-0.00425234, -0.0039417, -0.00354024, -0.00328203, -0.00314152", \
+                        "-0.00446928, -0.00431083, -0.00398302, -0.00361192, -0.00330909", \
+                        "-0.00182447, -0.00204707, -0.00236754, -0.0026318, -0.0027798" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0142807, 0.0142914, 0.0143418, 0.0143814, 0.0144922", \
-                        "0.0137492, 0.0138641, 0.0139922, 0.0140827, 0.0141533", \
-                        "0.0131893, 0.0133252, 0.0135581, 0.0137969, 0.0139954", \
-                        "0.0134445, 0.0134348, 0.0134538, 0.0135585, 0.0137796", \
-                        "0.0166585, 0.0164738, 0.0160944, 0.0155506, 0.0148704" \
+                        "0.0143236, 0.0143588, 0.0143842, 0.0144524, 0.0145354", \
+                        "0.0137514, 0.0138645, 0.0139922, 0.0140814, 0.0141986", \
+                        "0.0131895, 0.0133244, 0.0135595, 0.0137959, 0.0139954", \
+                        "0.0134438, 0.0134348, 0.0134541, 0.0135582, 0.0137794", \
+                        "0.0166593, 0.0164748, 0.016096, 0.01555, 0.0148703" \
                     );
                 }
             }
@@ -342,17 +342,17 @@ library (rrsrc__ss_100C_1v60) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00572269;
-            rise_capacitance : 0.00577452;
-            fall_capacitance : 0.00567086;
+            capacitance : 0.00572262;
+            rise_capacitance : 0.00577427;
+            fall_capacitance : 0.00567097;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00597923;
-            rise_capacitance : 0.00603164;
-            fall_capacitance : 0.00592683;
+            capacitance : 0.0059789;
+            rise_capacitance : 0.00603118;
+            fall_capacitance : 0.00592662;
         }
         pin (Y) {
             direction : output;
@@ -368,44 +368,44 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.123407, 0.161324, 0.247933, 0.424207, 0.892645", \
-                        "0.141803, 0.179101, 0.265127, 0.441225, 0.909554", \
-                        "0.220529, 0.254576, 0.338934, 0.514886, 0.983491", \
-                        "0.410577, 0.476969, 0.610359, 0.820502, 1.28916", \
-                        "0.571947, 0.718029, 1.01994, 1.50012, 2.35844" \
+                        "0.12334, 0.161246, 0.247807, 0.424182, 0.892667", \
+                        "0.141781, 0.179066, 0.265067, 0.441111, 0.909006", \
+                        "0.220538, 0.254581, 0.338924, 0.51485, 0.983372", \
+                        "0.41052, 0.476952, 0.610343, 0.820489, 1.28914", \
+                        "0.571874, 0.71794, 1.01987, 1.50008, 2.3584" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.116206, 0.15462, 0.255187, 0.48065, 1.10999", \
-                        "0.112204, 0.151339, 0.253342, 0.480069, 1.10996", \
-                        "0.110564, 0.147144, 0.249857, 0.479146, 1.1099", \
-                        "0.217895, 0.266341, 0.363771, 0.537639, 1.11151", \
-                        "0.537652, 0.641115, 0.835532, 1.13246, 1.68258" \
+                        "0.116285, 0.154692, 0.255256, 0.480679, 1.11007", \
+                        "0.112211, 0.151364, 0.253387, 0.480088, 1.11004", \
+                        "0.110601, 0.147178, 0.249894, 0.47918, 1.10997", \
+                        "0.217973, 0.266429, 0.36385, 0.537722, 1.11165", \
+                        "0.537863, 0.641271, 0.835629, 1.13256, 1.68274" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.59097, 0.845801, 1.34738, 2.4074, 5.33453", \
-                        "0.601407, 0.836736, 1.34607, 2.42064, 5.35549", \
-                        "0.637369, 0.844955, 1.36124, 2.45948, 5.4162", \
-                        "0.80672, 1.0211, 1.51866, 2.61162, 5.58933", \
-                        "1.25116, 1.55548, 2.21076, 3.4005, 6.31807" \
+                        "0.590732, 0.845364, 1.34669, 2.40718, 5.33441", \
+                        "0.60119, 0.836784, 1.34609, 2.42055, 5.3549", \
+                        "0.637291, 0.844989, 1.36125, 2.45945, 5.41614", \
+                        "0.806756, 1.02112, 1.51874, 2.61176, 5.58934", \
+                        "1.2511, 1.55544, 2.21077, 3.40054, 6.31825" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.459847, 0.703885, 1.36727, 2.85615, 6.98507", \
-                        "0.455798, 0.703458, 1.36706, 2.85588, 6.9849", \
-                        "0.454548, 0.702594, 1.3661, 2.85494, 6.9843", \
-                        "0.535966, 0.742514, 1.36603, 2.8526, 6.98282", \
-                        "0.948618, 1.19292, 1.79531, 3.05533, 6.98281" \
+                        "0.459832, 0.703949, 1.36733, 2.8562, 6.98454", \
+                        "0.455786, 0.703504, 1.3671, 2.8559, 6.98479", \
+                        "0.454547, 0.702631, 1.36613, 2.85497, 6.98435", \
+                        "0.536061, 0.742575, 1.36607, 2.85265, 6.98287", \
+                        "0.948928, 1.1937, 1.79543, 3.05541, 6.98288" \
                     );
                 }
             }
@@ -415,22 +415,22 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00180266, -0.00178258, -0.00181861, -0.00180712, -0.00185707", \
-                        "-0.00201431, -0.00201049, -0.00200417, -0.00199366, -0.00198595", \
-                        "-0.00242969, -0.00239432, -0.00234846, -0.00231258, -0.00228357", \
-                        "-0.00291424, -0.00284459, -0.00272437, -0.00260073, -0.00249802", \
-                        "-0.00184011, -0.00192797, -0.00205921, -0.0021697, -0.00225457" \
+                        "-0.00177421, -0.00175834, -0.00183013, -0.001862, -0.00188903", \
+                        "-0.00201725, -0.00201052, -0.00200265, -0.00199907, -0.00201059", \
+                        "-0.00242966, -0.00239618, -0.00235019, -0.00231293, -0.00228215", \
+                        "-0.00291416, -0.00284521, -0.00272477, -0.00260001, -0.0024963", \
+                        "-0.00184011, -0.00192779, -0.00205946, -0.00216972, -0.00225438" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0150577, 0.0157785, 0.0161066, 0.0160037, 0.0152456", \
-                        "0.0148238, 0.0154279, 0.0158141, 0.0158661, 0.0151083", \
-                        "0.0143027, 0.0146065, 0.0150789, 0.0154117, 0.0149278", \
-                        "0.0138586, 0.0139983, 0.0142768, 0.0146039, 0.0144487", \
-                        "0.0157594, 0.0156122, 0.0153715, 0.0151022, 0.0145412" \
+                        "0.0151367, 0.0158964, 0.0161268, 0.0160712, 0.0153259", \
+                        "0.0148252, 0.0154332, 0.0158169, 0.0158624, 0.0152366", \
+                        "0.0143017, 0.0146065, 0.015081, 0.0154109, 0.0149372", \
+                        "0.0138587, 0.0139986, 0.0142776, 0.0146057, 0.0144489", \
+                        "0.0157605, 0.0156152, 0.0153712, 0.0151031, 0.0145437" \
                     );
                 }
             }
@@ -442,44 +442,44 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.100453, 0.133723, 0.208789, 0.374765, 0.834991", \
-                        "0.120814, 0.153114, 0.230136, 0.397332, 0.858066", \
-                        "0.19026, 0.226756, 0.307013, 0.476859, 0.939317", \
-                        "0.288751, 0.380226, 0.544061, 0.777386, 1.24721", \
-                        "0.218954, 0.430013, 0.815007, 1.36722, 2.28399" \
+                        "0.100404, 0.133641, 0.208615, 0.374671, 0.835049", \
+                        "0.120799, 0.153103, 0.230072, 0.397188, 0.857446", \
+                        "0.190266, 0.226749, 0.307008, 0.476827, 0.939197", \
+                        "0.288736, 0.380209, 0.544046, 0.777378, 1.2472", \
+                        "0.218944, 0.43, 0.814991, 1.36719, 2.28399" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0558276, 0.0934741, 0.194626, 0.422289, 1.05465", \
-                        "0.0555888, 0.0933599, 0.194583, 0.422279, 1.05464", \
-                        "0.0661503, 0.0971252, 0.19461, 0.422271, 1.05465", \
-                        "0.147863, 0.205858, 0.314785, 0.490788, 1.05759", \
-                        "0.403442, 0.533499, 0.754346, 1.07021, 1.63813" \
+                        "0.0558505, 0.0935178, 0.194665, 0.422314, 1.05466", \
+                        "0.0556406, 0.0933842, 0.194623, 0.422325, 1.05471", \
+                        "0.0661964, 0.097168, 0.194654, 0.422318, 1.05472", \
+                        "0.147929, 0.205936, 0.314853, 0.490872, 1.05775", \
+                        "0.403581, 0.533592, 0.754364, 1.07033, 1.6382" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.467256, 0.726932, 1.23774, 2.29947, 5.22712", \
-                        "0.467286, 0.703768, 1.22329, 2.30315, 5.24036", \
-                        "0.47178, 0.68208, 1.20769, 2.31516, 5.2781", \
-                        "0.71702, 0.921735, 1.40795, 2.49608, 5.47477", \
-                        "1.33889, 1.69272, 2.41567, 3.59289, 6.49729" \
+                        "0.467165, 0.726647, 1.23725, 2.29919, 5.22707", \
+                        "0.467231, 0.703814, 1.22331, 2.30317, 5.2401", \
+                        "0.471644, 0.682062, 1.20771, 2.31518, 5.27806", \
+                        "0.71691, 0.921753, 1.40791, 2.49606, 5.47478", \
+                        "1.33894, 1.69259, 2.41553, 3.59282, 6.49731" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.458612, 0.704284, 1.36789, 2.85648, 6.98512", \
-                        "0.455556, 0.704351, 1.36783, 2.85624, 6.98497", \
-                        "0.452948, 0.703198, 1.36693, 2.85533, 6.98436", \
-                        "0.530573, 0.733722, 1.36172, 2.85227, 6.98263", \
-                        "0.73099, 1.09987, 1.82807, 3.04285, 6.97951" \
+                        "0.458657, 0.704353, 1.36797, 2.85652, 6.98495", \
+                        "0.455563, 0.704401, 1.36787, 2.85626, 6.98501", \
+                        "0.452943, 0.70323, 1.36696, 2.85536, 6.9844", \
+                        "0.530629, 0.733785, 1.36178, 2.8523, 6.98269", \
+                        "0.731073, 1.09995, 1.82827, 3.04305, 6.97957" \
                     );
                 }
             }
@@ -489,22 +489,22 @@ library (rrsrc__ss_100C_1v60) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00350533, -0.00311924, -0.0030591, -0.00307048, -0.00311508", \
-                        "-0.00348373, -0.00318132, -0.00296179, -0.00286404, -0.00282031", \
-                        "-0.00389052, -0.00351035, -0.00305397, -0.00276759, -0.00260871", \
-                        "-0.00427811, -0.00402093, -0.00353579, -0.00304303, -0.00266733", \
-                        "-0.00290485, -0.00300874, -0.00307227, -0.00295191, -0.00266215" \
+                        "-0.00351402, -0.00311745, -0.00309701, -0.00311456, -0.00313183", \
+                        "-0.00347429, -0.00317976, -0.00296152, -0.00286759, -0.00282082", \
+                        "-0.00389057, -0.00351141, -0.00305506, -0.00276819, -0.00261279", \
+                        "-0.00427718, -0.00402094, -0.00353531, -0.00304317, -0.00266768", \
+                        "-0.00290596, -0.00300977, -0.00307302, -0.00295174, -0.00266226" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.06, 0.25, 1, 4");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0109402, 0.0117214, 0.012138, 0.0120624, 0.0112899", \
-                        "0.010678, 0.011299, 0.0117978, 0.0119126, 0.0112095", \
-                        "0.0100263, 0.0103649, 0.01094, 0.0113848, 0.0109943", \
-                        "0.0100726, 0.0101329, 0.0103131, 0.010598, 0.0104757", \
-                        "0.0122254, 0.0120747, 0.0118083, 0.0114636, 0.0107448" \
+                        "0.0109251, 0.0117167, 0.0121585, 0.0120982, 0.0113118", \
+                        "0.0106777, 0.0112982, 0.0117954, 0.0119118, 0.0112196", \
+                        "0.0100242, 0.0103639, 0.0109413, 0.011384, 0.0109932", \
+                        "0.0100709, 0.0101329, 0.0103126, 0.0105977, 0.0104754", \
+                        "0.012226, 0.0120741, 0.0118069, 0.0114626, 0.0107448" \
                     );
                 }
             }

@@ -58,9 +58,9 @@ library (rrsrc__tt_025C_0v30) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00313465;
-            rise_capacitance : 0.00314827;
-            fall_capacitance : 0.00312103;
+            capacitance : 0.00313619;
+            rise_capacitance : 0.00315118;
+            fall_capacitance : 0.00312119;
         }
         pin (Y) {
             direction : output;
@@ -76,44 +76,44 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "607.865, 992.582, 1992.83, 4227.99, 10430.1", \
-                        "780.303, 1166.31, 2173.25, 4415.06, 10620.2", \
-                        "1467.85, 1850.73, 2856.92, 5103.64, 11318.9", \
-                        "3521.22, 4085.36, 5088.63, 7329.73, 13547", \
-                        "7848.03, 9285.05, 11341.7, 13765.8, 19955.4" \
+                        "605.421, 989.916, 1986.8, 4224.91, 10430.1", \
+                        "779.489, 1165.31, 2171.49, 4410.76, 10612", \
+                        "1468.12, 1850.78, 2856.69, 5102.65, 11314.5", \
+                        "3520.89, 4085.36, 5089.01, 7331.34, 13548.9", \
+                        "7848.05, 9285.1, 11341.9, 13766.6, 19958.1" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "429.362, 892.931, 2129.16, 4910.15, 12634.6", \
-                        "429.385, 892.865, 2129.13, 4910.14, 12634.6", \
-                        "430.673, 892.991, 2129.13, 4910.16, 12634.6", \
-                        "978.292, 1164.89, 2141.48, 4910.12, 12634.6", \
-                        "2705.32, 3182.92, 3623.38, 5233.3, 12634.5" \
+                        "429.583, 893.145, 2128.59, 4909.7, 12634.1", \
+                        "429.879, 893.17, 2128.6, 4909.72, 12634.1", \
+                        "431.213, 893.214, 2128.53, 4909.71, 12634", \
+                        "979.202, 1165.59, 2141.05, 4909.54, 12634", \
+                        "2703.36, 3182.15, 3623.51, 5233.07, 12633.8" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "136.478, 196.867, 354.628, 707.496, 1686.51", \
-                        "305.13, 370.792, 529.437, 883.051, 1861.93", \
-                        "646.093, 864.225, 1152.58, 1517.91, 2498.64", \
-                        "839.508, 1485.57, 2369.94, 3314.55, 4517.38", \
-                        "-265.464, 1245.88, 3509.26, 6068.34, 9288.54" \
+                        "135.077, 195.169, 350.099, 704.307, 1686.5", \
+                        "304.134, 370.337, 528.481, 880.114, 1854.96", \
+                        "646.211, 863.612, 1151.14, 1517.03, 2495.54", \
+                        "839.007, 1486.66, 2370.97, 3315.39, 4514.6", \
+                        "-263.163, 1247.4, 3510.18, 6069.11, 9288.91" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "70.9167, 148.192, 354.725, 818.687, 2105.9", \
-                        "100.008, 155.248, 353.82, 817.512, 2104.78", \
-                        "366.237, 426.166, 503.51, 838.03, 2103.83", \
-                        "1146.46, 1345.28, 1540.07, 1700.26, 2326.23", \
-                        "2820.99, 3507.57, 4217.01, 4732.98, 5190.76" \
+                        "73.0695, 149.008, 354.876, 819.546, 2107.05", \
+                        "101.39, 157.739, 354.812, 818.434, 2105.11", \
+                        "367.363, 427.749, 505.448, 839.511, 2103.92", \
+                        "1147.53, 1344.38, 1539.57, 1700.42, 2330.4", \
+                        "2819.06, 3506.14, 4215.61, 4732.14, 5192.55" \
                     );
                 }
             }
@@ -123,22 +123,22 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-7.37173e-05, -7.13161e-05, -6.95768e-05, -6.83575e-05, -6.652e-05", \
-                        "-7.73832e-05, -7.47132e-05, -7.16124e-05, -6.89e-05, -6.53921e-05", \
-                        "-8.03953e-05, -7.82937e-05, -7.53599e-05, -7.19242e-05, -6.68822e-05", \
-                        "-7.87292e-05, -7.84034e-05, -7.71908e-05, -7.47595e-05, -6.97546e-05", \
-                        "-5.47012e-05, -5.97697e-05, -6.5411e-05, -6.91353e-05, -6.90184e-05" \
+                        "-7.40839e-05, -7.18107e-05, -7.02355e-05, -6.9515e-05, -6.83569e-05", \
+                        "-7.72866e-05, -7.4689e-05, -7.16299e-05, -6.91129e-05, -6.59401e-05", \
+                        "-8.04527e-05, -7.82555e-05, -7.54084e-05, -7.19481e-05, -6.6844e-05", \
+                        "-7.86973e-05, -7.83509e-05, -7.71656e-05, -7.47474e-05, -6.97643e-05", \
+                        "-5.46726e-05, -5.97457e-05, -6.53904e-05, -6.91087e-05, -6.89907e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000193355, 0.000194693, 0.000195011, 0.000195157, 0.000197432", \
-                        "0.000188815, 0.000191828, 0.000193931, 0.000194466, 0.000192901", \
-                        "0.000184023, 0.000187163, 0.00019057, 0.000192564, 0.000192213", \
-                        "0.000186856, 0.000186295, 0.000187004, 0.000188565, 0.000189103", \
-                        "0.000213338, 0.000207117, 0.000198702, 0.000191424, 0.000185447" \
+                        "0.000194229, 0.000194259, 0.000190859, 0.000198066, 0.000199172", \
+                        "0.000187961, 0.000191324, 0.000192411, 0.000193169, 0.000188256", \
+                        "0.000184051, 0.000186945, 0.000189728, 0.000191562, 0.000189335", \
+                        "0.000186853, 0.00018645, 0.000187187, 0.000188193, 0.000187756", \
+                        "0.000213411, 0.000207182, 0.000198792, 0.000191562, 0.000185746" \
                     );
                 }
             }
@@ -159,17 +159,17 @@ library (rrsrc__tt_025C_0v30) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00262603;
-            rise_capacitance : 0.00262449;
-            fall_capacitance : 0.00262758;
+            capacitance : 0.0026274;
+            rise_capacitance : 0.00262742;
+            fall_capacitance : 0.00262737;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00253865;
-            rise_capacitance : 0.00254216;
-            fall_capacitance : 0.00253515;
+            capacitance : 0.00253846;
+            rise_capacitance : 0.00254335;
+            fall_capacitance : 0.00253357;
         }
         pin (Y) {
             direction : output;
@@ -185,44 +185,44 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "529.913, 869.457, 1748.88, 3710.87, 9151.7", \
-                        "672.868, 1013.47, 1900.08, 3869.63, 9315.27", \
-                        "1291.29, 1622.64, 2503.84, 4475.94, 9930.48", \
-                        "2939.98, 3536.04, 4505.84, 6458.81, 11904.3", \
-                        "6330.43, 7587.46, 9632.57, 12234.4, 17623" \
+                        "528.528, 867.909, 1745.41, 3708.27, 9151.68", \
+                        "672.413, 1013.01, 1899.17, 3867.22, 9308.31", \
+                        "1291.1, 1622.31, 2503.41, 4475.3, 9928.02", \
+                        "2940.26, 3536.41, 4506.27, 6458.29, 11903.4", \
+                        "6330.73, 7587.79, 9632.85, 12234.8, 17624.5" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "442.107, 847.714, 1929.12, 4362.48, 11121.1", \
-                        "442.051, 847.744, 1929.13, 4362.45, 11121.1", \
-                        "498.51, 850.679, 1929.09, 4362.45, 11121.1", \
-                        "1198.95, 1415.44, 2089.54, 4362.41, 11121.1", \
-                        "2774.91, 3334.57, 4091.15, 5314.06, 11130.6" \
+                        "442.509, 847.893, 1928.89, 4361.96, 11120.4", \
+                        "442.544, 847.831, 1928.82, 4361.93, 11120.5", \
+                        "499.51, 850.684, 1928.86, 4361.88, 11120.5", \
+                        "1198.8, 1415.38, 2089.25, 4361.81, 11120.3", \
+                        "2773.58, 3333.53, 4090.13, 5312.97, 11130.4" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "149.102, 209.21, 366.278, 717.767, 1693.79", \
-                        "316.841, 380.112, 538.692, 891.651, 1868.39", \
-                        "676.499, 879.008, 1159.12, 1523.54, 2502.96", \
-                        "959.071, 1541.73, 2387.37, 3319.1, 4517.14", \
-                        "298.124, 1584.5, 3647.88, 6105.19, 9287.04" \
+                        "147.794, 207.333, 361.88, 714.532, 1693.87", \
+                        "315.703, 379.672, 537.753, 888.733, 1861.53", \
+                        "676.174, 878.403, 1158.9, 1522.73, 2499.9", \
+                        "958.313, 1541.28, 2387.14, 3318.29, 4515.55", \
+                        "299.714, 1585.6, 3648.69, 6106.3, 9288.72" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "82.5268, 159.363, 365.053, 827.732, 2113.2", \
-                        "108.149, 165.391, 364.943, 827.728, 2113.31", \
-                        "399.095, 447.785, 516.476, 849.176, 2113.41", \
-                        "1206.09, 1389.84, 1575.15, 1723.53, 2341.71", \
-                        "2806.58, 3440.27, 4179.84, 4746.41, 5222.35" \
+                        "82.9093, 160.524, 365.892, 828.543, 2114.07", \
+                        "110.085, 167.306, 365.892, 828.709, 2114.12", \
+                        "399.663, 448.623, 517.678, 850.542, 2113.81", \
+                        "1207.4, 1390.78, 1576.15, 1725.52, 2344.63", \
+                        "2804.66, 3438.94, 4178.73, 4745.27, 5222.44" \
                     );
                 }
             }
@@ -232,22 +232,22 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-6.80698e-05, -6.50905e-05, -6.2638e-05, -6.04942e-05, -5.65468e-05", \
-                        "-7.28205e-05, -6.96061e-05, -6.54749e-05, -6.14687e-05, -5.561e-05", \
-                        "-7.42257e-05, -7.27391e-05, -6.96603e-05, -6.5152e-05, -5.75709e-05", \
-                        "-6.35134e-05, -6.5447e-05, -6.68833e-05, -6.59036e-05, -6.00337e-05", \
-                        "-1.83206e-05, -2.56677e-05, -3.60634e-05, -4.56095e-05, -5.11686e-05" \
+                        "-6.84551e-05, -6.56328e-05, -6.33715e-05, -6.16605e-05, -5.83579e-05", \
+                        "-7.28074e-05, -6.95754e-05, -6.54535e-05, -6.16582e-05, -5.61537e-05", \
+                        "-7.43626e-05, -7.27149e-05, -6.96875e-05, -6.51364e-05, -5.75508e-05", \
+                        "-6.34857e-05, -6.53859e-05, -6.68535e-05, -6.59277e-05, -6.00452e-05", \
+                        "-1.82971e-05, -2.5646e-05, -3.60458e-05, -4.5584e-05, -5.11303e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000197402, 0.000198972, 0.000198861, 0.000197982, 0.000198058", \
-                        "0.000192454, 0.000195653, 0.000197702, 0.000197337, 0.000193707", \
-                        "0.000188995, 0.000190623, 0.000192898, 0.000194286, 0.000192122", \
-                        "0.000197679, 0.000194628, 0.000191387, 0.000189305, 0.000186477", \
-                        "0.00024092, 0.000231487, 0.000216611, 0.000200403, 0.000183563" \
+                        "0.000197858, 0.000198483, 0.000194805, 0.000200875, 0.000199737", \
+                        "0.000190974, 0.000195044, 0.000196198, 0.000196057, 0.000189127", \
+                        "0.000189009, 0.000190494, 0.000192413, 0.000193373, 0.000189217", \
+                        "0.000197651, 0.000194592, 0.000191345, 0.000188722, 0.000185309", \
+                        "0.000240971, 0.000231536, 0.000216685, 0.000200555, 0.00018407" \
                     );
                 }
             }
@@ -259,44 +259,44 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "633.404, 964.279, 1837.6, 3796.44, 9235.74", \
-                        "817.312, 1149.02, 2025.63, 3988.16, 9428.68", \
-                        "1494.97, 1825.65, 2701.89, 4666.85, 10114.1", \
-                        "3308.74, 3809.28, 4728.04, 6689.71, 12136.9", \
-                        "6764.82, 7978.95, 9937.39, 12458.4, 17887.7" \
+                        "631.211, 961.716, 1831.59, 3793.6, 9237.09", \
+                        "816.789, 1148.36, 2024.4, 3984.47, 9421.58", \
+                        "1495.13, 1825.7, 2701.91, 4666.62, 10112", \
+                        "3307.18, 3808.02, 4727.42, 6690.57, 12137.4", \
+                        "6764.34, 7978.6, 9936.97, 12458.2, 17888.1" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "442.073, 847.745, 1929.14, 4362.47, 11121.1", \
-                        "442.071, 847.69, 1929.12, 4362.47, 11121.1", \
-                        "442.846, 847.691, 1929.07, 4362.43, 11121.1", \
-                        "873.009, 1149.37, 1994.58, 4362.42, 11121.1", \
-                        "2528.76, 3000.82, 3731.83, 5102.68, 11121.7" \
+                        "442.413, 847.843, 1928.86, 4361.95, 11120.6", \
+                        "442.661, 847.943, 1928.89, 4361.93, 11120.5", \
+                        "443.544, 847.867, 1928.87, 4361.9, 11120.4", \
+                        "874.215, 1150.4, 1994.92, 4361.73, 11120.5", \
+                        "2524.84, 3000.95, 3731.27, 5101.82, 11120.8" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "161.991, 224.027, 384.306, 738.934, 1718.36", \
-                        "334.111, 395.761, 556.679, 912.502, 1892.39", \
-                        "766.682, 932.522, 1184.59, 1544.95, 2527.2", \
-                        "1260.49, 1737.08, 2488.59, 3367.47, 4543.25", \
-                        "978.761, 2075.2, 3937.6, 6257.11, 9351.78" \
+                        "160.358, 222.182, 379.76, 735.745, 1718.58", \
+                        "333.71, 395.279, 555.555, 909.542, 1885.46", \
+                        "765.322, 931.51, 1183.42, 1544.35, 2524.18", \
+                        "1261.49, 1737.63, 2488.8, 3367.67, 4540.5", \
+                        "983.98, 2078.68, 3939.72, 6258.74, 9354.02" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "95.53, 173.876, 381.62, 846.875, 2135.96", \
-                        "109.182, 176.359, 381.541, 846.955, 2135.96", \
-                        "361.974, 424.021, 512.217, 864.33, 2135.76", \
-                        "1123.64, 1320.19, 1534.15, 1705.16, 2353.01", \
-                        "2737.24, 3352.86, 4100.2, 4696.2, 5203.15" \
+                        "97.4461, 174.514, 382.201, 847.561, 2136.71", \
+                        "110.499, 177.243, 382.276, 847.211, 2137.56", \
+                        "363.715, 425.107, 514.313, 864.902, 2137.44", \
+                        "1122.24, 1318.92, 1532.88, 1704.4, 2356.22", \
+                        "2738.51, 3353.02, 4099.83, 4695.98, 5203.21" \
                     );
                 }
             }
@@ -306,22 +306,22 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-6.44204e-05, -6.32511e-05, -6.19881e-05, -6.03956e-05, -5.6646e-05", \
-                        "-6.62443e-05, -6.48953e-05, -6.28735e-05, -6.02712e-05, -5.52972e-05", \
-                        "-6.78798e-05, -6.67607e-05, -6.48306e-05, -6.19277e-05, -5.60225e-05", \
-                        "-6.67182e-05, -6.62643e-05, -6.53276e-05, -6.32e-05, -5.7551e-05", \
-                        "-4.05992e-05, -4.48621e-05, -4.99898e-05, -5.37701e-05, -5.39203e-05" \
+                        "-6.48269e-05, -6.37999e-05, -6.26661e-05, -6.14306e-05, -5.84872e-05", \
+                        "-6.61753e-05, -6.47864e-05, -6.27926e-05, -6.05012e-05, -5.58397e-05", \
+                        "-6.79632e-05, -6.66959e-05, -6.48539e-05, -6.19392e-05, -5.6093e-05", \
+                        "-6.66677e-05, -6.61952e-05, -6.52996e-05, -6.31888e-05, -5.7565e-05", \
+                        "-4.05371e-05, -4.48101e-05, -4.99439e-05, -5.37281e-05, -5.38738e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000251135, 0.000251851, 0.000251938, 0.000252065, 0.000253497", \
-                        "0.000248344, 0.00024949, 0.000250719, 0.000251028, 0.000248487", \
-                        "0.000245435, 0.000246443, 0.000247768, 0.000248739, 0.000247173", \
-                        "0.000251628, 0.000249838, 0.000247713, 0.00024612, 0.000243266", \
-                        "0.000290112, 0.000283215, 0.000271384, 0.000257481, 0.000241591" \
+                        "0.000250989, 0.000251151, 0.00024775, 0.000254793, 0.000254937", \
+                        "0.000247227, 0.000248882, 0.000249215, 0.000249562, 0.000243547", \
+                        "0.000245157, 0.000246135, 0.000247104, 0.000247758, 0.000244027", \
+                        "0.000251809, 0.00024999, 0.000247754, 0.00024534, 0.00024144", \
+                        "0.000290404, 0.000283483, 0.000271696, 0.000257884, 0.000242488" \
                     );
                 }
             }
@@ -342,17 +342,17 @@ library (rrsrc__tt_025C_0v30) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00313845;
-            rise_capacitance : 0.0031524;
-            fall_capacitance : 0.00312449;
+            capacitance : 0.00314053;
+            rise_capacitance : 0.00315553;
+            fall_capacitance : 0.00312554;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00339495;
-            rise_capacitance : 0.0034085;
-            fall_capacitance : 0.0033814;
+            capacitance : 0.0033973;
+            rise_capacitance : 0.00341167;
+            fall_capacitance : 0.00338293;
         }
         pin (Y) {
             direction : output;
@@ -368,44 +368,44 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "791.138, 1172.3, 2171.34, 4406.74, 10608.6", \
-                        "966.873, 1351.51, 2356.31, 4596.56, 10799.7", \
-                        "1654.48, 2037.32, 3043.58, 5289.32, 11501.4", \
-                        "3842.54, 4276.34, 5275.45, 7517.31, 13733", \
-                        "8656.99, 9800.35, 11606.8, 13951.6, 20141.7" \
+                        "788.565, 1169.33, 2166.09, 4404.26, 10609", \
+                        "965.851, 1350.22, 2355.19, 4592.6, 10791.9", \
+                        "1654.38, 2037.17, 3043.97, 5288.84, 11497.4", \
+                        "3843.32, 4277.14, 5276.4, 7519.38, 13735.3", \
+                        "8658.41, 9801.22, 11607.4, 13952.8, 20144.8" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "617.086, 1085.66, 2328.32, 5114.4, 12842.2", \
-                        "617.065, 1085.67, 2328.32, 5114.41, 12842.2", \
-                        "617.151, 1085.76, 2328.3, 5114.4, 12842.1", \
-                        "1000.39, 1259, 2330.58, 5114.39, 12842.2", \
-                        "2845.53, 3223.26, 3642.21, 5387.96, 12842.1" \
+                        "617.09, 1086.45, 2328.15, 5114.2, 12841.9", \
+                        "617.154, 1086.48, 2328.14, 5114.22, 12841.9", \
+                        "617.317, 1086.58, 2328.1, 5114.16, 12841.9", \
+                        "1001.23, 1260, 2330.63, 5114.19, 12841.7", \
+                        "2844.54, 3223.14, 3642.24, 5387.91, 12841.8" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "276.443, 403.293, 737.433, 1485.18, 3556.75", \
-                        "427.777, 556.665, 892.158, 1640.57, 3713.15", \
-                        "859.012, 1067.25, 1431.17, 2181.85, 4256.27", \
-                        "1303.2, 1879.45, 2770.13, 3870.94, 5971.48", \
-                        "641.606, 2015.99, 4228.53, 6905.61, 10626.8" \
+                        "274.758, 401.774, 732.943, 1481.83, 3556.72", \
+                        "427.552, 556.353, 891.439, 1638.87, 3707.19", \
+                        "858.733, 1066.81, 1430.69, 2181.37, 4254.44", \
+                        "1303.32, 1879.64, 2770.47, 3870.8, 5969.68", \
+                        "643.641, 2017.45, 4229.58, 6905.83, 10627.1" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "189.123, 348.937, 773.621, 1727.24, 4373", \
-                        "188.191, 347.296, 771.316, 1724.86, 4371.24", \
-                        "386.118, 486.402, 804.991, 1723.02, 4369.22", \
-                        "1178.23, 1366.74, 1657.42, 2155.23, 4385.45", \
-                        "3071.2, 3601.49, 4285.79, 4998.26, 6214.48" \
+                        "189.94, 349.465, 774.103, 1727.34, 4372.26", \
+                        "189.069, 347.883, 771.854, 1725.2, 4370.7", \
+                        "386.492, 486.826, 805.817, 1723.2, 4368.92", \
+                        "1179.55, 1367.33, 1658.03, 2156.41, 4385.39", \
+                        "3068.43, 3599.53, 4284.31, 4998.49, 6214.51" \
                     );
                 }
             }
@@ -415,22 +415,22 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-4.96639e-05, -4.86967e-05, -4.78813e-05, -4.70426e-05, -4.53723e-05", \
-                        "-5.27021e-05, -5.10654e-05, -4.90429e-05, -4.70461e-05, -4.40349e-05", \
-                        "-5.57435e-05, -5.43888e-05, -5.21312e-05, -4.93029e-05, -4.49826e-05", \
-                        "-5.51896e-05, -5.49007e-05, -5.39042e-05, -5.17841e-05, -4.72051e-05", \
-                        "-3.50919e-05, -3.85661e-05, -4.30997e-05, -4.64602e-05, -4.64162e-05" \
+                        "-5.00863e-05, -4.92327e-05, -4.84795e-05, -4.81383e-05, -4.72092e-05", \
+                        "-5.26245e-05, -5.10552e-05, -4.90088e-05, -4.7256e-05, -4.46262e-05", \
+                        "-5.58474e-05, -5.43757e-05, -5.21272e-05, -4.92863e-05, -4.49199e-05", \
+                        "-5.50904e-05, -5.47934e-05, -5.38304e-05, -5.17297e-05, -4.71825e-05", \
+                        "-3.5042e-05, -3.85138e-05, -4.30509e-05, -4.63968e-05, -4.63557e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000232516, 0.000233582, 0.000234216, 0.000235231, 0.0002353", \
-                        "0.000228754, 0.000230942, 0.000232787, 0.000233516, 0.000231878", \
-                        "0.000222482, 0.000225586, 0.000229206, 0.000231398, 0.000231429", \
-                        "0.000221322, 0.00022204, 0.000224161, 0.000226678, 0.000227865", \
-                        "0.000242758, 0.000238146, 0.000231942, 0.00022689, 0.000222767" \
+                        "0.000233083, 0.000233832, 0.000232941, 0.000236034, 0.00023668", \
+                        "0.000228523, 0.000230687, 0.000232277, 0.000232488, 0.000228132", \
+                        "0.000222538, 0.000225367, 0.000228987, 0.000231197, 0.000230411", \
+                        "0.000221426, 0.000222127, 0.000224302, 0.000226534, 0.000227416", \
+                        "0.000242772, 0.000238157, 0.000232025, 0.000226973, 0.000222617" \
                     );
                 }
             }
@@ -442,44 +442,44 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "758.082, 1146.15, 2148.61, 4384.31, 10586", \
-                        "918.128, 1310.57, 2324.28, 4569.57, 10775.3", \
-                        "1594.23, 1981.74, 2995.82, 5250.56, 11470.8", \
-                        "3735.29, 4213.91, 5215.96, 7463.9, 13689.9", \
-                        "8344.99, 9603.52, 11512.3, 13889.4, 20085.7" \
+                        "755.947, 1143.74, 2142.78, 4381.39, 10586", \
+                        "917.275, 1309.65, 2322.57, 4565.32, 10767.3", \
+                        "1594.55, 1981.77, 2995.61, 5249.57, 11466.4", \
+                        "3735.04, 4214.02, 5216.29, 7465.5, 13691.9", \
+                        "8344.95, 9603.53, 11512.4, 13890.1, 20088.4" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "551.366, 1014.81, 2251.03, 5031.61, 12754.9", \
-                        "551.411, 1014.8, 2251.01, 5031.61, 12754.8", \
-                        "551.458, 1014.75, 2250.99, 5031.57, 12754.9", \
-                        "1003.81, 1217.18, 2254.48, 5031.56, 12754.9", \
-                        "2854.07, 3230.38, 3627.46, 5317.53, 12754.8" \
+                        "551.405, 1014.94, 2250.44, 5031.07, 12754.3", \
+                        "551.47, 1014.96, 2250.38, 5031.14, 12754.3", \
+                        "551.407, 1014.98, 2250.35, 5031.07, 12754.3", \
+                        "1004.68, 1218, 2254.06, 5031.02, 12754.3", \
+                        "2852.34, 3229.44, 3627.19, 5317.25, 12754.1" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "269.772, 397.698, 732.373, 1480.33, 3551.57", \
-                        "410.086, 539.994, 876.408, 1625.29, 3698.07", \
-                        "807.354, 1027.83, 1399.03, 2148.39, 4221.99", \
-                        "1167.59, 1756.63, 2667.96, 3792.83, 5888.28", \
-                        "371.512, 1741.51, 3949.19, 6639.25, 10410.3" \
+                        "268.708, 396.353, 729.615, 1476.69, 3551.55", \
+                        "409.579, 539.591, 875.772, 1623.69, 3692.38", \
+                        "807.339, 1027.56, 1398.43, 2147.62, 4220.21", \
+                        "1168.86, 1757.82, 2668.9, 3792.72, 5886.5", \
+                        "373.682, 1743.02, 3950.17, 6639.93, 10410.2" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "189.35, 348.806, 773.537, 1727.16, 4372.83", \
-                        "189.525, 347.28, 771.363, 1724.84, 4371.15", \
-                        "422.88, 519.495, 817.777, 1722.95, 4369.2", \
-                        "1239.91, 1446.44, 1745.22, 2218.49, 4396.94", \
-                        "3082.16, 3689.74, 4446.53, 5208.86, 6412.99" \
+                        "190.158, 349.324, 773.944, 1727.12, 4372.17", \
+                        "190.378, 347.534, 771.536, 1725.24, 4370.39", \
+                        "423.356, 520.176, 819.016, 1723.38, 4368.53", \
+                        "1238.93, 1445.53, 1744.92, 2219.84, 4398.32", \
+                        "3080.46, 3688.34, 4445.36, 5207.73, 6414.04" \
                     );
                 }
             }
@@ -489,22 +489,22 @@ library (rrsrc__tt_025C_0v30) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-7.2603e-05, -6.95602e-05, -6.74505e-05, -6.60705e-05, -6.42592e-05", \
-                        "-7.85824e-05, -7.47014e-05, -7.03524e-05, -6.70118e-05, -6.33554e-05", \
-                        "-8.37053e-05, -8.07431e-05, -7.63446e-05, -7.14185e-05, -6.5424e-05", \
-                        "-8.35975e-05, -8.25978e-05, -8.03494e-05, -7.66322e-05, -6.99806e-05", \
-                        "-6.16675e-05, -6.57121e-05, -7.02924e-05, -7.30006e-05, -7.16048e-05" \
+                        "-7.29213e-05, -6.99858e-05, -6.80717e-05, -6.71394e-05, -6.60466e-05", \
+                        "-7.85254e-05, -7.46822e-05, -7.03749e-05, -6.7237e-05, -6.38458e-05", \
+                        "-8.37492e-05, -8.06962e-05, -7.63934e-05, -7.14505e-05, -6.54178e-05", \
+                        "-8.35776e-05, -8.2553e-05, -8.03156e-05, -7.6621e-05, -6.99919e-05", \
+                        "-6.16351e-05, -6.56899e-05, -7.02716e-05, -7.29741e-05, -7.1578e-05" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("100, 400, 1500, 5000, 15000");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.000239338, 0.000240509, 0.000241325, 0.000241622, 0.000242756", \
-                        "0.000234835, 0.000237488, 0.000239718, 0.000240686, 0.000239534", \
-                        "0.000228245, 0.000231661, 0.00023579, 0.000238336, 0.000238407", \
-                        "0.00022927, 0.000229476, 0.000231156, 0.000233582, 0.000234772", \
-                        "0.000253589, 0.000248497, 0.000241406, 0.00023532, 0.000230208" \
+                        "0.000239448, 0.000240321, 0.000240247, 0.000243736, 0.000244526", \
+                        "0.000234549, 0.000237197, 0.000239377, 0.00024016, 0.000237198", \
+                        "0.000228322, 0.000231538, 0.000235509, 0.000238061, 0.000237509", \
+                        "0.000229425, 0.00022967, 0.000231393, 0.000233444, 0.000234353", \
+                        "0.000253674, 0.000248574, 0.000241483, 0.000235443, 0.000230058" \
                     );
                 }
             }

@@ -58,9 +58,9 @@ library (rrsrc__tt_025C_1v80) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00590625;
-            rise_capacitance : 0.00595794;
-            fall_capacitance : 0.00585456;
+            capacitance : 0.00590647;
+            rise_capacitance : 0.00595806;
+            fall_capacitance : 0.00585489;
         }
         pin (Y) {
             direction : output;
@@ -76,44 +76,44 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0545114, 0.0740037, 0.118201, 0.21577, 0.485965", \
-                        "0.0672415, 0.0861901, 0.131813, 0.230186, 0.500854", \
-                        "0.102366, 0.132804, 0.186206, 0.286179, 0.557909", \
-                        "0.113274, 0.186063, 0.311024, 0.485376, 0.787705", \
-                        "-0.0434127, 0.105853, 0.367757, 0.742701, 1.37317" \
+                        "0.0545071, 0.0739969, 0.118158, 0.215631, 0.485906", \
+                        "0.067262, 0.0861975, 0.131797, 0.230159, 0.500687", \
+                        "0.102378, 0.132814, 0.186204, 0.286173, 0.557874", \
+                        "0.113259, 0.186045, 0.311033, 0.485386, 0.787695", \
+                        "-0.0435243, 0.105795, 0.367754, 0.742682, 1.37317" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0261088, 0.0485015, 0.107941, 0.241471, 0.612249", \
-                        "0.0261323, 0.0485057, 0.107944, 0.241473, 0.612251", \
-                        "0.0410546, 0.0647676, 0.112831, 0.241482, 0.612251", \
-                        "0.0970258, 0.144601, 0.223247, 0.342143, 0.638003", \
-                        "0.26477, 0.364005, 0.520516, 0.735359, 1.11622" \
+                        "0.026131, 0.0485068, 0.107959, 0.24149, 0.61228", \
+                        "0.0261446, 0.0485271, 0.107951, 0.241493, 0.61227", \
+                        "0.0410879, 0.0647844, 0.112863, 0.241504, 0.612285", \
+                        "0.0970896, 0.144633, 0.223253, 0.342177, 0.638054", \
+                        "0.264903, 0.364031, 0.520579, 0.735394, 1.11622" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.121978, 0.212658, 0.376479, 0.710646, 1.62978", \
-                        "0.132626, 0.207826, 0.376517, 0.719092, 1.64291", \
-                        "0.186096, 0.248922, 0.411623, 0.760492, 1.69358", \
-                        "0.342839, 0.451799, 0.649774, 0.986642, 1.91711", \
-                        "0.731273, 0.913709, 1.26364, 1.81503, 2.83108" \
+                        "0.121817, 0.212698, 0.376494, 0.710554, 1.62965", \
+                        "0.13261, 0.207847, 0.376516, 0.719078, 1.64277", \
+                        "0.186069, 0.248879, 0.411595, 0.760456, 1.69355", \
+                        "0.342829, 0.451732, 0.649747, 0.986619, 1.91707", \
+                        "0.731259, 0.91369, 1.26362, 1.81501, 2.83107" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0919319, 0.170658, 0.381983, 0.857838, 2.17909", \
-                        "0.0918302, 0.17064, 0.381947, 0.8577, 2.179", \
-                        "0.0935332, 0.169149, 0.381121, 0.857126, 2.17863", \
-                        "0.17427, 0.270314, 0.433811, 0.859277, 2.17772", \
-                        "0.2984, 0.460592, 0.769873, 1.2339, 2.29685" \
+                        "0.0919752, 0.170688, 0.382007, 0.857851, 2.17908", \
+                        "0.0918719, 0.170667, 0.381968, 0.857718, 2.17901", \
+                        "0.0935611, 0.169148, 0.381128, 0.857129, 2.17864", \
+                        "0.174331, 0.270366, 0.433848, 0.859292, 2.17773", \
+                        "0.298575, 0.460702, 0.769928, 1.23396, 2.29689" \
                     );
                 }
             }
@@ -123,22 +123,22 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00489562, -0.00443378, -0.00432373, -0.00430897, -0.00428923", \
-                        "-0.00526084, -0.00486754, -0.00452641, -0.00437282, -0.00429384", \
-                        "-0.00609178, -0.00564325, -0.00505281, -0.00465178, -0.00441962", \
-                        "-0.00591803, -0.0058286, -0.00552445, -0.00508026, -0.00465755", \
-                        "-0.00167262, -0.00212048, -0.00278996, -0.00339999, -0.00380656" \
+                        "-0.00492449, -0.00441488, -0.00436049, -0.00431275, -0.00429445", \
+                        "-0.00525397, -0.00486636, -0.00452798, -0.00436355, -0.00429209", \
+                        "-0.00609273, -0.00564253, -0.00505319, -0.00464897, -0.00441923", \
+                        "-0.00591948, -0.00582734, -0.00552571, -0.00507905, -0.00465631", \
+                        "-0.00167182, -0.00212219, -0.0027908, -0.00340038, -0.00380609" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0119463, 0.0135184, 0.0142231, 0.0143595, 0.0144426", \
-                        "0.0116964, 0.0125458, 0.0134809, 0.0140013, 0.0142416", \
-                        "0.0112325, 0.0115792, 0.0122855, 0.0131171, 0.0138018", \
-                        "0.0121629, 0.0121156, 0.0121304, 0.0123611, 0.012967", \
-                        "0.01701, 0.0166869, 0.0160914, 0.0152933, 0.0143423" \
+                        "0.0119656, 0.0135331, 0.0142758, 0.0144106, 0.0145127", \
+                        "0.0116963, 0.012548, 0.0134845, 0.0139993, 0.0142688", \
+                        "0.0112324, 0.0115787, 0.0122863, 0.0131162, 0.013802", \
+                        "0.0121629, 0.0121158, 0.0121296, 0.0123608, 0.0129666", \
+                        "0.0170105, 0.0166876, 0.0160918, 0.0152938, 0.014342" \
                     );
                 }
             }
@@ -159,17 +159,17 @@ library (rrsrc__tt_025C_1v80) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00499285;
-            rise_capacitance : 0.00499305;
-            fall_capacitance : 0.00499265;
+            capacitance : 0.00499311;
+            rise_capacitance : 0.00499328;
+            fall_capacitance : 0.00499293;
         }
         pin (B) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00490751;
-            rise_capacitance : 0.00491817;
-            fall_capacitance : 0.00489684;
+            capacitance : 0.00490785;
+            rise_capacitance : 0.00491831;
+            fall_capacitance : 0.00489739;
         }
         pin (Y) {
             direction : output;
@@ -185,44 +185,44 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0616143, 0.0819755, 0.133787, 0.248259, 0.565265", \
-                        "0.0694983, 0.0910166, 0.144245, 0.259638, 0.577148", \
-                        "0.0955112, 0.127922, 0.188528, 0.305511, 0.624147", \
-                        "0.078318, 0.149468, 0.278551, 0.467785, 0.81519", \
-                        "-0.160814, -0.0239239, 0.22837, 0.606367, 1.2726" \
+                        "0.0616329, 0.0819559, 0.133746, 0.248176, 0.565194", \
+                        "0.0695197, 0.0910276, 0.144245, 0.25962, 0.577032", \
+                        "0.09551, 0.127923, 0.188535, 0.305511, 0.624125", \
+                        "0.0782918, 0.149448, 0.27855, 0.467782, 0.815192", \
+                        "-0.160864, -0.0239717, 0.228345, 0.606354, 1.27259" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0372031, 0.0637365, 0.134119, 0.292174, 0.730984", \
-                        "0.0371959, 0.0637357, 0.134122, 0.292174, 0.730983", \
-                        "0.0514062, 0.0798261, 0.139125, 0.292171, 0.730978", \
-                        "0.111671, 0.160182, 0.24742, 0.391464, 0.755914", \
-                        "0.288921, 0.38464, 0.545216, 0.778081, 1.22105" \
+                        "0.0372194, 0.0637514, 0.134133, 0.292178, 0.73101", \
+                        "0.0372131, 0.0637517, 0.134127, 0.29219, 0.731005", \
+                        "0.0514159, 0.0798369, 0.139134, 0.292184, 0.731008", \
+                        "0.111727, 0.160219, 0.247456, 0.391506, 0.755952", \
+                        "0.288989, 0.384697, 0.545243, 0.778142, 1.22111" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.122291, 0.207687, 0.371404, 0.705347, 1.62391", \
-                        "0.133657, 0.206652, 0.374788, 0.717369, 1.64068", \
-                        "0.191296, 0.252249, 0.412487, 0.759897, 1.69224", \
-                        "0.36203, 0.46481, 0.656814, 0.990164, 1.91764", \
-                        "0.830155, 0.994144, 1.31926, 1.84872, 2.84823" \
+                        "0.122188, 0.207716, 0.371375, 0.70537, 1.6233", \
+                        "0.133656, 0.206654, 0.374782, 0.717344, 1.64057", \
+                        "0.191304, 0.252254, 0.412492, 0.759892, 1.69221", \
+                        "0.36203, 0.46481, 0.656815, 0.990166, 1.91764", \
+                        "0.830147, 0.994145, 1.31926, 1.84872, 2.84823" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0998619, 0.179246, 0.3908, 0.866564, 2.1879", \
-                        "0.0998625, 0.179249, 0.390804, 0.866566, 2.18794", \
-                        "0.103766, 0.179261, 0.39081, 0.866569, 2.18794", \
-                        "0.191761, 0.283949, 0.444907, 0.870258, 2.18794", \
-                        "0.316858, 0.462927, 0.760915, 1.22676, 2.30293" \
+                        "0.0998641, 0.179283, 0.390825, 0.866573, 2.18791", \
+                        "0.0998601, 0.17928, 0.390825, 0.866581, 2.18795", \
+                        "0.10378, 0.179282, 0.39083, 0.866583, 2.18795", \
+                        "0.191781, 0.283962, 0.444919, 0.870271, 2.18795", \
+                        "0.316935, 0.462998, 0.760951, 1.22679, 2.30294" \
                     );
                 }
             }
@@ -232,22 +232,22 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.0044049, -0.00426181, -0.00415866, -0.0041325, -0.00411834", \
-                        "-0.00495929, -0.00465637, -0.00435549, -0.00420337, -0.00412112", \
-                        "-0.00568386, -0.00532304, -0.00482287, -0.00446045, -0.004241", \
-                        "-0.00519461, -0.00519051, -0.00502413, -0.00471186, -0.0043912", \
-                        "0.000140743, -0.000377698, -0.00123044, -0.00212466, -0.00290532" \
+                        "-0.00442438, -0.00424775, -0.00419409, -0.0041451, -0.00412941", \
+                        "-0.00495934, -0.00465768, -0.00435674, -0.00419655, -0.00411827", \
+                        "-0.00568361, -0.00532356, -0.00482384, -0.00445924, -0.00423999", \
+                        "-0.00519465, -0.00519035, -0.00502485, -0.0047115, -0.00438997", \
+                        "0.000141042, -0.00037813, -0.00123099, -0.00212416, -0.00290467" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0118304, 0.0132298, 0.0139955, 0.0141595, 0.0142455", \
-                        "0.0116138, 0.0124355, 0.0134093, 0.0139689, 0.0142135", \
-                        "0.0114604, 0.0117356, 0.0123575, 0.0131484, 0.0138198", \
-                        "0.0127133, 0.0126221, 0.0125381, 0.0126309, 0.013094", \
-                        "0.0185119, 0.0181439, 0.0174691, 0.0165227, 0.0152603" \
+                        "0.0118491, 0.0132437, 0.0140454, 0.0142164, 0.0142925", \
+                        "0.0116136, 0.0124367, 0.0134125, 0.0139665, 0.014241", \
+                        "0.011461, 0.0117365, 0.0123591, 0.0131492, 0.0138198", \
+                        "0.0127135, 0.0126225, 0.0125384, 0.0126313, 0.0130942", \
+                        "0.0185126, 0.018145, 0.0174698, 0.0165236, 0.015261" \
                     );
                 }
             }
@@ -259,44 +259,44 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0733573, 0.0939027, 0.145732, 0.260128, 0.577083", \
-                        "0.0827905, 0.104386, 0.157529, 0.272777, 0.590222", \
-                        "0.100803, 0.128326, 0.187302, 0.304277, 0.622852", \
-                        "0.0857876, 0.14049, 0.243126, 0.403431, 0.745311", \
-                        "-0.168946, -0.0583101, 0.153118, 0.469802, 1.02584" \
+                        "0.0733591, 0.0938755, 0.145682, 0.260025, 0.577109", \
+                        "0.0828215, 0.104397, 0.157535, 0.272771, 0.590168", \
+                        "0.100817, 0.128332, 0.187311, 0.304279, 0.622856", \
+                        "0.0858118, 0.140488, 0.243143, 0.403431, 0.745318", \
+                        "-0.168962, -0.058327, 0.153108, 0.469785, 1.02585" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0372109, 0.0637388, 0.134122, 0.29217, 0.73098", \
-                        "0.0372329, 0.0637413, 0.134123, 0.292174, 0.730983", \
-                        "0.0512755, 0.0751724, 0.138405, 0.292231, 0.730983", \
-                        "0.126546, 0.15594, 0.223137, 0.360642, 0.751903", \
-                        "0.354847, 0.402061, 0.506231, 0.686689, 1.08569" \
+                        "0.0372151, 0.0637534, 0.134124, 0.292187, 0.731", \
+                        "0.0372475, 0.0637535, 0.134126, 0.292176, 0.73099", \
+                        "0.0512973, 0.0751844, 0.138427, 0.292247, 0.731013", \
+                        "0.126551, 0.155974, 0.223139, 0.360686, 0.751956", \
+                        "0.354959, 0.402174, 0.506303, 0.686753, 1.08576" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.232302, 0.28968, 0.438513, 0.769932, 1.68732", \
-                        "0.231148, 0.291707, 0.444711, 0.778993, 1.69836", \
-                        "0.277945, 0.337349, 0.49164, 0.829746, 1.75339", \
-                        "0.506885, 0.580845, 0.738809, 1.06932, 1.98973", \
-                        "1.08236, 1.20488, 1.481, 1.96324, 2.92914" \
+                        "0.232278, 0.289686, 0.438485, 0.769643, 1.68781", \
+                        "0.231118, 0.29167, 0.444692, 0.778978, 1.69819", \
+                        "0.277934, 0.33733, 0.491629, 0.829734, 1.75336", \
+                        "0.506791, 0.580807, 0.738809, 1.06931, 1.98973", \
+                        "1.08242, 1.20491, 1.48103, 1.96319, 2.92913" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.181463, 0.261491, 0.474047, 0.951079, 2.27411", \
-                        "0.181466, 0.261493, 0.47405, 0.951076, 2.27411", \
-                        "0.181461, 0.261495, 0.474056, 0.951082, 2.27411", \
-                        "0.272406, 0.335607, 0.508351, 0.951692, 2.27411", \
-                        "0.44165, 0.569357, 0.840501, 1.27887, 2.37568" \
+                        "0.181468, 0.261511, 0.474084, 0.951112, 2.27413", \
+                        "0.181468, 0.261497, 0.474063, 0.951091, 2.27412", \
+                        "0.18147, 0.261496, 0.474056, 0.951082, 2.27412", \
+                        "0.272366, 0.335618, 0.50837, 0.951702, 2.27412", \
+                        "0.441733, 0.569481, 0.840591, 1.27889, 2.37572" \
                     );
                 }
             }
@@ -306,22 +306,22 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00443883, -0.00426759, -0.00415508, -0.00415126, -0.00412632", \
-                        "-0.00494158, -0.00462645, -0.0043328, -0.0041977, -0.00412529", \
-                        "-0.00574987, -0.00534795, -0.00482267, -0.00445506, -0.00424611", \
-                        "-0.00552106, -0.00541182, -0.00512882, -0.00474385, -0.00439629", \
-                        "-0.000517977, -0.000923691, -0.0015735, -0.00224753, -0.0028627" \
+                        "-0.00445271, -0.00424332, -0.00418847, -0.00414523, -0.00413697", \
+                        "-0.00494194, -0.00462581, -0.00433467, -0.00418739, -0.0041247", \
+                        "-0.00574396, -0.00534813, -0.00482305, -0.00445722, -0.00424276", \
+                        "-0.00552529, -0.00541119, -0.0051274, -0.00474721, -0.00439743", \
+                        "-0.000517826, -0.000925064, -0.00157326, -0.00224767, -0.00286329" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0181931, 0.0182471, 0.01829, 0.0183272, 0.0183697", \
-                        "0.0174038, 0.017604, 0.0178375, 0.0180016, 0.018075", \
-                        "0.0167706, 0.0169211, 0.0172191, 0.0175622, 0.0178412", \
-                        "0.017638, 0.0175737, 0.017489, 0.0174798, 0.0176209", \
-                        "0.023286, 0.0230072, 0.0224164, 0.0215079, 0.0201918" \
+                        "0.0182158, 0.0182587, 0.0183395, 0.0183697, 0.0184667", \
+                        "0.0174029, 0.0176029, 0.0178402, 0.0179996, 0.0180995", \
+                        "0.0167715, 0.0169212, 0.0172199, 0.0175624, 0.0178412", \
+                        "0.0176357, 0.0175728, 0.0174897, 0.0174794, 0.017621", \
+                        "0.0232872, 0.023009, 0.0224186, 0.021507, 0.0201918" \
                     );
                 }
             }
@@ -342,9 +342,9 @@ library (rrsrc__tt_025C_1v80) {
             direction : input;
             related_power_pin : VPWR;
             related_ground_pin : VGND;
-            capacitance : 0.00590989;
-            rise_capacitance : 0.00596211;
-            fall_capacitance : 0.00585767;
+            capacitance : 0.00591006;
+            rise_capacitance : 0.00596217;
+            fall_capacitance : 0.00585794;
         }
         pin (B) {
             direction : input;
@@ -368,44 +368,44 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0716545, 0.095491, 0.147734, 0.251997, 0.527253", \
-                        "0.0865053, 0.109371, 0.160872, 0.264856, 0.540176", \
-                        "0.14518, 0.167823, 0.216501, 0.319949, 0.595414", \
-                        "0.242474, 0.28969, 0.384941, 0.535529, 0.825318", \
-                        "0.230312, 0.327911, 0.531429, 0.857815, 1.44516" \
+                        "0.071641, 0.0954708, 0.147697, 0.251877, 0.527219", \
+                        "0.0864963, 0.109363, 0.160852, 0.264827, 0.540026", \
+                        "0.145179, 0.167822, 0.216499, 0.319938, 0.595375", \
+                        "0.242452, 0.289678, 0.384935, 0.53552, 0.825313", \
+                        "0.230231, 0.32785, 0.531405, 0.857751, 1.44514" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0705036, 0.0933836, 0.152055, 0.283824, 0.653103", \
-                        "0.0670089, 0.0902765, 0.150172, 0.283209, 0.65306", \
-                        "0.0766445, 0.0943172, 0.148861, 0.282156, 0.653005", \
-                        "0.158076, 0.191355, 0.257687, 0.36738, 0.673079", \
-                        "0.382831, 0.452284, 0.582086, 0.779532, 1.14656" \
+                        "0.0705391, 0.0934146, 0.152094, 0.28385, 0.653128", \
+                        "0.0670246, 0.0902872, 0.150198, 0.283231, 0.653095", \
+                        "0.0766481, 0.0943359, 0.148882, 0.282171, 0.653038", \
+                        "0.158109, 0.191375, 0.257707, 0.367406, 0.673148", \
+                        "0.382958, 0.452362, 0.582164, 0.779569, 1.14667" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.373034, 0.533509, 0.865246, 1.53658, 3.38634", \
-                        "0.376856, 0.528249, 0.856369, 1.54042, 3.39789", \
-                        "0.412334, 0.542284, 0.868031, 1.56588, 3.44047", \
-                        "0.531339, 0.679978, 0.996914, 1.68352, 3.56499", \
-                        "0.906363, 1.09686, 1.50972, 2.27268, 4.11273" \
+                        "0.373059, 0.533504, 0.865256, 1.53644, 3.38612", \
+                        "0.376781, 0.52825, 0.856394, 1.54042, 3.39773", \
+                        "0.412342, 0.542303, 0.86803, 1.56589, 3.44041", \
+                        "0.53131, 0.679979, 0.996912, 1.68356, 3.56508", \
+                        "0.906361, 1.09684, 1.50974, 2.27264, 4.11273" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.300573, 0.453565, 0.876266, 1.82622, 4.46104", \
-                        "0.295578, 0.453124, 0.876233, 1.82612, 4.46096", \
-                        "0.295463, 0.452875, 0.875766, 1.82565, 4.46064", \
-                        "0.382036, 0.505347, 0.886592, 1.82416, 4.45968", \
-                        "0.623828, 0.781238, 1.17991, 1.99805, 4.47721" \
+                        "0.300589, 0.453559, 0.876258, 1.8262, 4.46079", \
+                        "0.295587, 0.453118, 0.876223, 1.82614, 4.46076", \
+                        "0.295463, 0.45288, 0.875764, 1.82567, 4.46066", \
+                        "0.381887, 0.505398, 0.886595, 1.82417, 4.45971", \
+                        "0.624181, 0.781698, 1.17991, 1.99811, 4.47724" \
                     );
                 }
             }
@@ -415,22 +415,22 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00257106, -0.00256963, -0.00257523, -0.00254945, -0.002579", \
-                        "-0.00290621, -0.00289899, -0.00288841, -0.00287728, -0.00285741", \
-                        "-0.00347438, -0.00342216, -0.00335215, -0.00329533, -0.0032523", \
-                        "-0.0038891, -0.00382896, -0.00371294, -0.00358546, -0.00347559", \
-                        "-0.00126671, -0.00146987, -0.001818, -0.00220199, -0.00260843" \
+                        "-0.00258242, -0.00255692, -0.00260554, -0.00259092, -0.00264339", \
+                        "-0.00290808, -0.00289996, -0.00289131, -0.00287451, -0.00287215", \
+                        "-0.00347403, -0.00342229, -0.00335276, -0.00329541, -0.00325219", \
+                        "-0.00388944, -0.00382904, -0.00371319, -0.00358519, -0.00347537", \
+                        "-0.00126676, -0.00147041, -0.00181777, -0.00220325, -0.0026087" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0194855, 0.020363, 0.0208976, 0.0200739, 0.0161955", \
-                        "0.0190555, 0.0198623, 0.0203371, 0.019803, 0.0160326", \
-                        "0.0184714, 0.0188068, 0.019271, 0.0191171, 0.0158284", \
-                        "0.018129, 0.0182367, 0.0184354, 0.0182973, 0.0155997", \
-                        "0.02194, 0.0216979, 0.0212457, 0.0205128, 0.0178451" \
+                        "0.0195169, 0.0203821, 0.0209752, 0.0201265, 0.0162293", \
+                        "0.0190523, 0.0198659, 0.0203393, 0.0197969, 0.0161825", \
+                        "0.0184729, 0.0188078, 0.0192719, 0.0191167, 0.0158238", \
+                        "0.0181256, 0.018237, 0.0184349, 0.0182982, 0.0156018", \
+                        "0.0219429, 0.0217017, 0.0212439, 0.0205117, 0.0178448" \
                     );
                 }
             }
@@ -442,44 +442,44 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.061979, 0.0816991, 0.125917, 0.2235, 0.493674", \
-                        "0.0770619, 0.0960329, 0.141576, 0.239999, 0.510712", \
-                        "0.121702, 0.148526, 0.198392, 0.29836, 0.570154", \
-                        "0.153253, 0.218479, 0.335615, 0.503092, 0.801005", \
-                        "-0.00899205, 0.131842, 0.390631, 0.765334, 1.39256" \
+                        "0.061953, 0.0816763, 0.125841, 0.223331, 0.493567", \
+                        "0.0770797, 0.0960345, 0.141557, 0.239959, 0.510531", \
+                        "0.121708, 0.148538, 0.198397, 0.298349, 0.570123", \
+                        "0.153243, 0.218477, 0.335621, 0.503089, 0.801003", \
+                        "-0.00901591, 0.131819, 0.390628, 0.765338, 1.39254" \
                     );
                 }
                 fall_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.0324724, 0.0542285, 0.113409, 0.24689, 0.617656", \
-                        "0.0321594, 0.0540738, 0.113379, 0.246887, 0.617655", \
-                        "0.0468543, 0.0647215, 0.115807, 0.246885, 0.617662", \
-                        "0.103114, 0.144359, 0.219578, 0.338365, 0.639766", \
-                        "0.272956, 0.364088, 0.516188, 0.729296, 1.11056" \
+                        "0.0324958, 0.0542481, 0.113426, 0.246909, 0.617688", \
+                        "0.0321737, 0.0540932, 0.11338, 0.246897, 0.617693", \
+                        "0.0468903, 0.0647246, 0.115806, 0.246907, 0.617663", \
+                        "0.103126, 0.14439, 0.219606, 0.338388, 0.639811", \
+                        "0.273, 0.364137, 0.516234, 0.729313, 1.11065" \
                     );
                 }
                 cell_rise (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.293397, 0.45351, 0.790969, 1.4638, 3.31422", \
-                        "0.285241, 0.435178, 0.771, 1.45982, 3.31946", \
-                        "0.302166, 0.432072, 0.762632, 1.46673, 3.34634", \
-                        "0.49424, 0.641145, 0.946279, 1.62662, 3.50556", \
-                        "0.980801, 1.20756, 1.67953, 2.46589, 4.28856" \
+                        "0.293432, 0.453566, 0.791066, 1.46378, 3.31401", \
+                        "0.285226, 0.435203, 0.771017, 1.45983, 3.31941", \
+                        "0.302097, 0.432017, 0.762526, 1.46667, 3.34634", \
+                        "0.494162, 0.641067, 0.946248, 1.62657, 3.50553", \
+                        "0.980808, 1.20759, 1.6795, 2.4659, 4.28849" \
                     );
                 }
                 rise_transition (delay_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.300331, 0.453674, 0.876571, 1.82637, 4.46104", \
-                        "0.294957, 0.453513, 0.87666, 1.82629, 4.46097", \
-                        "0.292367, 0.452409, 0.876139, 1.82584, 4.46065", \
-                        "0.378198, 0.499096, 0.878499, 1.82388, 4.45954", \
-                        "0.466345, 0.707786, 1.20654, 2.00545, 4.45985" \
+                        "0.300352, 0.453693, 0.876562, 1.82638, 4.46103", \
+                        "0.294964, 0.45353, 0.876653, 1.82632, 4.46098", \
+                        "0.292362, 0.452423, 0.876112, 1.82585, 4.46067", \
+                        "0.378162, 0.499182, 0.878515, 1.82389, 4.45955", \
+                        "0.466404, 0.707834, 1.20665, 2.00554, 4.45989" \
                     );
                 }
             }
@@ -489,22 +489,22 @@ library (rrsrc__tt_025C_1v80) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "-0.00459095, -0.00415077, -0.00403422, -0.0040079, -0.00404103", \
-                        "-0.0046206, -0.0042577, -0.00393061, -0.00377248, -0.00369462", \
-                        "-0.00511627, -0.00466803, -0.00408711, -0.00368725, -0.00345074", \
-                        "-0.00531492, -0.0050748, -0.00456854, -0.00399678, -0.00352803", \
-                        "-0.0024716, -0.00269767, -0.00297294, -0.00308501, -0.00300925" \
+                        "-0.00464593, -0.00414373, -0.00405022, -0.00405368, -0.00409578", \
+                        "-0.00459086, -0.00425558, -0.00393357, -0.00377127, -0.00371454", \
+                        "-0.0051151, -0.00466668, -0.00408966, -0.0036883, -0.00345331", \
+                        "-0.0053145, -0.00507572, -0.00456776, -0.00399727, -0.00352846", \
+                        "-0.00247214, -0.00269871, -0.00297393, -0.00308538, -0.00300975" \
                     );
                 }
                 rise_power (energy_template) {
                     index_1 ("0.01, 0.05, 0.2, 0.8, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
                     values ( \
-                        "0.013966, 0.0148352, 0.0155178, 0.0147454, 0.0109407", \
-                        "0.0133643, 0.0141485, 0.0148192, 0.0144412, 0.0108136", \
-                        "0.0126353, 0.0129917, 0.013588, 0.0136395, 0.0105629", \
-                        "0.0131481, 0.0131535, 0.0131906, 0.0129458, 0.0102627", \
-                        "0.016983, 0.0167488, 0.0163008, 0.0154983, 0.0125557" \
+                        "0.0139837, 0.014832, 0.0155367, 0.0147904, 0.0109854", \
+                        "0.0133632, 0.0141485, 0.0148207, 0.014436, 0.010825", \
+                        "0.0126337, 0.0129908, 0.0135859, 0.013638, 0.0105629", \
+                        "0.0131454, 0.013152, 0.0131897, 0.0129447, 0.0102623", \
+                        "0.0169833, 0.0167495, 0.0163002, 0.0154981, 0.0125542" \
                     );
                 }
             }

@@ -3,7 +3,7 @@
 
 We compare the rrsrc cells with their counterparts in the SKY130 high-density library (sky130_fd_sc_hd): the inverter, the two-input NAND and NOR, and the well tap. The logic cells are compared on the arc from A to Y at one point of each corner, and the tap on its area only.
 
-This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit 80041e9, from a working tree with uncommitted changes. The make target kit_compare extracts and characterises the kit cells and then runs the script.
+This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit cd70fdd, from a working tree with uncommitted changes. The make target kit_compare extracts and characterises the kit cells and then runs the script.
 
 ## Method
 
@@ -33,17 +33,17 @@ Ratios are project over kit. The figures are read at these points:
 
 | Cell | Figure | Unit | Project tt_025C_1v80 | Kit tt_025C_1v80 | Ratio | Project tt_025C_0v30 | Kit tt_025C_0v30 | Ratio |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| inv_1 | Delay A to Y, output rise | ns | 0.4116 | 0.125 | 3.29 | 1153 | 236127 | 0.00488 |
-| inv_1 | Delay A to Y, output fall | ns | 0.1862 | 0.08389 | 2.22 | 2857 | 27214 | 0.105 |
-| inv_1 | Switching energy | pJ | 0.003616 | 0.002644 | 1.37 | 5.761e-05 | 8.396e-05 | 0.686 |
+| inv_1 | Delay A to Y, output rise | ns | 0.4116 | 0.125 | 3.29 | 1151 | 236024 | 0.00488 |
+| inv_1 | Delay A to Y, output fall | ns | 0.1862 | 0.08389 | 2.22 | 2857 | 27237 | 0.105 |
+| inv_1 | Switching energy | pJ | 0.003617 | 0.002644 | 1.37 | 5.716e-05 | 8.417e-05 | 0.679 |
 | inv_1 | Leakage | nW | 0.00435 | 0.005327 | 0.817 | 0.0003917 | 2.903e-06 | 135 |
-| nand2_1 | Delay A to Y, output rise | ns | 0.4125 | 0.136 | 3.03 | 1159 | 249550 | 0.00464 |
-| nand2_1 | Delay A to Y, output fall | ns | 0.1885 | 0.1007 | 1.87 | 2504 | 72224 | 0.0347 |
-| nand2_1 | Switching energy | pJ | 0.003767 | 0.002574 | 1.46 | 6.162e-05 | 0.0001031 | 0.598 |
+| nand2_1 | Delay A to Y, output rise | ns | 0.4125 | 0.136 | 3.03 | 1159 | 249464 | 0.00465 |
+| nand2_1 | Delay A to Y, output fall | ns | 0.1885 | 0.1007 | 1.87 | 2503 | 72215 | 0.0347 |
+| nand2_1 | Switching energy | pJ | 0.003768 | 0.002574 | 1.46 | 6.136e-05 | 0.0001032 | 0.595 |
 | nand2_1 | Leakage | nW | 0.004588 | 0.002118 | 2.17 | 0.0004152 | 3.185e-06 | 130 |
 | nor2_1 | Delay A to Y, output rise | ns | 0.868 | 0.1918 | 4.53 | 1431 | 624256 | 0.00229 |
 | nor2_1 | Delay A to Y, output fall | ns | 0.2165 | 0.09333 | 2.32 | 3044 | 29121 | 0.105 |
-| nor2_1 | Switching energy | pJ | 0.007959 | 0.005081 | 1.57 | 8.854e-05 | 0.0001171 | 0.756 |
+| nor2_1 | Switching energy | pJ | 0.00796 | 0.005081 | 1.57 | 8.843e-05 | 0.0001171 | 0.755 |
 | nor2_1 | Leakage | nW | 0.004734 | 0.00197 | 2.4 | 0.0004607 | 2.979e-06 | 155 |
 
 ## Kit at 0.30 V
@@ -57,15 +57,15 @@ To check our method, we also characterise the kit cells at tt_025C_1v80 (build/c
 | Cell | Figure | Unit | Our characteriser | Kit Liberty | Ratio | Within 10% |
 | --- | --- | --- | ---: | ---: | ---: | --- |
 | inv_1 | Delay A to Y, output rise | ns | 0.1529 | 0.125 | 1.22 | no |
-| inv_1 | Delay A to Y, output fall | ns | 0.08364 | 0.08389 | 0.997 | yes |
-| inv_1 | Switching energy | pJ | 0.002805 | 0.002644 | 1.06 | yes |
+| inv_1 | Delay A to Y, output fall | ns | 0.08363 | 0.08389 | 0.997 | yes |
+| inv_1 | Switching energy | pJ | 0.002804 | 0.002644 | 1.06 | yes |
 | inv_1 | Leakage | nW | 0.00146 | 0.005327 | 0.274 | no |
 | nand2_1 | Delay A to Y, output rise | ns | 0.1564 | 0.136 | 1.15 | no |
 | nand2_1 | Delay A to Y, output fall | ns | 0.1098 | 0.1007 | 1.09 | yes |
 | nand2_1 | Switching energy | pJ | 0.003444 | 0.002574 | 1.34 | no |
 | nand2_1 | Leakage | nW | 0.001454 | 0.002118 | 0.686 | no |
 | nor2_1 | Delay A to Y, output rise | ns | 0.2235 | 0.1918 | 1.17 | no |
-| nor2_1 | Delay A to Y, output fall | ns | 0.09488 | 0.09333 | 1.02 | yes |
+| nor2_1 | Delay A to Y, output fall | ns | 0.09486 | 0.09333 | 1.02 | yes |
 | nor2_1 | Switching energy | pJ | 0.005242 | 0.005081 | 1.03 | yes |
 | nor2_1 | Leakage | nW | 0.001491 | 0.00197 | 0.757 | no |
 
