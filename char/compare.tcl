@@ -442,7 +442,8 @@ proc compare::provenance {} {
     variable root
     if {[catch {
         set commit [exec git -C $root rev-parse --short HEAD]
-        set changes [exec git -C $root status --porcelain]
+        # The report itself is left out, since every run rewrites it.
+        set changes [exec git -C $root status --porcelain -- . :!doc/kit_compare.md]
     } message]} {
         error "cannot read the commit of $root: $message"
     }

@@ -3,7 +3,7 @@
 
 We compare the rrsrc cells with their counterparts in the SKY130 high-density library (sky130_fd_sc_hd): the inverter, the two-input NAND and NOR, and the well tap. The logic cells are compared on the arc from A to Y at one point of each corner, and the tap on its area only.
 
-This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit cd70fdd, from a working tree with uncommitted changes. The make target kit_compare extracts and characterises the kit cells and then runs the script.
+This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit 57c029f, from a working tree with uncommitted changes. The make target kit_compare extracts and characterises the kit cells and then runs the script.
 
 ## Method
 
@@ -41,9 +41,9 @@ Ratios are project over kit. The figures are read at these points:
 | nand2_1 | Delay A to Y, output fall | ns | 0.1885 | 0.1007 | 1.87 | 2503 | 72215 | 0.0347 |
 | nand2_1 | Switching energy | pJ | 0.003768 | 0.002574 | 1.46 | 6.136e-05 | 0.0001032 | 0.595 |
 | nand2_1 | Leakage | nW | 0.004588 | 0.002118 | 2.17 | 0.0004152 | 3.185e-06 | 130 |
-| nor2_1 | Delay A to Y, output rise | ns | 0.868 | 0.1918 | 4.53 | 1431 | 624256 | 0.00229 |
-| nor2_1 | Delay A to Y, output fall | ns | 0.2165 | 0.09333 | 2.32 | 3044 | 29121 | 0.105 |
-| nor2_1 | Switching energy | pJ | 0.00796 | 0.005081 | 1.57 | 8.843e-05 | 0.0001171 | 0.755 |
+| nor2_1 | Delay A to Y, output rise | ns | 0.868 | 0.1918 | 4.53 | 1431 | 624150 | 0.00229 |
+| nor2_1 | Delay A to Y, output fall | ns | 0.2165 | 0.09333 | 2.32 | 3044 | 29146 | 0.104 |
+| nor2_1 | Switching energy | pJ | 0.00796 | 0.005081 | 1.57 | 8.843e-05 | 0.0001174 | 0.753 |
 | nor2_1 | Leakage | nW | 0.004734 | 0.00197 | 2.4 | 0.0004607 | 2.979e-06 | 155 |
 
 ## Kit at 0.30 V
