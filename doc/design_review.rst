@@ -8,7 +8,8 @@ template. The first build holds
 rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
 ``signoff/rrsrc.toml``, whose checks are DRC, abutment with the kit's
-neighbours in every flip, LVS, PEX, LEF, original, logic, lock and rebuilt. Where a
+neighbours in every flip, LVS, PEX, LEF, original, logic, liberty, arcs,
+lock and rebuilt. Where a
 part is not built yet, its row says so. Such a part stays open in the pending
 list, which CI prints on every run.
 
@@ -94,8 +95,15 @@ list, which CI prints on every run.
      - serious
      - The characteriser checks static output levels first and reports a
        cell that does not swing as not functional at that corner.
-     - Not built yet. The characteriser and its test with a cell that does not
-       swing are open in the pending list.
+     - The built tests levels-project and levels-kit run rrsrc__inv_1 at fs,
+       0.30 V, where it cannot pull low: as a project cell it is an error, as
+       a kit cell a result with no tables. Note that the failing case itself
+       did not come back with ``.option gmin=1e-15``. An ngspice operating
+       point of the signoff extract netlists at ss, 0.30 V, 25 C gives the
+       kit's nor3_1 at 99.0% and nor4_1 at 98.2% of the supply with
+       gmin=1e-15, and at 41.5% and 31.7% with gmin=1e-12, so the 61% and
+       41% figures are the default-gmin error of R9. The kit's nor2_1 passes
+       the static check at ss, 0.30 V.
    * - R8
      - Magic fills each contact area with cuts at the kit pitch. A kit-style
        two-cut area on a W = 0.62 um diffusion needs 0.65 um at a 0.02 um
@@ -113,9 +121,13 @@ list, which CI prints on every run.
      - serious
      - Every leakage, off-current and ratio simulation runs with
        ``.option gmin=1e-15``, and so do the signoff configurations.
-     - ``signoff/rrsrc.toml`` sets the spice option gmin=1e-15. The leakage
-       test against a hand sum of device off-currents comes with the
-       characteriser, which is not built yet and is open in the pending list.
+     - ``signoff/rrsrc.toml`` and every characterisation deck set
+       gmin=1e-15. The built tests leakage-rrsrc__inv_1 and
+       leakage-rrsrc__nand2_1 hold the characterised leakage of the
+       output-low state to within 5% of the sum of the off-currents of its
+       pFETs, each simulated alone with its extracted junction geometry, at
+       tt and ss, 0.30 V. The Vdd,min tool is not built yet and is open in
+       the pending list.
    * - R10
      - Snapping pins after the margins are solved puts the input landing of
        inv_1 on the output strip and shorts A to Y.
@@ -130,9 +142,9 @@ list, which CI prints on every run.
      - minor
      - The kit comparison is a make target with a committed report, outside
        CI (the architecture, section Views and characterisation).
-     - Not built yet. The characteriser and the kit comparison target are
-       open in the pending list. The stage time will be measured for the CI
-       time table in the README.
+     - ``make kit_compare`` writes the kit comparison report, which is
+       committed. CI characterises only the rrsrc cells, and the README gives
+       the time of each cell and corner.
    * - R12
      - The Ioff column of the device table included gmin current and read up
        to 3 times high.

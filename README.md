@@ -15,37 +15,62 @@ Each source cell is a Magic Tcl paint script in `cells/rrsrc/`, built on the hel
 | rrsrc__nor2_1 | Y = !(A \| B) | 2 branches of 2 stacked nMOS W 0.52 L 0.40, series pMOS W 0.42 L 1.0 | 7 | 8.758 | sky130_fd_sc_hd__nor2_1 | 3.754 |
 | rrsrc__tap_1 | ties the well to VPWR and the substrate to VGND | none | 1 | 1.251 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 |
 
-The areas are the figures of `signoff run signoff/rrsrc.toml` at commit 4a98c4e. The kit areas are the sizes in the kit's LEF.
+The areas are the figures of `signoff run signoff/rrsrc.toml` at commit 4a98c4e. The kit areas are the sizes in the kit's LEF. Delay, energy and leakage beside the kit are in `doc/kit_compare.md`.
 
 Pins are on li1 (A, B, Y) with VPWR and VGND on the met1 rails, and VPB and VNB as well and substrate labels. The site is the kit's unithd. Every rrsrc cell carries a full-width HVTP strip across its VPWR edge, so the HVTP bands of kit neighbours always join, and its pFET diffusion stays at least 0.36 um below that strip.
+
+## Characterisation
+
+The characteriser in `char/` turns the netlist that `signoff extract` writes into Liberty at the four corners of the locked limits. One ngspice process runs in pipe mode per cell and corner, so the models of `libs.tech/combined` load once, with one thread and `.option gmin=1e-15`. Decks are filled from the templates in `char/templates/`.
+
+Before any transient, the output level of every input state is taken from an operating point. A project cell that does not come within 10% of a rail is an error, and a kit cell that does not is reported as not functional at that corner. The same operating points give the leakage of each state. Then every arc is run over a 5 by 5 grid of input slew and output load, with a straight-ramp driver, delay at 50% and slew from 20% to 80%. A table without a `when` holds the slowest side-input state, found at the middle grid point. Energy is what the supply gives less leakage and, on a rising output, the load's CV2. Pin capacitance is input charge over swing at the middle slew and the lightest load.
+
+| corner | input slews (ns) | loads (pF) |
+|---|---|---|
+| tt_025C_1v80 | 0.01 to 3 | 0.0005 to 0.04 |
+| ss_100C_1v60 | 0.01 to 4 | 0.0005 to 0.04 |
+| tt_025C_0v30 | 100 to 15000 | 0.0005 to 0.04 |
+| ss_025C_0v30 | 300 to 70000 | 0.0005 to 0.04 |
+
+The slew grids reach past the slowest output slew of each corner, so a cell driven by another stays inside the tables. The Liberty files are committed in `lib/`. The Verilog models in `verilog/rrsrc/` are generated from the tt_025C_1v80 Liberty by `char/verilog.tcl`, and each specify delay is the table entry at 0.2 ns and 0.006 pF that its comment names.
+
+The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | paints every cell into `build/mag/` and writes its LEF into `build/lef/` |
-| `make test` | runs the unit tests, rebuilds every cell from source, runs `signoff run signoff/rrsrc.toml` whole and prints the pending list |
+| `make` | paints every cell into `build/mag/`, writes its LEF, characterises it and writes Liberty and Verilog into `build/` |
+| `make test` | runs the unit tests, rebuilds everything from source, runs the cross-check tests, runs `signoff run signoff/rrsrc.toml` whole and prints the pending list |
+| `make kit_compare` | characterises the kit cells and rewrites `doc/kit_compare.md` |
 
-`.ci/run` installs the Debian packages it uses and calls `make test`. The unit tests end with a line `N passed, N failed`.
+`.ci/run` installs the Debian packages it uses and calls `make test`. Both test runs end with a line `N passed, N failed`, and `make test` ends with their sum.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machine with Magic, Netgen, ngspice and KLayout, and the sky130A kit under `PDK_ROOT`. It is configured by `signoff/rrsrc.toml`, which includes the locked limits `signoff/rrsrc.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Today the run ends in SIGNOFF OPEN. The drc, abutment, lvs, pex, lef, original, logic, lock and rebuilt checks pass for all four cells. The routed check waits for the src_block, the liberty and arcs checks wait for the characteriser, and the two ratio rows of the specification wait for the ratio bench. These, and every cell, row and fault of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+Today the run ends in SIGNOFF OPEN. The drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt checks pass for all four cells. The routed check waits for the src_block, and the two ratio rows of the specification wait for the ratio bench. These, and every cell, row and fault of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
-The logic check runs each input vector for 20 us (`step_ns = 20000`), because the cells take microseconds to switch at 0.30 V and the default step of 6 ns would judge an output that has not moved yet.
+The logic check runs each input vector for 20 us (`step_ns = 20000`), because the cells take microseconds to switch at 0.30 V.
 
 ## CI stage times
 
-| stage | 8 cores | 2 cores | budget on 2 cores |
-|---|---|---|---|
-| unit tests | 0 s | 0 s | 1 min |
-| paint all cells and write LEF | 1 s | 3 s | 2 min |
-| signoff run | 14 s | 19 s | 25 min |
-| whole `.ci/run`, with the Debian packages | 21 s | | 60 min |
+| stage | 2 cores | budget on 2 cores |
+|---|---|---|
+| unit tests | 5 s | 1 min |
+| paint, LEF, extraction, characterisation, Liberty and Verilog | 103 s | 2 min for cells and LEF, 15 min for characterisation |
+| cross-check tests (ngspice benches) | 70 s | 3 min for own checks |
+| signoff run | 28 s | 25 min |
+| whole `make test` | 206 s | 60 min |
 
-Measured at commit 517b3d9 in a clean clone: `CI=true HOME=$(mktemp -d) bash .ci/run` on 8 cores, and `taskset -c 0,1 make test` for 2 cores.
+| cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
+|---|---|---|---|---|
+| rrsrc__inv_1 | 12.7 s | 12.7 s | 12.2 s | 11.9 s |
+| rrsrc__nand2_1 | 16.5 s | 17.3 s | 16.4 s | 16.4 s |
+| rrsrc__nor2_1 | 17.1 s | 17.5 s | 18.6 s | 17.7 s |
+
+Each characterisation time is one ngspice process, of which loading the models takes about 7 s. The twelve run two at a time in 94 s of the build stage. Measured by `taskset -c 0,1 make test` in a clean clone of commit 57c029f. The whole `.ci/run` adds the Debian packages, about 5 s when they are installed already.
 
 ## Repository
 
@@ -55,8 +80,10 @@ Measured at commit 517b3d9 in a clean clone: `CI=true HOME=$(mktemp -d) bash .ci
 | magic/ | paint helpers, drawing limits and the Magic drivers |
 | cells/rrsrc/ | paint scripts of the source cells |
 | cdl/rrsrc/ | schematics |
-| verilog/rrsrc/ | functional Verilog models |
+| char/ | characteriser, Liberty and Verilog writers, kit comparison |
+| lib/ | committed Liberty files |
+| verilog/rrsrc/ | Verilog models generated from Liberty |
 | lef/rrsrc/ | committed LEF views |
 | signoff/ | signoff configuration, locked limits and the pending list |
-| tests/ | unit tests and test cases |
-| doc/ | design review table |
+| tests/ | unit tests, cross-check tests and test cases |
+| doc/ | design review table and kit comparison |
