@@ -14,6 +14,7 @@ VERILOG_CORNER := tt_025C_1v80
 
 SOURCE_MAG := $(SOURCE_CELLS:%=build/mag/rrsrc/rrsrc__%.mag)
 SOURCE_LEF := $(SOURCE_CELLS:%=build/lef/rrsrc/rrsrc__%.lef)
+SOURCE_GDS := $(SOURCE_CELLS:%=build/gds/rrsrc/rrsrc__%.gds)
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/rrsrc__%.spice)
 LIBERTY := $(CORNERS:%=build/lib/rrsrc__%.lib)
 VERILOG := $(SOURCE_CELLS:%=build/verilog/rrsrc/rrsrc__%.v)
@@ -21,13 +22,15 @@ HELPERS := magic/paint.tcl magic/limits.tcl magic/build_cell.tcl tech/templates.
 CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logic.tcl \
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 
-.PHONY: all cells lef liberty verilog unit built rebuild signoff pending test clean kit_compare
+.PHONY: all cells lef gds liberty verilog block unit built rebuild signoff pending test clean kit_compare
 
-all: cells lef liberty verilog
+all: cells lef gds liberty verilog block
 
 cells: $(SOURCE_MAG)
 
 lef: $(SOURCE_LEF)
+
+gds: $(SOURCE_GDS)
 
 liberty: $(LIBERTY)
 
@@ -44,6 +47,12 @@ build/lef/rrsrc/rrsrc__%.lef: build/mag/rrsrc/rrsrc__%.mag magic/write_lef.tcl
 	@mkdir -p build/log
 	$(MAGIC) magic/write_lef.tcl build/mag/rrsrc build/lef/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.lef.log 2>&1 \
 		|| { tail -5 build/log/rrsrc__$*.lef.log; exit 1; }
+	@test -f $@
+
+build/gds/rrsrc/rrsrc__%.gds: build/mag/rrsrc/rrsrc__%.mag magic/write_gds.tcl
+	@mkdir -p build/log
+	$(MAGIC) magic/write_gds.tcl build/mag/rrsrc build/gds/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.gds.log 2>&1 \
+		|| { tail -5 build/log/rrsrc__$*.gds.log; exit 1; }
 	@test -f $@
 
 # CHARACTERISATION
@@ -66,6 +75,34 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 $(VERILOG) &: build/lib/rrsrc__$(VERILOG_CORNER).lib char/verilog.tcl char/libparse.tcl
 	tclsh char/verilog.tcl $< build/verilog/rrsrc
+
+# ROUTED BLOCK
+# The flow runs serially and OpenROAD takes its threads from NUM_CORES, so
+# the job server and OMP_NUM_THREADS are dropped.
+BLOCK_RESULTS := build/block/results/sky130hd/src_block/base
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+BLOCK_SOURCES := $(wildcard block/src_block/*.v block/src_block/*.sdc) block/src_block/config.mk
+
+block: build/block/cell_report.txt build/block/gatesim.txt
+
+$(BLOCK_RESULTS)/6_final.odb: $(SOURCE_LEF) $(SOURCE_GDS) build/lib/rrsrc__tt_025C_1v80.lib $(BLOCK_SOURCES)
+	@mkdir -p build/log
+	rm -rf build/block/results build/block/logs build/block/objects build/block/reports
+	env -u OMP_NUM_THREADS -u MAKEFLAGS $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/src_block/config.mk \
+		WORK_HOME=build/block NUM_CORES=$(JOBS) TAP_CELL_NAME=rrsrc__tap_1 finish >build/log/src_block.log 2>&1 \
+		|| { tail -20 build/log/src_block.log; exit 1; }
+	@test -f $@
+
+build/block/cell_report.txt: $(BLOCK_RESULTS)/6_final.odb block/check_block.tcl block/cells_used.tcl
+	ODB=$< REPORT=$@ REQUIRED="$(SOURCE_CELLS:%=rrsrc__%)" openroad -exit -no_init block/check_block.tcl
+
+build/block/gatesim.txt: $(BLOCK_RESULTS)/6_final.odb $(VERILOG) block/src_block/tb_src_block.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/block/gatesim.vvp -s tb_src_block \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(VERILOG) \
+		$(BLOCK_RESULTS)/6_final.v block/src_block/tb_src_block.v
+	vvp -n build/block/gatesim.vvp >build/block/gatesim.log
+	tail -n 2 build/block/gatesim.log
+	mv build/block/gatesim.log $@
 
 # KIT COMPARISON
 # Outside CI: make -j6 kit_compare rewrites doc/kit_compare.md.
@@ -100,7 +137,7 @@ built:
 	tclsh tests/run.tcl tests/built build/test/built.counts
 
 rebuild:
-	rm -rf build/mag build/lef build/extracted build/char build/lib build/verilog
+	rm -rf build/mag build/lef build/gds build/extracted build/char build/lib build/verilog build/block
 	$(MAKE) -j$(JOBS) all
 
 signoff:

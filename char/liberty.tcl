@@ -109,10 +109,14 @@ proc liberty::header {corner} {
         "    lu_table_template (delay_template) \{" \
         "        variable_1 : input_net_transition;" \
         "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 (\"[row $first]\");" \
+        "        index_2 (\"[row [dict get $corner loads]]\");" \
         "    \}" \
         "    power_lut_template (energy_template) \{" \
         "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 (\"[row $first]\");" \
+        "        index_2 (\"[row [dict get $corner loads]]\");" \
         "    \}"] \n]
 }
 

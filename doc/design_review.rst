@@ -9,7 +9,7 @@ rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
 ``signoff/rrsrc.toml``, whose checks are DRC, abutment with the kit's
 neighbours in every flip, LVS, PEX, LEF, original, logic, liberty, arcs,
-lock and rebuilt. Where a
+routed, lock and rebuilt. Where a
 part is not built yet, its row says so. Such a part stays open in the pending
 list, which CI prints on every run.
 
@@ -32,8 +32,9 @@ list, which CI prints on every run.
        cell edges).
      - The signoff abutment check on every rrsrc cell against the kit's
        neighbours in every flip. A Tcl unit test holds the paint helper to an
-       nFET diffusion bottom of at least y = 0.37 um. The routed block is not
-       built yet and is open in the pending list.
+       nFET diffusion bottom of at least y = 0.37 um. The routed src_block places 66 rrsrc cells
+       in rows with kit cells, and the signoff routed check runs the kit's
+       DRC on it.
    * - R2
      - The NSDM and PSDM that Magic grows from diffusion leave gaps of 0.03 to
        0.06 um to an abutted kit or mirrored cell, against 0.38 um for nsdm.1

@@ -40,10 +40,14 @@ library (rrsrc__ss_100C_1v60) {
     lu_table_template (delay_template) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.06, 0.25, 1, 4");
+        index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
     }
     power_lut_template (energy_template) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.06, 0.25, 1, 4");
+        index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
     }
     cell (rrsrc__inv_1) {
         area : 5.0048;

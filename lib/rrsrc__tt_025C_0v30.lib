@@ -40,10 +40,14 @@ library (rrsrc__tt_025C_0v30) {
     lu_table_template (delay_template) {
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
+        index_1 ("100, 400, 1500, 5000, 15000");
+        index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
     }
     power_lut_template (energy_template) {
         variable_1 : input_transition_time;
         variable_2 : total_output_net_capacitance;
+        index_1 ("100, 400, 1500, 5000, 15000");
+        index_2 ("0.0005, 0.002, 0.006, 0.015, 0.04");
     }
     cell (rrsrc__inv_1) {
         area : 5.0048;

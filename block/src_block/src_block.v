@@ -1,0 +1,57 @@
+// Eight-bit counter with an equality compare, built from rrsrc gates beside kit flip-flops.
+`default_nettype none
+
+module src_block (
+    input  wire       clk,
+    input  wire       rst_n,
+    input  wire       en,
+    input  wire [7:0] target,
+    output wire [7:0] count,
+    output wire       match
+);
+
+    reg [7:0] count_q;
+
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count_q <= 8'd0;
+        else if (en)
+            count_q <= count_q + 8'd1;
+    end
+
+    assign count = count_q;
+
+    // BIT COMPARE
+    // differ = !(a NOR b) AND !(a AND b), written as NOR(NOR(a, b), INV(NAND(a, b))).
+    wire [7:0] both_low;
+    wire [7:0] not_both_high;
+    wire [7:0] both_high;
+    wire [7:0] differ;
+
+    genvar bit_index;
+    generate
+        for (bit_index = 0; bit_index < 8; bit_index = bit_index + 1) begin : bit_compare
+            rrsrc__nor2_1  low_gate  (.A(count_q[bit_index]), .B(target[bit_index]), .Y(both_low[bit_index]));
+            rrsrc__nand2_1 high_gate (.A(count_q[bit_index]), .B(target[bit_index]), .Y(not_both_high[bit_index]));
+            rrsrc__inv_1   high_inv  (.A(not_both_high[bit_index]), .Y(both_high[bit_index]));
+            rrsrc__nor2_1  diff_gate (.A(both_low[bit_index]), .B(both_high[bit_index]), .Y(differ[bit_index]));
+        end
+    endgenerate
+
+    // MATCH TREE
+    wire [3:0] pair_equal;
+    wire [1:0] quad_differ;
+
+    generate
+        for (bit_index = 0; bit_index < 4; bit_index = bit_index + 1) begin : pair_tree
+            rrsrc__nor2_1 pair_gate (.A(differ[2 * bit_index]), .B(differ[2 * bit_index + 1]), .Y(pair_equal[bit_index]));
+        end
+    endgenerate
+
+    rrsrc__nand2_1 quad_low  (.A(pair_equal[0]), .B(pair_equal[1]), .Y(quad_differ[0]));
+    rrsrc__nand2_1 quad_high (.A(pair_equal[2]), .B(pair_equal[3]), .Y(quad_differ[1]));
+    rrsrc__nor2_1  match_gate (.A(quad_differ[0]), .B(quad_differ[1]), .Y(match));
+
+endmodule
+
+`default_nettype wire

@@ -36,12 +36,31 @@ The slew grids reach past the slowest output slew of each corner, so a cell driv
 
 The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI.
 
+## Routed block
+
+`block/src_block/` is an eight-bit counter with an equality compare against an input value. The counter uses the kit's flip-flops, and the compare is written with rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__inv_1 instances, so rrsrc cells sit beside kit cells in routed rows. OpenROAD-flow-scripts places and routes it on the sky130hd platform with the rrsrc LEF, GDS and tt_025C_1v80 Liberty added, the kit's inverters, NAND2 and NOR2 on the don't-use list, and rrsrc__tap_1 as the tap cell (given as `TAP_CELL_NAME` on the flow's command line, so no platform file changes). `OR_SEED` is fixed and `NUM_CORES` comes from `nproc`.
+
+After the flow, `block/check_block.tcl` reads the final database and fails the build unless every rrsrc row cell is placed, and an Icarus simulation of the final netlist with the cells' Verilog models counts through a full wrap and checks the count and the compare output at every cycle.
+
+| figure | value |
+|---|---|
+| instances, with taps, fill and decap | 300 |
+| rrsrc instances | 8 inv_1, 10 nand2_1, 21 nor2_1, 27 tap_1 |
+| core area | 1941.9 um2 |
+| cell area and utilisation | 957 um2, 49% |
+| worst setup slack at 10 ns, tt_025C_1v80 | +1.91 ns |
+| rrsrc cells that share an edge with a kit cell | 63 of 66 |
+| rrsrc cells that share an edge with a kit logic cell (not tap, fill or decap) | 16 of 66 |
+
+The figures come from `make block` at commit COMMIT_BLOCK, read from `build/block/cell_report.txt` and the flow's final report.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | paints every cell into `build/mag/`, writes its LEF, characterises it and writes Liberty and Verilog into `build/` |
-| `make test` | runs the unit tests, rebuilds everything from source, runs the cross-check tests, runs `signoff run signoff/rrsrc.toml` whole and prints the pending list |
+| `make` | paints every cell into `build/mag/`, writes its LEF and GDS, characterises it, writes Liberty and Verilog into `build/` and routes src_block |
+| `make test` | runs the unit tests, rebuilds everything from source and routes src_block, runs the cross-check tests, runs `signoff run signoff/rrsrc.toml` whole and prints the pending list |
+| `make block` | routes src_block and runs its cell check and gate-level simulation |
 | `make kit_compare` | characterises the kit cells and rewrites `doc/kit_compare.md` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. Both test runs end with a line `N passed, N failed`, and `make test` ends with their sum.
@@ -50,7 +69,7 @@ The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky
 
 The project needs the `signoff` command, which is installed on the machine with Magic, Netgen, ngspice and KLayout, and the sky130A kit under `PDK_ROOT`. It is configured by `signoff/rrsrc.toml`, which includes the locked limits `signoff/rrsrc.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Today the run ends in SIGNOFF OPEN. The drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, lock and rebuilt checks pass for all four cells. The routed check waits for the src_block, and the two ratio rows of the specification wait for the ratio bench. These, and every cell, row and fault of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+Today the run ends in SIGNOFF OPEN. The drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, lock and rebuilt checks pass for all four cells. The two ratio rows of the specification wait for the ratio bench. These, and every cell, row and fault of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 The logic check runs each input vector for 20 us (`step_ns = 20000`), because the cells take microseconds to switch at 0.30 V.
 
@@ -85,5 +104,6 @@ Each characterisation time is one ngspice process, of which loading the models t
 | verilog/rrsrc/ | Verilog models generated from Liberty |
 | lef/rrsrc/ | committed LEF views |
 | signoff/ | signoff configuration, locked limits and the pending list |
+| block/ | the routed src_block and its checks |
 | tests/ | unit tests, cross-check tests and test cases |
 | doc/ | design review table and kit comparison |
