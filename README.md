@@ -52,7 +52,7 @@ After the flow, `block/check_block.tcl` reads the final database and fails the b
 | rrsrc cells that share an edge with a kit cell | 63 of 66 |
 | rrsrc cells that share an edge with a kit logic cell (not tap, fill or decap) | 16 of 66 |
 
-The figures come from `make block` at commit COMMIT_BLOCK, read from `build/block/cell_report.txt` and the flow's final report.
+The figures come from `make block` at commit 734c467, read from `build/block/cell_report.txt` and the flow's final report.
 
 ## Commands
 
