@@ -18,13 +18,14 @@ SOURCE_GDS := $(SOURCE_CELLS:%=build/gds/rrsrc/rrsrc__%.gds)
 EXTRACTED := $(LOGIC_CELLS:%=build/extracted/rrsrc__%.spice)
 LIBERTY := $(CORNERS:%=build/lib/rrsrc__%.lib)
 VERILOG := $(SOURCE_CELLS:%=build/verilog/rrsrc/rrsrc__%.v)
+BENCHES := build/benches/ratio.sp
 HELPERS := magic/paint.tcl magic/limits.tcl magic/build_cell.tcl tech/templates.tcl
 CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logic.tcl \
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 
-.PHONY: all cells lef gds liberty verilog block unit built rebuild signoff pending test clean kit_compare
+.PHONY: all cells lef gds liberty verilog benches block unit built rebuild signoff pending test clean kit_compare
 
-all: cells lef gds liberty verilog block
+all: cells lef gds liberty verilog benches block
 
 cells: $(SOURCE_MAG)
 
@@ -35,6 +36,8 @@ gds: $(SOURCE_GDS)
 liberty: $(LIBERTY)
 
 verilog: $(VERILOG)
+
+benches: $(BENCHES)
 
 # SOURCE CELLS
 build/mag/rrsrc/rrsrc__%.mag: cells/rrsrc/%.tcl $(HELPERS)
@@ -75,6 +78,10 @@ $(foreach corner,$(CORNERS),$(eval $(call corner_rules,$(corner))))
 
 $(VERILOG) &: build/lib/rrsrc__$(VERILOG_CORNER).lib char/verilog.tcl char/libparse.tcl
 	tclsh char/verilog.tcl $< build/verilog/rrsrc
+
+# BENCHES
+build/benches/ratio.sp: benches/ratio_deck.tcl char/cells.tcl char/logic.tcl
+	tclsh benches/ratio_deck.tcl $@
 
 # ROUTED BLOCK
 # The flow runs serially and OpenROAD takes its threads from NUM_CORES, so
@@ -137,7 +144,7 @@ built:
 	tclsh tests/run.tcl tests/built build/test/built.counts
 
 rebuild:
-	rm -rf build/mag build/lef build/gds build/extracted build/char build/lib build/verilog build/block
+	rm -rf build/mag build/lef build/gds build/extracted build/char build/lib build/verilog build/benches build/block
 	$(MAKE) -j$(JOBS) all
 
 signoff:
