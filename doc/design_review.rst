@@ -9,7 +9,7 @@ rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
 ``signoff/rrsrc.toml``, whose checks are DRC, abutment with the kit's
 neighbours in every flip, LVS, PEX, LEF, original, logic, liberty, arcs,
-routed, lock and rebuilt. Where a
+routed, spec, lock and rebuilt. Where a
 part is not built yet, its row says so. Such a part stays open in the pending
 list, which CI prints on every run.
 
@@ -87,8 +87,12 @@ list, which CI prints on every run.
      - Every pMOS starts at L = 1.0 um (the architecture, section Device facts
        that set the sizing).
      - Every pMOS in the four schematics is drawn at L = 1 um, and signoff LVS
-       compares the layout sizes with them. The ratio bench and its spec row
-       at the low corners are not built yet and are open in the pending list.
+       compares the layout sizes with them. The ratio bench holds the
+       spec rows ratio_low and ratio_high at tt_025C_0v30 and ss_025C_0v30 on
+       the extracted netlists. The worst Ion,n / Ioff,p is 140 (nand2_1 at
+       tt) and the worst Ion,p / Ioff,n is 2058 (nor2_1 at ss). The built
+       test ratio-hand checks one bench ratio against single-device
+       currents.
    * - R7
      - The kit's nor2_1 and nor3_1 settle at 61% and 41% of the supply at ss,
        0.30 V. Their delay and slew measures then fail and the kit comparison

@@ -11,6 +11,10 @@ namespace eval supply {
 source [file join $supply::root char characterise.tcl]
 
 # SEARCH
+proc supply::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
+}
+
 proc supply::at {lowest step index} {
     return [expr {round(($lowest + $index * $step) * 1e6) / 1e6}]
 }
@@ -27,7 +31,7 @@ proc supply::works {predicate supply} {
 # checks the next steps, so a cell that fails again just above is caught.
 proc supply::search {predicate lowest highest step {confirm 4}} {
     foreach {name value} [list lowest $lowest highest $highest step $step] {
-        if {![string is double -strict $value]} {
+        if {![finite $value]} {
             error "$name supply '$value' is not a number"
         }
     }
@@ -86,7 +90,7 @@ proc supply::worst {figures} {
             default {error "corner $corner has an unknown status '$status'"}
         }
         set supply [dict get $result supply]
-        if {![string is double -strict $supply]} {
+        if {![finite $supply]} {
             error "corner $corner has a supply '$supply' that is not a number"
         }
         if {$supply > $largest} {
@@ -216,7 +220,7 @@ proc supply::load {path} {
         error "result $path has an unknown status '$status'"
     }
     set supply [dict get $figures supply]
-    if {$status ne "never" && ![string is double -strict $supply]} {
+    if {$status ne "never" && ![finite $supply]} {
         error "result $path has a supply '$supply' that is not a number"
     }
     if {![string is boolean -strict [dict get $figures dirty]]} {
