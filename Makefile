@@ -46,15 +46,15 @@ build/mag/rrsrc/rrsrc__%.mag: cells/rrsrc/%.tcl $(HELPERS)
 		|| { tail -5 build/log/rrsrc__$*.mag.log; exit 1; }
 	@test -f $@
 
-build/lef/rrsrc/rrsrc__%.lef: build/mag/rrsrc/rrsrc__%.mag magic/write_lef.tcl
+build/lef/rrsrc/rrsrc__%.lef: build/mag/rrsrc/rrsrc__%.mag magic/write_views.tcl
 	@mkdir -p build/log
-	$(MAGIC) magic/write_lef.tcl build/mag/rrsrc build/lef/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.lef.log 2>&1 \
+	$(MAGIC) magic/write_views.tcl lef build/mag/rrsrc build/lef/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.lef.log 2>&1 \
 		|| { tail -5 build/log/rrsrc__$*.lef.log; exit 1; }
 	@test -f $@
 
-build/gds/rrsrc/rrsrc__%.gds: build/mag/rrsrc/rrsrc__%.mag magic/write_gds.tcl
+build/gds/rrsrc/rrsrc__%.gds: build/mag/rrsrc/rrsrc__%.mag magic/write_views.tcl
 	@mkdir -p build/log
-	$(MAGIC) magic/write_gds.tcl build/mag/rrsrc build/gds/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.gds.log 2>&1 \
+	$(MAGIC) magic/write_views.tcl gds build/mag/rrsrc build/gds/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.gds.log 2>&1 \
 		|| { tail -5 build/log/rrsrc__$*.gds.log; exit 1; }
 	@test -f $@
 
