@@ -23,7 +23,7 @@ HELPERS := magic/paint.tcl magic/limits.tcl magic/build_cell.tcl tech/templates.
 CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logic.tcl \
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 
-.PHONY: all cells lef gds liberty verilog benches block unit built rebuild signoff pending test clean kit_compare
+.PHONY: all cells lef gds liberty verilog benches block unit built rebuild signoff pending test clean kit_compare vddmin supply mc
 
 all: cells lef gds liberty verilog benches block
 
@@ -133,6 +133,47 @@ $(foreach corner,$(KIT_CORNERS),$(eval $(call kit_rules,$(corner))))
 
 kit_compare: $(KIT_RESULTS) build/lib/rrsrc__tt_025C_1v80.lib build/lib/rrsrc__tt_025C_0v30.lib char/compare.tcl
 	tclsh char/compare.tcl doc/kit_compare.md
+
+# MINIMUM SUPPLY
+# Outside CI: make -j5 vddmin rewrites doc/vddmin_report.md.
+VDDMIN_CORNERS := tt ss ff sf fs
+VDDMIN_SWEEPER := vddmin/sweep.tcl vddmin/vddmin.tcl vddmin/templates/deck.sp vddmin/templates/device.sp \
+	char/spice.tcl char/measure.tcl
+
+build/vddmin/%/sweeps.txt: $(VDDMIN_SWEEPER)
+	@mkdir -p build/vddmin/$* build/log
+	tclsh vddmin/sweep.tcl $* build/vddmin/$* >build/log/vddmin_$*.log 2>&1 \
+		|| { tail -5 build/log/vddmin_$*.log; exit 1; }
+
+vddmin: $(VDDMIN_CORNERS:%=build/vddmin/%/sweeps.txt) vddmin/report.tcl vddmin/vddmin.tcl
+	tclsh vddmin/report.tcl doc/vddmin_report.md $(VDDMIN_CORNERS:%=build/vddmin/%)
+
+# SUPPLY AND MONTE CARLO
+# Outside CI: make -j6 supply and make -j6 mc rewrite doc/supply_report.md and doc/mc_report.md.
+SUPPLY_PROCESSES := tt ss ff sf fs
+SUPPLY_RESULTS := $(foreach process,$(SUPPLY_PROCESSES),$(LOGIC_CELLS:%=build/supply/$(process)/rrsrc__%.tcl))
+MC_SAMPLES ?= 100
+MC_SEED ?= 1
+MC_RESULTS := $(LOGIC_CELLS:%=build/mc/$(MC_SAMPLES)_$(MC_SEED)/rrsrc__%.tcl)
+
+define supply_rules
+build/supply/$(1)/rrsrc__%.tcl: build/extracted/rrsrc__%.spice vddmin/supply.tcl $(CHARACTERISER)
+	@mkdir -p build/supply/$(1) build/log
+	tclsh vddmin/supply.tcl run rrsrc__$$* $(1) $$< $$@ >build/log/supply_$(1)_$$*.log 2>&1 \
+		|| { tail -5 build/log/supply_$(1)_$$*.log; exit 1; }
+endef
+$(foreach process,$(SUPPLY_PROCESSES),$(eval $(call supply_rules,$(process))))
+
+supply: $(SUPPLY_RESULTS)
+	tclsh vddmin/supply.tcl report doc/supply_report.md $(SUPPLY_RESULTS)
+
+build/mc/$(MC_SAMPLES)_$(MC_SEED)/rrsrc__%.tcl: build/extracted/rrsrc__%.spice vddmin/mc.tcl $(CHARACTERISER)
+	@mkdir -p $(@D) build/log
+	tclsh vddmin/mc.tcl run rrsrc__$* $< $@ $(MC_SAMPLES) $(MC_SEED) >build/log/mc_$*.log 2>&1 \
+		|| { tail -5 build/log/mc_$*.log; exit 1; }
+
+mc: $(MC_RESULTS)
+	tclsh vddmin/mc.tcl report doc/mc_report.md $(MC_RESULTS)
 
 # CHECKS
 unit: SHELL := /bin/bash

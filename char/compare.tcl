@@ -2,6 +2,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here libparse.tcl]
+source [file join $here provenance.tcl]
 
 namespace eval compare {
     variable root [file dirname $here]
@@ -440,14 +441,7 @@ proc compare::check_table {pairs ours theirs} {
 # PROVENANCE
 proc compare::provenance {} {
     variable root
-    if {[catch {
-        set commit [exec git -C $root rev-parse --short HEAD]
-        # The report itself is left out, since every run rewrites it.
-        set changes [exec git -C $root status --porcelain -- . :!doc/kit_compare.md]
-    } message]} {
-        error "cannot read the commit of $root: $message"
-    }
-    return [list $commit [expr {$changes ne ""}]]
+    return [provenance::of $root]
 }
 
 proc compare::shown_path {path} {

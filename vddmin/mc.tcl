@@ -7,6 +7,7 @@ namespace eval mc {
     variable listed 10   ;# failing samples named per cell
 }
 source [file join $mc::root char characterise.tcl]
+source [file join $mc::root char provenance.tcl]
 
 # MARGINS
 proc mc::finite {value} {
@@ -30,7 +31,7 @@ proc mc::distance {level expected supply} {
     return [expr {abs($level - $target) / $supply}]
 }
 
-# Entries are dicts with a distance; the largest wins, the first on a tie.
+# The largest distance wins, and the first on a tie.
 proc mc::worst {entries} {
     if {![llength $entries]} {
         error "no static level to choose from"
@@ -66,10 +67,11 @@ proc mc::margins {session cell supply} {
 }
 
 # SAMPLES
-# setseed followed by mc_source reparses the deck held in memory, so every
-# AGAUSS of the mismatch section is drawn again without reading the models.
+# mc_source reparses the deck held in memory, so every AGAUSS of the
+# mismatch section is drawn again without reading the models. It keeps each
+# earlier circuit (about 2.6 MB a sample), so the current one is removed first.
 proc mc::draw {session seed} {
-    set text [spice::command $session "setseed $seed\nmc_source"]
+    set text [spice::command $session "setseed $seed\nremcirc\nmc_source"]
     if {[regexp -nocase -line {^.*error.*$} $text line]} {
         error "seed $seed: ngspice could not reload the circuit: $line"
     }
@@ -80,7 +82,9 @@ proc mc::sample {session cell corner seed} {
     lassign [char::levels $session $cell $corner] levels faults
     set worst [worst [margins $session $cell [dict get $corner vdd]]]
     set failed [expr {[llength $faults] > 0}]
-    if {$failed != ([dict get $worst distance] > 0.1)} {
+    set vdd [dict get $corner vdd]
+    set target [expr {[dict get $worst expected] ? $vdd : 0.0}]
+    if {$failed != (abs([dict get $worst level] - $target) > 0.1 * $vdd)} {
         error "seed $seed: the level check and the margins disagree ([join $faults {; }], worst distance [dict get $worst distance])"
     }
     set leakage {}
@@ -92,14 +96,21 @@ proc mc::sample {session cell corner seed} {
 
 proc mc::provenance {} {
     variable root
-    variable report_name
-    if {[catch {
-        set commit [exec git -C $root rev-parse --short HEAD]
-        set changes [exec git -C $root status --porcelain -- . :!$report_name :!doc/supply_report.md]
-    } message]} {
-        error "cannot read the commit of the project: $message"
+    return [provenance::of $root]
+}
+
+# Mismatch coefficients of delvto in V um, as the kit states them.
+proc mc::coefficients {} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    set text [char::read_file $path]
+    set found {}
+    foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+        if {![regexp "sw_mm_vth0_sky130_fd_pr__${device}\\s*=\\s*(\\S+)" $text -> value] || ![finite $value]} {
+            error "the kit's models_global.spice gives no mismatch coefficient for $device"
+        }
+        dict set found $device $value
     }
-    return [list $commit [expr {$changes ne ""}]]
+    return $found
 }
 
 proc mc::whole {value what} {
@@ -181,7 +192,7 @@ proc mc::run {name netlist result samples base} {
     lassign [provenance] commit dirty
     set figures [dict create cell $name process $process supply $supply temp $temp samples $samples \
         seed $base failures [expr {[llength $failing] / 2}] failing $failing worst $worst spread $spread \
-        repeated 1 commit $commit dirty $dirty]
+        coefficients [coefficients] commit $commit dirty $dirty]
     puts "$name: [dict get $figures failures] of $samples samples fail, [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
     set channel [open $result w]
     puts $channel "# Written by vddmin/mc.tcl."
@@ -203,7 +214,7 @@ proc mc::load {path} {
     if {$status} {
         error "result $path cannot be read: $figures"
     }
-    foreach key {cell process supply temp samples seed failures failing worst spread commit dirty} {
+    foreach key {cell process supply temp samples seed failures failing worst spread coefficients commit dirty} {
         if {[catch {dict exists $figures $key} present] || !$present} {
             error "result $path has no $key"
         }
@@ -214,6 +225,23 @@ proc mc::load {path} {
         }
     }
     return $figures
+}
+
+proc mc::shown {path} {
+    variable root
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return [file tail $full]
+}
+
+proc mc::coefficient_text {coefficients} {
+    set parts {}
+    dict for {device value} $coefficients {
+        lappend parts "[format %.4g [expr {$value * 1000.0}]] mV um for $device"
+    }
+    return [join $parts " and "]
 }
 
 proc mc::percent {share} {
@@ -230,7 +258,7 @@ proc mc::report {out paths} {
         error "no results to report"
     }
     set first [lindex $results 0]
-    foreach key {process supply temp samples seed} {
+    foreach key {process supply temp samples seed coefficients} {
         foreach result $results {
             if {[dict get $result $key] ne [dict get $first $key]} {
                 error "results differ in $key: [dict get $first $key] and [dict get $result $key]"
@@ -289,12 +317,12 @@ proc mc::report {out paths} {
         "" \
         "We draw local mismatch samples of each rrsrc logic cell at [format %.2f $supply] V, [string map {_mm {}} [dict get $first process]], [dict get $first temp] C, and count the samples that are not functional. A sample fails when the static output of any input state is more than 10% of the supply away from its right rail, which is the level check of the characteriser (char::levels) on the extracted netlist." \
         "" \
-        "The make target mc runs `tclsh vddmin/mc.tcl run CELL NETLIST RESULT SAMPLES SEED` once per cell and then `tclsh vddmin/mc.tcl report $out RESULT...`. The results were computed at [join $sources { and at }]." \
+        "The make target mc runs `tclsh vddmin/mc.tcl run CELL NETLIST RESULT SAMPLES SEED` once per cell and then `tclsh vddmin/mc.tcl report [shown $out] RESULT...`. The results were computed at [join $sources { and at }]." \
         "" \
         "## Method" \
         "" \
-        "- The models are the [dict get $first process] section of the kit's combined library, which sets MC_MM_SWITCH=1 so that every device gets its own AGAUSS draw of delvto, scaled by 1/sqrt(W L)." \
-        "- Each cell runs $samples samples in one ngspice session with one thread. Sample k uses seed [expr {$base}] + k, so the seeds are $base to [expr {$base + $samples - 1}]. A sample is drawn with `setseed` followed by `mc_source`, which reparses the deck held in memory, so the model files are read once per cell." \
+        "- The models are the [dict get $first process] section of the kit's combined library, which sets MC_MM_SWITCH=1 so that every device gets its own AGAUSS draw of delvto with a standard deviation of A / sqrt(W L). The kit gives A = [coefficient_text [dict get $first coefficients]]." \
+        "- Each cell runs $samples samples in one ngspice session with one thread. Sample k uses seed $base + k, so the seeds are $base to [expr {$base + $samples - 1}]. A sample is drawn with `setseed`, `remcirc` and `mc_source`, which reparses the deck held in memory, so the model files are read once per cell." \
         "- The worst level is the static output furthest from its right rail over every state and sample, given as a share of the supply in the failing direction." \
         "" \
         "## Results" \

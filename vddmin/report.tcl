@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here vddmin.tcl]
+source [file join [file dirname $here] char provenance.tcl]
 
 namespace eval vddmin {
     variable root [file dirname $here]
@@ -13,19 +14,19 @@ proc vddmin::figures {folder corner device temperature} {
         set on [read_sweep [sweep_file $folder $device $temperature on] on]
         set off [read_sweep [sweep_file $folder $device $temperature off] off]
         set slope [slope $idvg [dict get $device w] [dict get $device l]]
+        set threshold [threshold $idvg [dict get $device w] [dict get $device l]]
         set equation [equation $slope]
         set direct [direct $on $off]
         lassign [currents $on $off] ion ioff
     } message]} {
         error "$context: $message"
     }
-    return [dict create device $device corner $corner temperature $temperature slope $slope \
+    return [dict create device $device corner $corner temperature $temperature slope $slope threshold $threshold \
         equation $equation direct $direct flagged [flagged $equation $direct] \
         ion [expr {$ion * 1e9}] ioff [expr {$ioff * 1e9}]]
 }
 
-# Every figure passes through here, so a blank, zero or garbled value stops
-# the report instead of reaching the table.
+# checked figure text
 proc vddmin::shown {value format {signed 0}} {
     if {![string is double -strict $value] || [string match -nocase *nan* $value]
         || [string match -nocase *inf* $value] || (!$signed && $value <= 0)} {
@@ -41,7 +42,7 @@ proc vddmin::row {cells} {
 proc vddmin::table_lines {rows} {
     set lines [list \
         [row {Device W L Corner {Temperature (C)} {SS (mV/decade)} {Vdd,min equation (mV)} {Vdd,min direct (mV)}
-            {Direct - equation (mV)} {Over 10 mV} {Ion at 0.30 V (nA)} {Ioff at 0.30 V (nA)}}] \
+            {Direct minus equation (mV)} {Over 10 mV} {Ion at 0.30 V (nA)} {Ioff at 0.30 V (nA)}}] \
         [row {--- ---: ---: --- ---: ---: ---: ---: ---: --- ---: ---:}]]
     foreach found $rows {
         set device [dict get $found device]
@@ -60,11 +61,13 @@ proc vddmin::place {found} {
     return "[label [dict get $found device]] at [dict get $found corner], [dict get $found temperature] C"
 }
 
-# The row of the worst device by one figure, equation or direct.
+# worst row by one figure
 proc vddmin::worst_row {rows key} {
     set pairs {}
+    set index 0
     foreach found $rows {
-        lappend pairs [lsearch -exact $rows $found] [dict get $found $key]
+        lappend pairs $index [dict get $found $key]
+        incr index
     }
     return [lindex $rows [worst $pairs]]
 }
@@ -72,14 +75,7 @@ proc vddmin::worst_row {rows key} {
 # PROVENANCE
 proc vddmin::provenance {out} {
     variable root
-    if {[catch {
-        set commit [exec git -C $root rev-parse --short HEAD]
-        # The report itself is left out, since every run rewrites it.
-        set changes [exec git -C $root status --porcelain -- . :!$out]
-    } message]} {
-        error "cannot read the commit of the project: $message"
-    }
-    return [list $commit [expr {$changes ne ""}]]
+    return [provenance::of $root]
 }
 
 proc vddmin::shown_path {path} {
@@ -104,7 +100,8 @@ proc vddmin::report_main {argv} {
         error "usage: tclsh vddmin/report.tcl OUT.md FOLDER..."
     }
     set folders [lrange $argv 1 end]
-    set out [shown_path [lindex $argv 0]]
+    set path [lindex $argv 0]
+    set out [shown_path $path]
 
     set rows {}
     foreach folder $folders {
@@ -142,6 +139,18 @@ proc vddmin::report_main {argv} {
     set worst_equation [worst_row $rows equation]
     set worst_direct [worst_row $rows direct]
 
+    set beyond {}
+    foreach found $rows {
+        if {[dict get $found threshold] eq ""} {
+            lappend beyond [place $found]
+        }
+    }
+    if {[llength $beyond]} {
+        set beyond_text " The current stays below it up to 0.7 V for [join $beyond {, }], so there every point counts and the smallest slope must lie inside the sweep."
+    } else {
+        set beyond_text ""
+    }
+
     set flagged {}
     set higher 0
     foreach found $rows {
@@ -168,8 +177,8 @@ proc vddmin::report_main {argv} {
         "" \
         "- Devices are swept at the sizes drawn in the cells, with the kit's combined ngspice models at process corners [join $corners {, }] and at [join $temperatures {, }] C. One ngspice process runs each corner, loads the models once and changes temperature with `option temp`. The sweep script checks that ngspice reports each temperature and that the off-currents change with it." \
         "- Every sweep uses `.option gmin=1e-15`, so that gmin current stays out of Ioff, and `abstol=1e-18`, because the default of 1 pA lets a dc sweep stop iterating early at subthreshold currents." \
-        "- Source and body are at ground and the current is that of the drain terminal. Voltages and currents are magnitudes, so both devices read alike." \
-        "- SS is the smallest dVgs / dlog10(Id) between neighbouring points of the Id-Vgs sweep at |Vds| = [format %.2f $idvg_drain] V, from -0.1 to 0.7 V on a 5 mV grid. Only points below the threshold count, which is the Vgs where Id = 100 nA x W/L." \
+        "- Source and body are at ground and the current is that of the drain terminal. Voltages and currents are magnitudes, so both devices read alike. Each instance takes the junction areas and perimeters of a contacted outer side in the extracted cells (ad, pd, as, ps of 0.1378 um2, 1.57 um, 0.1378 um2, 1.57 um for the nfet and 0.1155 um2, 1.39 um, 0.1113 um2, 1.37 um for the pfet), so the drain leakage floor is the cells' and not the models' default." \
+        "- SS is the smallest dVgs / dlog10(Id) between neighbouring points of the Id-Vgs sweep at |Vds| = [format %.2f $idvg_drain] V, from -0.1 to 0.7 V on a 5 mV grid. Only points below the threshold count, which is the Vgs where Id = 100 nA x W/L.$beyond_text" \
         "- For the direct solve, Ion is taken at |Vgs| = |Vds| = V and Ioff at Vgs = 0, |Vds| = V, from 0.005 to 0.6 V on the same grid. The supply is the smallest V where Ion/Ioff reaches $ratio, with the log of the ratio interpolated linearly between points." \
         "- Ion and Ioff are given at [format %.2f $low_supply] V for the drawn W. A row is marked where the two Vdd,min figures differ by more than [format %.0f $flag_limit] mV, because the equation holds only while Ioff at Vgs = 0 lies on the subthreshold slope." \
         "" \
@@ -181,7 +190,8 @@ proc vddmin::report_main {argv} {
     if {![llength $flagged]} {
         lappend lines "The equation and the direct solve agree within [format %.0f $flag_limit] mV in every row."
     } else {
-        lappend lines "In [llength $flagged] of [llength $rows] rows the two figures differ by more than [format %.0f $flag_limit] mV. In $higher of them the direct figure is the higher one, so there Ioff at Vgs = 0 lies above the subthreshold slope and the equation reads low." ""
+        set share [expr {$higher == [llength $flagged] ? "every one" : $higher}]
+        lappend lines "In [llength $flagged] of [llength $rows] rows the two figures differ by more than [format %.0f $flag_limit] mV. In $share of them the direct figure is the higher one, so there Ion/Ioff grows more slowly from Vgs = 0 than the smallest slope predicts, either because Ioff lies above the subthreshold slope or because the slope is shallower over part of the range." ""
         foreach found $flagged {
             lappend lines "- [place $found]: [shown [dict get $found equation] %.1f] mV by the equation,\
                 [shown [dict get $found direct] %.1f] mV direct"
@@ -198,7 +208,21 @@ proc vddmin::report_main {argv} {
         "" \
         "Over every corner and temperature the worst device by the equation is [place $worst_equation], at [shown [dict get $worst_equation equation] %.1f] mV. By the direct solve it is [place $worst_direct], at [shown [dict get $worst_direct direct] %.1f] mV."
 
-    set channel [open [file join [set ::vddmin::root] $out] w]
+    set above {}
+    foreach found $rows {
+        if {[dict get $found direct] > $supply_mv || [dict get $found equation] > $supply_mv} {
+            lappend above "- [place $found]: [shown [dict get $found equation] %.1f] mV by the equation,\
+                [shown [dict get $found direct] %.1f] mV direct"
+        }
+    }
+    if {[llength $above]} {
+        lappend lines "" "In these rows Ion/Ioff stays below $ratio at the low supply itself:" "" {*}$above
+    } else {
+        lappend lines "" "Both figures stay below the low supply in every row."
+    }
+
+    file mkdir [file dirname $path]
+    set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
 }

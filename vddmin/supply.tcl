@@ -9,6 +9,7 @@ namespace eval supply {
     variable report_name doc/supply_report.md
 }
 source [file join $supply::root char characterise.tcl]
+source [file join $supply::root char provenance.tcl]
 
 # SEARCH
 proc supply::finite {value} {
@@ -68,8 +69,8 @@ proc supply::search {predicate lowest highest step {confirm 4}} {
     return [dict create status never supply {} failing {} calls $calls]
 }
 
-# Corner name to search result; the row figure is the largest supply, and a
-# corner that never works or is non-monotonic marks the whole row.
+# Figures map each corner to its search result. The row figure is the largest
+# supply, and a corner that never works or is non-monotonic marks the row.
 proc supply::worst {figures} {
     if {![dict size $figures]} {
         error "no corner to choose from"
@@ -130,14 +131,7 @@ proc supply::check {session cell corner supply} {
 
 proc supply::provenance {} {
     variable root
-    variable report_name
-    if {[catch {
-        set commit [exec git -C $root rev-parse --short HEAD]
-        set changes [exec git -C $root status --porcelain -- . :!$report_name :!doc/mc_report.md]
-    } message]} {
-        error "cannot read the commit of the project: $message"
-    }
-    return [list $commit [expr {$changes ne ""}]]
+    return [provenance::of $root]
 }
 
 proc supply::run {name process netlist result} {
@@ -154,7 +148,7 @@ proc supply::run {name process netlist result} {
         error "$name at $process: netlist $netlist cannot be read"
     }
     set cell [dict merge [cells::get $name] [list name $name]]
-    set corner [dict create name ${process}_025C process $process temp $temp vdd $highest]
+    set corner [dict create name [format %s_%03dC $process $temp] process $process temp $temp vdd $highest]
 
     set work "[file rootname $result].work"
     file mkdir $work
@@ -232,6 +226,15 @@ proc supply::load {path} {
     return $figures
 }
 
+proc supply::shown {path} {
+    variable root
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return [file tail $full]
+}
+
 proc supply::millivolts {supply} {
     return [expr {round($supply * 1000)}]
 }
@@ -278,7 +281,6 @@ proc supply::table {results} {
 }
 
 proc supply::limits {results} {
-    variable lowest
     variable highest
     variable step
     set lines [list "| Cell | Corner | Supply (mV) | Check that fails |" "| --- | --- | ---: | --- |"]
@@ -297,7 +299,7 @@ proc supply::limits {results} {
                 set below [millivolts [expr {[dict get $result supply] - $step}]]
             }
             if {![llength $limit]} {
-                set limit [list "fails at every supply from [millivolts $lowest] mV"]
+                set limit [list "none, it functions at the lowest supply searched"]
                 set below -
             }
             lappend lines "| $name | $process | $below | [join $limit {; }] |"
@@ -356,7 +358,7 @@ proc supply::report {out paths} {
         "" \
         "We find the lowest supply at which each rrsrc logic cell still gives correct static levels, at the five process corners ([join $processes {, }]) and $temp C. A cell functions at a supply when the output of every input state settles within 10% of the right rail, which is the static level check of the characteriser (char::levels) on the extracted netlist with the kit's combined models and `.option gmin=1e-15`." \
         "" \
-        "The make target supply runs `tclsh vddmin/supply.tcl run CELL PROCESS NETLIST RESULT` once per cell and corner and then `tclsh vddmin/supply.tcl report $out RESULT...`. The results were computed at [join $sources { and at }]." \
+        "The make target supply runs `tclsh vddmin/supply.tcl run CELL PROCESS NETLIST RESULT` once per cell and corner and then `tclsh vddmin/supply.tcl report [shown $out] RESULT...`. The results were computed at [join $sources { and at }]." \
         "" \
         "## Method" \
         "" \

@@ -36,6 +36,14 @@ proc vddmin::tag {index} {
     return d[expr {$index + 1}]
 }
 
+proc vddmin::junction {device} {
+    set fields {}
+    dict for {key value} [dict get $device junction] {
+        lappend fields $key=$value
+    }
+    return [join $fields]
+}
+
 proc vddmin::deck {corner} {
     variable root
     variable devices
@@ -46,6 +54,7 @@ proc vddmin::deck {corner} {
         set negative [expr {[dict get $device polarity] eq "p"}]
         lappend blocks [fill $fragment [list @LABEL@ [label $device] @TAG@ [tag [llength $blocks]] \
             @MODEL@ [dict get $device name] @W@ [dict get $device w] @L@ [dict get $device l] \
+            @JUNCTION@ [junction $device] \
             @SWEEP@ [expr {$negative ? "sweep_negative" : "sweep"}] \
             @DRAIN@ [expr {$negative ? "drain_negative" : "drain"}]]]
     }
@@ -55,10 +64,10 @@ proc vddmin::deck {corner} {
 }
 
 # NGSPICE OUTPUT
-# Rows of a print table as dicts keyed by the lower-case column names.
+# print table as row dicts
 proc vddmin::table {text context} {
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|error)\b} $line]} {
+        if {[regexp {^\s*[Ee]rror\M} $line]} {
             error "$context: ngspice: [string trim $line]"
         }
     }
@@ -98,8 +107,7 @@ proc vddmin::grid {range} {
     return $points
 }
 
-# One dc sweep at one temperature; returns the magnitudes of the named
-# currents as rows of {V I} per vector.
+# one dc sweep, signed currents
 proc vddmin::run_dc {session temperature range vectors context} {
     variable step
     set points [grid $range]
@@ -132,8 +140,7 @@ proc vddmin::run_dc {session temperature range vectors context} {
     return $found
 }
 
-# Currents in the nfet benches flow into the drain and those in the pfet
-# benches out of it; a wrong sign means a wrong bench.
+# A current of the wrong sign means a wrong bench.
 proc vddmin::magnitudes {rows device context} {
     set sign [expr {[dict get $device polarity] eq "n" ? 1 : -1}]
     set found {}
@@ -196,15 +203,15 @@ proc vddmin::sweep_corner {corner folder} {
     set session [spice::start $deck [file join $folder ngspice.log]]
     set status [catch {
         spice::command $session "set nobreak\nset width=400\nset numdgt=8"
+        set idvg {}
+        set supply {}
+        foreach device $devices {
+            set tag [tag [lsearch -exact $devices $device]]
+            lappend idvg i(vidvg_$tag)
+            lappend supply i(von_$tag) i(voff_$tag)
+        }
         set found {}
         foreach temperature $temperatures {
-            set idvg {}
-            set supply {}
-            foreach device $devices {
-                set tag [tag [lsearch -exact $devices $device]]
-                lappend idvg i(vidvg_$tag)
-                lappend supply i(von_$tag) i(voff_$tag)
-            }
             set context "$corner, $temperature C"
             set results [run_dc $session $temperature [dict get $ranges idvg] $idvg "$context, idvg sweep"]
             set results [dict merge $results \

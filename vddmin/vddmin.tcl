@@ -9,10 +9,13 @@ namespace eval vddmin {
         on   {v ion}
         off  {v ioff}
     }
+    # Junction areas and perimeters are those of a contacted outer side in
+    # the extracted cells, so the drain leakage floor is the cells' and not
+    # the model's default.
     variable devices {
-        {name nfet_01v8_lvt polarity n w 0.52 l 0.4}
-        {name nfet_01v8_lvt polarity n w 0.52 l 0.5}
-        {name pfet_01v8_lvt polarity p w 0.42 l 1.0}
+        {name nfet_01v8_lvt polarity n w 0.52 l 0.4 junction {ad 0.1378 pd 1.57 as 0.1378 ps 1.57}}
+        {name nfet_01v8_lvt polarity n w 0.52 l 0.5 junction {ad 0.1378 pd 1.57 as 0.1378 ps 1.57}}
+        {name pfet_01v8_lvt polarity p w 0.42 l 1.0 junction {ad 0.1155 pd 1.39 as 0.1113 ps 1.37}}
     }
     variable corners {tt ss ff sf fs}
     variable temperatures {-40 25 85}
@@ -89,7 +92,7 @@ proc vddmin::check_kind {sweep kind} {
     }
 }
 
-# Voltages and log10 of currents; a current that is not positive has no log.
+# voltages and log currents
 proc vddmin::logs {sweep} {
     set voltages {}
     set logs {}
@@ -104,7 +107,7 @@ proc vddmin::logs {sweep} {
     return [list $voltages $logs]
 }
 
-# log10 of the current at one voltage, linear between sweep points.
+# log current at one voltage
 proc vddmin::log_at {sweep voltage} {
     lassign [logs $sweep] voltages logs
     set last [expr {[llength $voltages] - 1}]
@@ -123,7 +126,8 @@ proc vddmin::log_at {sweep voltage} {
 }
 
 # SUBTHRESHOLD SLOPE
-# Threshold is the constant-current Vgs where Id = 100 nA x W/L, with W and L in um.
+# constant-current threshold, W and L in um
+# Empty when the current stays below it over the whole sweep.
 proc vddmin::threshold {sweep w l} {
     variable threshold_current
     check_kind $sweep idvg
@@ -142,18 +146,20 @@ proc vddmin::threshold {sweep w l} {
         set to [lindex $voltages $index]
         return [expr {$from + ($target - $low) / ($high - $low) * ($to - $from)}]
     }
-    error "[dict get $sweep path]: current never reaches the threshold current\
-        [format %.4g [expr {$threshold_current * $w / $l * 1e9}]] nA (100 nA x W/L), so the threshold lies outside the sweep"
+    return {}
 }
 
-# Smallest dVgs / dlog10(Id) between neighbouring points below threshold, mV/decade.
+# smallest slope below threshold, mV/decade
 proc vddmin::slope {sweep w l} {
+    variable threshold_current
     set threshold [threshold $sweep $w $l]
     lassign [logs $sweep] voltages logs
     set best {}
-    for {set index 1} {$index < [llength $voltages]} {incr index} {
+    set position 0
+    set last [expr {[llength $voltages] - 1}]
+    for {set index 1} {$index <= $last} {incr index} {
         set voltage [lindex $voltages $index]
-        if {$voltage >= $threshold} {
+        if {$threshold ne "" && $voltage >= $threshold} {
             break
         }
         set rise [expr {[lindex $logs $index] - [lindex $logs $index-1]}]
@@ -163,17 +169,28 @@ proc vddmin::slope {sweep w l} {
         set slope [expr {1000.0 * ($voltage - [lindex $voltages $index-1]) / $rise}]
         if {$best eq "" || $slope < $best} {
             set best $slope
+            set position $index
         }
     }
     if {$best eq ""} {
+        if {$threshold eq ""} {
+            error "[dict get $sweep path]: no subthreshold region, no two points with rising current"
+        }
         error "[dict get $sweep path]: no subthreshold region, no two points below the threshold\
             [format %.4f $threshold] V with rising current"
+    }
+    # Every point counts when the current never reaches the threshold current,
+    # but then the smallest slope must lie inside the sweep.
+    if {$threshold eq "" && $position == $last} {
+        error "[dict get $sweep path]: current stays below the threshold current\
+            [format %.4g [expr {$threshold_current * $w / $l * 1e9}]] nA (100 nA x W/L) and the slope still falls\
+            at the end of the sweep, [lindex $voltages end] V"
     }
     return $best
 }
 
 # MINIMUM SUPPLY
-# The reference paper, section 2: Vdd,min = log10(Ion/Ioff) x SS, in mV.
+# the reference paper, section 2
 proc vddmin::equation {slope} {
     variable ratio
     if {![string is double -strict $slope] || $slope <= 0} {
@@ -182,8 +199,7 @@ proc vddmin::equation {slope} {
     return [expr {log10($ratio) * $slope}]
 }
 
-# Smallest V where Ion(V) / Ioff(V) reaches the ratio, in mV, with the log of
-# the ratio linear in V between sweep points.
+# direct solve, mV
 proc vddmin::direct {on off} {
     variable ratio
     check_kind $on on
@@ -222,7 +238,7 @@ proc vddmin::direct {on off} {
         the largest is [format %.4g [expr {10 ** $largest}]]"
 }
 
-# Ion and Ioff in A at one supply, by default the low supply.
+# Ion and Ioff in A
 proc vddmin::currents {on off {voltage {}}} {
     variable low_supply
     if {$voltage eq ""} {
@@ -240,8 +256,7 @@ proc vddmin::flagged {equation direct} {
     return [expr {abs($direct - $equation) > $flag_limit + 1e-9}]
 }
 
-# The device with the larger Vdd,min from a list of device and figure pairs;
-# the first wins a tie.
+# larger Vdd,min, first on a tie
 proc vddmin::worst {pairs} {
     if {![llength $pairs]} {
         error "no device to choose from"

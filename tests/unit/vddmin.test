@@ -1,4 +1,4 @@
-source [file join $root vddmin vddmin.tcl]
+source [file join $root vddmin sweep.tcl]
 
 namespace eval vddmin_test {
     variable cases [file join $::root tests cases]
@@ -16,6 +16,13 @@ proc vddmin_test::case {name} {
     return [file join $cases $name]
 }
 
+proc vddmin_test::text {name} {
+    set channel [open [case $name]]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc vddmin_test::sweep {name kind} {
     return [vddmin::read_sweep [case vddmin_${name}_$kind.txt] $kind]
 }
@@ -24,7 +31,11 @@ proc vddmin_test::rows {kind rows} {
     return [dict create path $kind columns [dict get $vddmin::columns $kind] rows $rows]
 }
 
-# The paper truncates its figures, so a whole millivolt is compared after floor().
+proc vddmin_test::off_rows {current} {
+    return [list [list 0.25 $current] [list 0.30 $current] [list 0.35 $current]]
+}
+
+# The paper truncates its figures.
 proc vddmin_test::truncated {slope} {
     return [expr {int(floor([vddmin::equation $slope]))}]
 }
@@ -197,7 +208,57 @@ test vddmin-region-2 {a sweep that starts above threshold has no subthreshold re
     vddmin_test::failure {vddmin::slope $sweep 1 1}
 } -result {idvg: no subthreshold region, no two points below the threshold 0.5000 V with rising current}
 
-test vddmin-region-3 {a sweep that never reaches threshold fails} -body {
-    set sweep [vddmin_test::rows idvg {{0.00 1e-12} {0.05 1e-11} {0.10 1e-10}}]
+test vddmin-region-3 {below the threshold current over the whole sweep every point counts} -body {
+    set sweep [vddmin_test::rows idvg {{0.00 1e-12} {0.05 1e-11} {0.10 1e-10} {0.15 5e-10}}]
+    list [vddmin::threshold $sweep 0.52 0.4] [format %.2f [vddmin::slope $sweep 0.52 0.4]]
+} -result {{} 50.00}
+
+test vddmin-region-4 {below the threshold current with the slope still falling at the end fails} -body {
+    set sweep [vddmin_test::rows idvg {{0.00 1e-12} {0.05 5e-12} {0.10 1e-10}}]
     vddmin_test::failure {vddmin::slope $sweep 0.52 0.4}
-} -result {idvg: current never reaches the threshold current 130 nA (100 nA x W/L), so the threshold lies outside the sweep}
+} -result {idvg: current stays below the threshold current 130 nA (100 nA x W/L) and the slope still falls at the end of the sweep, 0.10 V}
+
+test vddmin-region-5 {a flat sweep below the threshold current has no subthreshold region} -body {
+    set sweep [vddmin_test::rows idvg {{0.00 1e-12} {0.05 1e-12} {0.10 1e-12}}]
+    vddmin_test::failure {vddmin::slope $sweep 1 1}
+} -result {idvg: no subthreshold region, no two points with rising current}
+
+# NGSPICE OUTPUT
+
+test vddmin-output-1 {a print table is read by column name} -body {
+    set rows [vddmin::table [vddmin_test::text vddmin_print.txt] "tt, 25 C"]
+    list [llength $rows] [dict get [lindex $rows 1] v-sweep] [dict get [lindex $rows 3] i(voff_d3)]
+} -result {4 1.00000000e-02 -6.9159020e-15}
+
+test vddmin-output-2 {an ngspice error fails the sweep} -body {
+    vddmin_test::failure {vddmin::table "Error: no such vector i(von_d4)\n" "tt, 25 C"}
+} -result {tt, 25 C: ngspice: Error: no such vector i(von_d4)}
+
+test vddmin-output-3 {output with no table fails} -body {
+    vddmin_test::failure {vddmin::table "ngspice 10016 -> print i(von_d1)\n" "tt, 25 C"}
+} -result {tt, 25 C: ngspice printed no table}
+
+test vddmin-output-4 {a pfet current of the nfet sign fails} -body {
+    set device [lindex $vddmin::devices 2]
+    vddmin_test::failure {vddmin::magnitudes {{0.005 -2.3e-15} {0.010 4.4e-15}} $device "tt, 25 C"}
+} -result {tt, 25 C: current 4.4e-15 A at 0.010 V is zero or of the wrong sign}
+
+test vddmin-output-5 {off-currents that do not move with temperature fail} -body {
+    set found {}
+    foreach device $vddmin::devices {
+        foreach temperature $vddmin::temperatures current {1e-14 2e-13 2e-13} {
+            dict set found [vddmin::label $device] $temperature off [vddmin_test::off_rows $current]
+        }
+    }
+    vddmin_test::failure {vddmin::check_temperatures $found tt}
+} -result {nfet_01v8_lvt W 0.52 L 0.4 at tt: off-current at 85 C equals that at 25 C, so the temperature did not change}
+
+test vddmin-output-6 {off-currents that move with temperature pass} -body {
+    set found {}
+    foreach device $vddmin::devices {
+        foreach temperature $vddmin::temperatures current {1e-14 2e-13 5e-12} {
+            dict set found [vddmin::label $device] $temperature off [vddmin_test::off_rows $current]
+        }
+    }
+    vddmin::check_temperatures $found tt
+} -result {}

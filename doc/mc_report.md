@@ -3,21 +3,21 @@
 
 We draw local mismatch samples of each rrsrc logic cell at 0.30 V, tt, 25 C, and count the samples that are not functional. A sample fails when the static output of any input state is more than 10% of the supply away from its right rail, which is the level check of the characteriser (char::levels) on the extracted netlist.
 
-The make target mc runs `tclsh vddmin/mc.tcl run CELL NETLIST RESULT SAMPLES SEED` once per cell and then `tclsh vddmin/mc.tcl report doc/mc_report.md RESULT...`. The results were computed at commit 16b1275, from a working tree with uncommitted changes.
+The make target mc runs `tclsh vddmin/mc.tcl run CELL NETLIST RESULT SAMPLES SEED` once per cell and then `tclsh vddmin/mc.tcl report doc/mc_report.md RESULT...`. The results were computed at commit acae95e, from a working tree with uncommitted changes.
 
 ## Method
 
-- The models are the tt_mm section of the kit's combined library, which sets MC_MM_SWITCH=1 so that every device gets its own AGAUSS draw of delvto, scaled by 1/sqrt(W L).
-- Each cell runs 100 samples in one ngspice session with one thread. Sample k uses seed 1 + k, so the seeds are 1 to 100. A sample is drawn with `setseed` followed by `mc_source`, which reparses the deck held in memory, so the model files are read once per cell.
+- The models are the tt_mm section of the kit's combined library, which sets MC_MM_SWITCH=1 so that every device gets its own AGAUSS draw of delvto with a standard deviation of A / sqrt(W L). The kit gives A = 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for pfet_01v8_lvt.
+- Each cell runs 100 samples in one ngspice session with one thread. Sample k uses seed 1 + k, so the seeds are 1 to 100. A sample is drawn with `setseed`, `remcirc` and `mc_source`, which reparses the deck held in memory, so the model files are read once per cell.
 - The worst level is the static output furthest from its right rail over every state and sample, given as a share of the supply in the failing direction.
 
 ## Results
 
 | Cell | Samples | Failures | Worst state | Output should be | Worst level (% of supply) | Off its rail (% of supply) | Seed |
 | --- | ---: | ---: | --- | --- | ---: | ---: | ---: |
-| rrsrc__inv_1 | 100 | 0 | A | low | 0.1 | 0.1 | 38 |
-| rrsrc__nand2_1 | 100 | 0 | A&B | low | 0.2 | 0.2 | 15 |
-| rrsrc__nor2_1 | 100 | 0 | A&!B | low | 0.2 | 0.2 | 15 |
+| rrsrc__inv_1 | 100 | 0 | A | low | 0.15 | 0.15 | 38 |
+| rrsrc__nand2_1 | 100 | 0 | A&B | low | 0.24 | 0.24 | 15 |
+| rrsrc__nor2_1 | 100 | 0 | A&!B | low | 0.20 | 0.20 | 15 |
 
 ## Samples differ
 
