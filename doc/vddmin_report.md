@@ -3,13 +3,13 @@
 
 We estimate the lowest supply of our cells from the subthreshold slope SS of the two devices they are built from, as the reference paper does in section 2: Vdd,min = log10(Ion/Ioff) x SS at Ion/Ioff = 50, which is 1.69897 x SS. Every figure is also solved directly from the same device's on and off sweeps, as the supply at which Ion/Ioff reaches 50, and the two are set side by side.
 
-This note was written by `tclsh vddmin/report.tcl doc/vddmin_report.md build/vddmin/tt build/vddmin/ss build/vddmin/ff build/vddmin/sf build/vddmin/fs` at commit acae95e, from a working tree with uncommitted changes. The make target vddmin first runs `tclsh vddmin/sweep.tcl CORNER build/vddmin/CORNER` for each corner and then the script.
+This note was written by `tclsh vddmin/report.tcl doc/vddmin_report.md build/vddmin/tt build/vddmin/ss build/vddmin/ff build/vddmin/sf build/vddmin/fs` at commit 0ee75dc, from a clean working tree. The make target vddmin first runs `tclsh vddmin/sweep.tcl CORNER build/vddmin/CORNER` for each corner and then the script.
 
 ## Method
 
 - Devices are swept at the sizes drawn in the cells, with the kit's combined ngspice models at process corners tt, ss, ff, sf, fs and at -40, 25, 85 C. One ngspice process runs each corner, loads the models once and changes temperature with `option temp`. The sweep script checks that ngspice reports each temperature and that the off-currents change with it.
 - Every sweep uses `.option gmin=1e-15`, so that gmin current stays out of Ioff, and `abstol=1e-18`, because the default of 1 pA lets a dc sweep stop iterating early at subthreshold currents.
-- Source and body are at ground and the current is that of the drain terminal. Voltages and currents are magnitudes, so both devices read alike. The instances give no diffusion areas or perimeters, so the drain junction takes the models' defaults.
+- Source and body are at ground and the current is that of the drain terminal. Voltages and currents are magnitudes, so both devices read alike. Each instance takes the junction areas and perimeters of a contacted outer side in the extracted cells (ad, pd, as, ps of 0.1378 um2, 1.57 um, 0.1378 um2, 1.57 um for the nfet and 0.1155 um2, 1.39 um, 0.1113 um2, 1.37 um for the pfet), so the drain leakage floor is the cells' and not the models' default.
 - SS is the smallest dVgs / dlog10(Id) between neighbouring points of the Id-Vgs sweep at |Vds| = 0.30 V, from -0.1 to 0.7 V on a 5 mV grid. Only points below the threshold count, which is the Vgs where Id = 100 nA x W/L. The current stays below it up to 0.7 V for pfet_01v8_lvt W 0.42 L 1.0 at sf, -40 C, so there every point counts and the smallest slope must lie inside the sweep.
 - For the direct solve, Ion is taken at |Vgs| = |Vds| = V and Ioff at Vgs = 0, |Vds| = V, from 0.005 to 0.6 V on the same grid. The supply is the smallest V where Ion/Ioff reaches 50, with the log of the ratio interpolated linearly between points.
 - Ion and Ioff are given at 0.30 V for the drawn W. A row is marked where the two Vdd,min figures differ by more than 10 mV, because the equation holds only while Ioff at Vgs = 0 lies on the subthreshold slope.
