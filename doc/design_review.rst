@@ -4,7 +4,7 @@ Design review findings
 Each of the twelve findings in *Design review of the architecture* changed
 the plan, and this table records how we cover each one. R13 was found later,
 by the signoff abutment check on the first cells, and changed the source
-template. The first build holds
+template. R14 was found while building the Vdd,min tool. The first build holds
 rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
 ``signoff/rrsrc.toml``, whose checks are DRC, abutment with the kit's
@@ -131,8 +131,7 @@ list, which CI prints on every run.
        leakage-rrsrc__nand2_1 hold the characterised leakage of the
        output-low state to within 5% of the sum of the off-currents of its
        pFETs, each simulated alone with its extracted junction geometry, at
-       tt and ss, 0.30 V. The Vdd,min tool is not built yet and is open in
-       the pending list.
+       tt and ss, 0.30 V. The Vdd,min tool sweeps with gmin=1e-15 too.
    * - R10
      - Snapping pins after the margins are solved puts the input landing of
        inv_1 on the output strip and shorts A to Y.
@@ -156,8 +155,10 @@ list, which CI prints on every run.
      - minor
      - The table was measured again with gmin = 1e-15 (the architecture,
        section Device facts that set the sizing).
-     - Not built yet. The Vdd,min tool, whose report restates these figures,
-       is open in the pending list.
+     - The Vdd,min tool runs every sweep with gmin=1e-15 and abstol=1e-18,
+       and its report (``make vddmin``) gives Ion and Ioff of each device at
+       its drawn size. At tt, 25 C and 0.30 V the pfet_01v8_lvt (W 0.42,
+       L 1.0) leaks 2.5 pA and the nfet_01v8_lvt (W 0.52, L 0.5) 0.21 pA.
    * - R13
      - The kit's HVTP band covers the top of every kit cell. With an rrsrc
        cell, which has no HVTP, beside a kit cell in one row and the same
@@ -171,3 +172,17 @@ list, which CI prints on every run.
        end at least 0.36 um below it (hvtp.4), at y = 2.17 um or lower.
      - The signoff drc and abutment checks on every rrsrc cell. Tcl unit tests
        hvtp-1 and hvtp-2 hold the paint helper to the pFET limit.
+   * - R14
+     - With ngspice's default abstol of 1 pA a dc sweep stops iterating
+       early at subthreshold currents and leaves small steps in the Id-Vgs
+       curve, which read as a steep slope. The nfet_01v8_lvt at L = 0.4 um,
+       tt, 25 C read SS = 73.7 instead of 78.5 mV/decade, 8 mV low in
+       Vdd,min (found while building the Vdd,min tool).
+     - minor
+     - The Vdd,min sweeps run with abstol=1e-18. The characteriser keeps
+       the default: in a one-off run of nor2_1 at tt_025C_0v30 and
+       ss_025C_0v30 with abstol=1e-18 its leakage was the same to every
+       printed digit and no delay or slew moved by more than 0.8%.
+     - The Vdd,min report states the setting. The one-off characteriser run
+       is not repeated in CI.
+

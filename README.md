@@ -34,7 +34,11 @@ Before any transient, the output level of every input state is taken from an ope
 
 The slew grids reach past the slowest output slew of each corner, so a cell driven by another stays inside the tables. The Liberty files are committed in `lib/`. The Verilog models in `verilog/rrsrc/` are generated from the tt_025C_1v80 Liberty by `char/verilog.tcl`, and each specify delay is the table entry at 0.2 ns and 0.006 pF that its comment names.
 
-The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI.
+The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI. The last four targets in the table below run outside CI too.
+
+## Minimum supply
+
+The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.3 mV, so the low supply of 0.30 V has a margin of 157.7 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (runs at commit 0ee75dc).
 
 ## Routed block
 
@@ -62,6 +66,9 @@ The figures come from `make block` at commit 734c467, read from `build/block/cel
 | `make test` | runs the unit tests, rebuilds everything from source and routes src_block, runs the cross-check tests, runs `signoff run signoff/rrsrc.toml` whole and prints the pending list |
 | `make block` | routes src_block and runs its cell check and gate-level simulation |
 | `make kit_compare` | characterises the kit cells and rewrites `doc/kit_compare.md` |
+| `make vddmin` | runs the device sweeps and rewrites `doc/vddmin_report.md` |
+| `make supply` | finds the lowest functional supply of each cell and corner and rewrites `doc/supply_report.md` |
+| `make mc` | runs the mismatch Monte Carlo at 0.30 V, tt (100 samples per cell, seeds from 1) and rewrites `doc/mc_report.md` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`. Both test runs end with a line `N passed, N failed`, and `make test` ends with their sum.
 
@@ -109,5 +116,6 @@ Each characterisation time is one ngspice process, of which loading the models t
 | signoff/ | signoff configuration, locked limits and the pending list |
 | benches/ | the ratio bench and its generator |
 | block/ | the routed src_block and its checks |
+| vddmin/ | the Vdd,min tool, the lowest-supply search and the Monte Carlo |
 | tests/ | unit tests, cross-check tests and test cases |
-| doc/ | design review table and kit comparison |
+| doc/ | design review table, kit comparison and the minimum-supply study |
