@@ -45,7 +45,7 @@ proc verilog_test::tap_model {} {
 }
 
 # Each specify path against the table entry that its comment names.
-proc verilog_test::check_paths {path library} {
+proc verilog_test::check_paths {path library {cell ""}} {
     set found {}
     set comment ""
     foreach line [lines $path] {
@@ -66,7 +66,8 @@ proc verilog_test::check_paths {path library} {
             continue
         }
         set timing ""
-        foreach {pins group} [libparse::timings [libparse::pin [lindex [libparse::cells $library] 0] $output]] {
+        set group_of_cell [expr {$cell eq "" ? [lindex [libparse::cells $library] 0] : [libparse::cell $library $cell]}]
+        foreach {pins group} [libparse::timings [libparse::pin $group_of_cell $output]] {
             if {$pins eq $input} {
                 set timing $group
             }
@@ -262,3 +263,12 @@ test model-6 {every generated model compiles with and without power pins} -body 
     }
     list [llength $files] $found
 } -result {2 {}}
+
+test model-7 {every committed rrsrc model's specify delays are the committed Liberty entries its comments name} -body {
+    set library [libparse::load [file join $root lib rrsrc__tt_025C_1v80.lib]]
+    set found {}
+    foreach cell {rrsrc__inv_1 rrsrc__nand2_1 rrsrc__nor2_1} {
+        lappend found $cell [verilog_test::check_paths [file join $root verilog rrsrc $cell.v] $library $cell]
+    }
+    set found
+} -result {rrsrc__inv_1 {{A Y 2 2 1 2 2 1}} rrsrc__nand2_1 {{A Y 2 2 1 2 2 1} {B Y 2 2 1 2 2 1}} rrsrc__nor2_1 {{A Y 2 2 1 2 2 1} {B Y 2 2 1 2 2 1}}}
