@@ -438,21 +438,6 @@ proc compare::check_table {pairs ours theirs} {
     return [list [join $lines \n] $outside]
 }
 
-# PROVENANCE
-proc compare::provenance {} {
-    variable root
-    return [provenance::of $root]
-}
-
-proc compare::shown_path {path} {
-    variable root
-    set full [file normalize $path]
-    if {[string first $root/ $full] == 0} {
-        return [string range $full [string length $root/] end]
-    }
-    return [file tail $full]
-}
-
 # REPORT
 proc compare::main {argv} {
     variable root
@@ -469,7 +454,7 @@ proc compare::main {argv} {
         error "PDK_ROOT is not set"
     }
     set kit_root [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd]
-    lassign [provenance] commit dirty
+    lassign [provenance::of $root] commit dirty
 
     # AREA
     set areas {}
@@ -488,7 +473,7 @@ proc compare::main {argv} {
         set library [load_liberty $path]
         set found {}
         foreach {ours theirs} $pairs {
-            dict set data $corner $ours [liberty_figures $library [shown_path $path] $ours $slew $load]
+            dict set data $corner $ours [liberty_figures $library [provenance::shown_path $root $path] $ours $slew $load]
             lappend found [dict get $data $corner $ours]
         }
         dict set sources $corner project [list "build/lib/rrsrc__$corner.lib" [lookup_text $found]]
@@ -546,7 +531,7 @@ proc compare::main {argv} {
         "" \
         "We compare the rrsrc cells with their counterparts in the SKY130 high-density library (sky130_fd_sc_hd): the inverter, the two-input NAND and NOR, and the well tap. The logic cells are compared on the arc from A to Y at one point of each corner, and the tap on its area only." \
         "" \
-        "This note was written by `tclsh char/compare.tcl [shown_path $out]` at commit $commit, from $state. The make target kit_compare extracts and characterises the kit cells and then runs the script." \
+        "This note was written by `tclsh char/compare.tcl [provenance::shown_path $root $out]` at commit $commit, from $state. The make target kit_compare extracts and characterises the kit cells and then runs the script." \
         "" \
         "## Method" \
         "" \

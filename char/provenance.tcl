@@ -20,3 +20,12 @@ proc provenance::of {root} {
     }
     return [list $commit [expr {$changes ne ""}]]
 }
+
+# A path inside the project as written from its root.
+proc provenance::shown_path {root path} {
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return [file tail $full]
+}

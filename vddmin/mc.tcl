@@ -94,11 +94,6 @@ proc mc::sample {session cell corner seed} {
     return [dict create seed $seed failed $failed faults $faults worst $worst leakage $leakage]
 }
 
-proc mc::provenance {} {
-    variable root
-    return [provenance::of $root]
-}
-
 # Mismatch coefficients of delvto in V um, as the kit states them.
 proc mc::coefficients {} {
     set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
@@ -129,6 +124,7 @@ proc mc::median {values} {
 }
 
 proc mc::run {name netlist result samples base} {
+    variable root
     variable process
     variable supply
     variable temp
@@ -189,7 +185,7 @@ proc mc::run {name netlist result samples base} {
     }
     set worst [worst [lmap entry $drawn {dict merge [dict get $entry worst] [list seed [dict get $entry seed]]}]]
 
-    lassign [provenance] commit dirty
+    lassign [provenance::of $root] commit dirty
     set figures [dict create cell $name process $process supply $supply temp $temp samples $samples \
         seed $base failures [expr {[llength $failing] / 2}] failing $failing worst $worst spread $spread \
         coefficients [coefficients] commit $commit dirty $dirty]

@@ -129,12 +129,8 @@ proc supply::check {session cell corner supply} {
     return $works
 }
 
-proc supply::provenance {} {
-    variable root
-    return [provenance::of $root]
-}
-
 proc supply::run {name process netlist result} {
+    variable root
     variable processes
     variable temp
     variable lowest
@@ -179,7 +175,7 @@ proc supply::run {name process netlist result} {
         set limit [dict get $failures $below]
     }
 
-    lassign [provenance] commit dirty
+    lassign [provenance::of $root] commit dirty
     set figures [dict merge $found [dict create cell $name process $process temp $temp \
         limit $limit commit $commit dirty $dirty]]
     puts "$name at $process: [dict get $found status] [dict get $found supply], [dict get $found calls] checks, [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
