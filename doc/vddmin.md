@@ -2,7 +2,7 @@
 
 Our always-on logic runs at a low supply of 0.30 V. This note sets that supply against the minimum supply that the devices allow, by the equation of the reference paper (section 2) and by a direct solve of the same device sweeps, and then against the lowest supply at which each cell actually works.
 
-Every figure here comes from runs at commit 0ee75dc on a clean tree:
+Every figure here comes from runs at commit d034824 on a clean tree:
 
 | figure | command | report |
 |---|---|---|

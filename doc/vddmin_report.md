@@ -3,7 +3,7 @@
 
 We estimate the lowest supply of our cells from the subthreshold slope SS of the two devices they are built from, as the reference paper does in section 2: Vdd,min = log10(Ion/Ioff) x SS at Ion/Ioff = 50, which is 1.69897 x SS. Every figure is also solved directly from the same device's on and off sweeps, as the supply at which Ion/Ioff reaches 50, and the two are set side by side.
 
-This note was written by `tclsh vddmin/report.tcl doc/vddmin_report.md build/vddmin/tt build/vddmin/ss build/vddmin/ff build/vddmin/sf build/vddmin/fs` at commit 0ee75dc, from a clean working tree. The make target vddmin first runs `tclsh vddmin/sweep.tcl CORNER build/vddmin/CORNER` for each corner and then the script.
+This note was written by `tclsh vddmin/report.tcl doc/vddmin_report.md build/vddmin/tt build/vddmin/ss build/vddmin/ff build/vddmin/sf build/vddmin/fs` at commit d034824, from a clean working tree. The make target vddmin first runs `tclsh vddmin/sweep.tcl CORNER build/vddmin/CORNER` for each corner and then the script.
 
 ## Method
 
