@@ -38,7 +38,7 @@ The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky
 
 ## Minimum supply
 
-The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.3 mV, so the low supply of 0.30 V has a margin of 157.7 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (runs at commit d034824).
+The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.3 mV, so the low supply of 0.30 V has a margin of 157.7 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (runs at commits d034824 and 891368c, named in each report).
 
 ## Routed block
 

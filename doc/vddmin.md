@@ -2,14 +2,14 @@
 
 Our always-on logic runs at a low supply of 0.30 V. This note sets that supply against the minimum supply that the devices allow, by the equation of the reference paper (section 2) and by a direct solve of the same device sweeps, and then against the lowest supply at which each cell actually works.
 
-Every figure here comes from runs at commit d034824 on a clean tree:
+Every figure here comes from these runs, each on a clean tree:
 
-| figure | command | report |
-|---|---|---|
-| SS, Vdd,min by both methods, Ion and Ioff | `make -j5 vddmin` | `doc/vddmin_report.md` |
-| lowest functional supply per cell and corner | `make -j6 supply` | `doc/supply_report.md` |
-| mismatch failures at 0.30 V | `make -j6 mc` | `doc/mc_report.md` |
-| ratio rule at 0.30 V | `signoff run signoff/rrsrc.toml` (spec rows ratio_low and ratio_high) | `build/signoff/rrsrc/report.json` |
+| figure | command | commit | report |
+|---|---|---|---|
+| SS, Vdd,min by both methods, Ion and Ioff | `make -j5 vddmin` | d034824 | `doc/vddmin_report.md` |
+| lowest functional supply per cell and corner | `make -j6 supply` | 891368c | `doc/supply_report.md` |
+| mismatch failures at 0.30 V | `make -j6 mc` | 891368c | `doc/mc_report.md` |
+| ratio rule at 0.30 V | `signoff run signoff/rrsrc.toml` (spec rows ratio_low and ratio_high) | 16b1275 | `build/signoff/rrsrc/report.json`, not committed |
 
 ## Derived minimum supply
 
