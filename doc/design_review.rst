@@ -13,6 +13,14 @@ routed, spec, lock and rebuilt. Where a
 part is not built yet, its row says so. Such a part stays open in the pending
 list, which CI prints on every run.
 
+The figures in the last column come from these runs. The ratios of R6 are
+the spec figures of ``signoff run signoff/rrsrc.toml`` in the clean-clone run
+of ``.ci/run`` at commit 285a3b0, and the currents of R12 come from
+``make vddmin`` at commit d034824. The kit levels of R7, the characteriser
+comparison of R14 and the default-abstol slope of R14 come from one-off
+ngspice runs at commits 4a98c4e to 0ee75dc whose decks were not kept; they
+are not repeated in CI.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 30 8 27 30

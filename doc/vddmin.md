@@ -9,7 +9,7 @@ Every figure here comes from these runs, each on a clean tree:
 | SS, Vdd,min by both methods, Ion and Ioff | `make -j5 vddmin` | d034824 | `doc/vddmin_report.md` |
 | lowest functional supply per cell and corner | `make -j6 supply` | 891368c | `doc/supply_report.md` |
 | mismatch failures at 0.30 V | `make -j6 mc` | 891368c | `doc/mc_report.md` |
-| ratio rule at 0.30 V | `signoff run signoff/rrsrc.toml` (spec rows ratio_low and ratio_high) | 16b1275 | `build/signoff/rrsrc/report.json`, not committed |
+| ratio rule at 0.30 V | `signoff run signoff/rrsrc.toml` (spec rows ratio_low and ratio_high) | 285a3b0, in the clean-clone run of `.ci/run` | `build/signoff/rrsrc/report.json`, not committed |
 
 ## Derived minimum supply
 
