@@ -46,17 +46,12 @@ build/mag/rrsrc/rrsrc__%.mag: cells/rrsrc/%.tcl $(HELPERS)
 		|| { tail -5 build/log/rrsrc__$*.mag.log; exit 1; }
 	@test -f $@
 
-build/lef/rrsrc/rrsrc__%.lef: build/mag/rrsrc/rrsrc__%.mag magic/write_views.tcl
+# Pattern rules with two targets make both in one run.
+build/lef/rrsrc/rrsrc__%.lef build/gds/rrsrc/rrsrc__%.gds: build/mag/rrsrc/rrsrc__%.mag magic/write_views.tcl
 	@mkdir -p build/log
-	$(MAGIC) magic/write_views.tcl lef build/mag/rrsrc build/lef/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.lef.log 2>&1 \
-		|| { tail -5 build/log/rrsrc__$*.lef.log; exit 1; }
-	@test -f $@
-
-build/gds/rrsrc/rrsrc__%.gds: build/mag/rrsrc/rrsrc__%.mag magic/write_views.tcl
-	@mkdir -p build/log
-	$(MAGIC) magic/write_views.tcl gds build/mag/rrsrc build/gds/rrsrc rrsrc__$* </dev/null >build/log/rrsrc__$*.gds.log 2>&1 \
-		|| { tail -5 build/log/rrsrc__$*.gds.log; exit 1; }
-	@test -f $@
+	$(MAGIC) magic/write_views.tcl build/mag/rrsrc build/lef/rrsrc build/gds/rrsrc rrsrc__$* </dev/null \
+		>build/log/rrsrc__$*.views.log 2>&1 || { tail -5 build/log/rrsrc__$*.views.log; exit 1; }
+	@test -f build/lef/rrsrc/rrsrc__$*.lef && test -f build/gds/rrsrc/rrsrc__$*.gds
 
 # CHARACTERISATION
 # signoff extract writes the netlist that the arcs check simulates again.

@@ -1,11 +1,13 @@
-# Usage: magic -dnull -noconsole -rcfile MAGICRC magic/write_views.tcl lef|gds MAG_DIR OUT_DIR CELL...
+# Usage: magic -dnull -noconsole -rcfile MAGICRC magic/write_views.tcl MAG_DIR LEF_DIR GDS_DIR CELL...
 set args [lrange $argv [lsearch -exact $argv [info script]]+1 end]
-lassign $args view magdir outdir
-if {$view ni {lef gds}} {
-    puts stderr "view must be lef or gds, not '$view'"
-    exit 1
-}
-file mkdir $outdir
+lassign $args magdir lefdir gdsdir
+
+# Another Magic process may hold a cell's lock (signoff extract, say). A cell
+# opened read-only is not the edit root, and then lef write leaves out the
+# LEF header, so locking is off here; this script only reads the cells.
+locking disable
+
+file mkdir $lefdir $gdsdir
 foreach cell [lrange $args 3 end] {
     set mag [file join $magdir $cell.mag]
     if {![file readable $mag]} {
@@ -14,8 +16,16 @@ foreach cell [lrange $args 3 end] {
     }
     load [file join $magdir $cell] -silent
     select top cell
-    if {[catch {$view write [file join $outdir $cell.$view]} message]} {
+    set lef [file join $lefdir $cell.lef]
+    if {[catch {lef write $lef} message] || [catch {gds write [file join $gdsdir $cell.gds]} message]} {
         puts stderr "$cell: $message"
+        exit 1
+    }
+    set channel [open $lef]
+    set first [gets $channel]
+    close $channel
+    if {![string match "VERSION *" $first]} {
+        puts stderr "$cell: $lef has no LEF header"
         exit 1
     }
 }
