@@ -17,7 +17,7 @@ Each source cell is a Magic Tcl paint script in `cells/rrsrc/`, built on the hel
 
 The areas are the figures of `signoff run signoff/rrsrc.toml` at commit 4a98c4e. The kit areas are the sizes in the kit's LEF. Delay, energy and leakage beside the kit are in `doc/kit_compare.md`.
 
-Pins are on li1 (A, B, Y) with VPWR and VGND on the met1 rails, and VPB and VNB as well and substrate labels. The site is the kit's unithd. Every rrsrc cell carries a full-width HVTP strip across its VPWR edge, so the HVTP bands of kit neighbours always join, and its pFET diffusion stays at least 0.36 um below that strip.
+Pins are on li1 (A, B, Y) with VPWR and VGND on the met1 rails, and VPB and VNB as labels on the well and the substrate. The site is the kit's unithd. Every rrsrc cell carries a full-width HVTP strip across its VPWR edge, so the HVTP bands of kit neighbours always join, and its pFET diffusion stays at least 0.36 um below that strip.
 
 ## Characterisation
 
@@ -27,8 +27,8 @@ Before any transient, the output level of every input state is taken from an ope
 
 | corner | input slews (ns) | loads (pF) |
 |---|---|---|
-| tt_025C_1v80 | 0.01 to 3 | 0.0005 to 0.04 |
-| ss_100C_1v60 | 0.01 to 4 | 0.0005 to 0.04 |
+| tt_025C_1v80 | 0.01 to 5 | 0.0005 to 0.04 |
+| ss_100C_1v60 | 0.01 to 8 | 0.0005 to 0.04 |
 | tt_025C_0v30 | 100 to 15000 | 0.0005 to 0.04 |
 | ss_025C_0v30 | 300 to 70000 | 0.0005 to 0.04 |
 
