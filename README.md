@@ -48,15 +48,15 @@ After the flow, `block/check_block.tcl` reads the final database and fails the b
 
 | figure | value |
 |---|---|
-| instances, with taps, fill and decap | 300 |
+| instances, with taps, fill and decap | 301 |
 | rrsrc instances | 8 inv_1, 10 nand2_1, 21 nor2_1, 27 tap_1 |
 | core area | 1941.9 um2 |
 | cell area and utilisation | 957 um2, 49% |
-| worst setup slack at 10 ns, tt_025C_1v80 | +1.91 ns |
+| worst setup slack at 10 ns, tt_025C_1v80 | +1.85 ns |
 | rrsrc cells that share an edge with a kit cell | 63 of 66 |
-| rrsrc cells that share an edge with a kit logic cell (not tap, fill or decap) | 16 of 66 |
+| rrsrc cells that share an edge with a kit logic cell (not tap, fill or decap) | 14 of 66 |
 
-The figures come from `make block` at commit 734c467, read from `build/block/cell_report.txt` and the flow's final report.
+The figures come from the clean-clone run of `.ci/run` at commit cfe68e7, read from `build/block/cell_report.txt` and the flow's final report.
 
 ## Commands
 
@@ -86,20 +86,19 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 | stage | 2 cores | budget on 2 cores |
 |---|---|---|
-| unit tests | 5 s | 1 min |
-| paint, LEF, GDS, extraction and characterisation | 94 s | 2 min for cells and LEF, 15 min for characterisation |
-| routed src_block, its cell check and gate-level simulation | 94 s | 8 min for both blocks |
-| cross-check tests (ngspice benches and the block's testbench) | 61 s | 3 min for own checks |
-| signoff run | 35 s | 25 min |
-| whole `make test` | 289 s | 60 min |
+| unit tests | 3 s | 1 min |
+| paint, LEF, GDS, extraction, characterisation and the routed src_block | 141 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
+| cross-check tests (ngspice benches, the block's testbench, a locked-cell LEF write) | 87 s | 3 min for own checks |
+| signoff run | 32 s | 25 min |
+| whole `make test` | 264 s | 60 min |
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
 |---|---|---|---|---|
-| rrsrc__inv_1 | 12.7 s | 12.7 s | 12.2 s | 11.9 s |
-| rrsrc__nand2_1 | 16.5 s | 17.3 s | 16.4 s | 16.4 s |
-| rrsrc__nor2_1 | 17.1 s | 17.5 s | 18.6 s | 17.7 s |
+| rrsrc__inv_1 | 8.0 s | 7.4 s | 9.4 s | 7.2 s |
+| rrsrc__nand2_1 | 10.1 s | 12.0 s | 11.8 s | 10.8 s |
+| rrsrc__nor2_1 | 11.0 s | 11.4 s | 10.7 s | 11.0 s |
 
-Each characterisation time is one ngspice process, of which loading the models takes about 7 s, and the twelve run two at a time. The cell times were measured by `taskset -c 0,1 make test` in a clean clone of commit 57c029f, and the stage times by the same command at commit 9c75c28. On 8 cores the whole `.ci/run` took 3 min 35 s at commit 9c75c28, Debian packages included.
+Each characterisation time is one ngspice process, of which loading the models takes several seconds. The twelve run two at a time and end about 60 s into the build stage. The flow steps of src_block add up to 49 s, and the block is done about 75 s after the last characterisation. All of these were measured by `taskset -c 0,1 make test` in a clean clone of commit cfe68e7. On 8 cores the whole `.ci/run` took 3 min 40 s at the same commit, Debian packages included.
 
 ## Repository
 
