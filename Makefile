@@ -132,8 +132,7 @@ kit_compare: $(KIT_RESULTS) build/lib/rrsrc__tt_025C_1v80.lib build/lib/rrsrc__t
 # MINIMUM SUPPLY
 # Outside CI: make -j5 vddmin rewrites doc/vddmin_report.md.
 VDDMIN_CORNERS := tt ss ff sf fs
-VDDMIN_SWEEPER := vddmin/sweep.tcl vddmin/vddmin.tcl vddmin/templates/deck.sp vddmin/templates/device.sp \
-	char/spice.tcl char/measure.tcl
+VDDMIN_SWEEPER := vddmin/sweep.tcl vddmin/vddmin.tcl vddmin/templates/deck.sp vddmin/templates/device.sp $(CHARACTERISER)
 
 build/vddmin/%/sweeps.txt: $(VDDMIN_SWEEPER)
 	@mkdir -p build/vddmin/$* build/log

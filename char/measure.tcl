@@ -21,12 +21,16 @@ proc measure::records {text tag} {
     return $found
 }
 
+proc measure::finite {value} {
+    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
+}
+
 proc measure::number {record key context} {
     if {![dict exists $record $key]} {
         error "$context: measure '$key' is missing"
     }
     set value [dict get $record $key]
-    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+    if {![finite $value]} {
         error "$context: measure '$key' is garbled: '$value'"
     }
     return $value

@@ -10,14 +10,10 @@ source [file join $mc::root char characterise.tcl]
 source [file join $mc::root char provenance.tcl]
 
 # MARGINS
-proc mc::finite {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
-}
-
 # Distance of a static level from its right rail, as a share of the supply.
 proc mc::distance {level expected supply} {
     foreach {name value} [list level $level supply $supply] {
-        if {![finite $value]} {
+        if {![measure::finite $value]} {
             error "$name '$value' is not a number"
         }
     }
@@ -100,7 +96,7 @@ proc mc::coefficients {} {
     set text [char::read_file $path]
     set found {}
     foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
-        if {![regexp "sw_mm_vth0_sky130_fd_pr__${device}\\s*=\\s*(\\S+)" $text -> value] || ![finite $value]} {
+        if {![regexp "sw_mm_vth0_sky130_fd_pr__${device}\\s*=\\s*(\\S+)" $text -> value] || ![measure::finite $value]} {
             error "the kit's models_global.spice gives no mismatch coefficient for $device"
         }
         dict set found $device $value

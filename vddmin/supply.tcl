@@ -12,10 +12,6 @@ source [file join $supply::root char characterise.tcl]
 source [file join $supply::root char provenance.tcl]
 
 # SEARCH
-proc supply::finite {value} {
-    return [expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}]
-}
-
 proc supply::at {lowest step index} {
     return [expr {round(($lowest + $index * $step) * 1e6) / 1e6}]
 }
@@ -32,7 +28,7 @@ proc supply::works {predicate supply} {
 # checks the next steps, so a cell that fails again just above is caught.
 proc supply::search {predicate lowest highest step {confirm 4}} {
     foreach {name value} [list lowest $lowest highest $highest step $step] {
-        if {![finite $value]} {
+        if {![measure::finite $value]} {
             error "$name supply '$value' is not a number"
         }
     }
@@ -91,7 +87,7 @@ proc supply::worst {figures} {
             default {error "corner $corner has an unknown status '$status'"}
         }
         set supply [dict get $result supply]
-        if {![finite $supply]} {
+        if {![measure::finite $supply]} {
             error "corner $corner has a supply '$supply' that is not a number"
         }
         if {$supply > $largest} {
@@ -210,7 +206,7 @@ proc supply::load {path} {
         error "result $path has an unknown status '$status'"
     }
     set supply [dict get $figures supply]
-    if {$status ne "never" && ![finite $supply]} {
+    if {$status ne "never" && ![measure::finite $supply]} {
         error "result $path has a supply '$supply' that is not a number"
     }
     if {![string is boolean -strict [dict get $figures dirty]]} {

@@ -1,10 +1,9 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here vddmin.tcl]
-source [file join [file dirname $here] char spice.tcl]
-source [file join [file dirname $here] char measure.tcl]
+source [file join [file dirname $here] char characterise.tcl]
 
 namespace eval vddmin {
-    variable root [file dirname $here]
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable step 0.005
     variable ranges {
         idvg   {-0.1 0.7}
@@ -15,21 +14,6 @@ namespace eval vddmin {
         on   "Id at |Vgs| = |Vds| = V"
         off  "Id at Vgs = 0 against |Vds| = V"
     }
-}
-
-proc vddmin::fill {template values} {
-    set text [string map $values $template]
-    if {[regexp {@[A-Z_]+@} $text unfilled]} {
-        error "template leaves $unfilled unfilled"
-    }
-    return $text
-}
-
-proc vddmin::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 proc vddmin::tag {index} {
@@ -48,17 +32,17 @@ proc vddmin::deck {corner} {
     variable root
     variable devices
     variable idvg_drain
-    set fragment [read_text [file join $root vddmin templates device.sp]]
+    set fragment [char::read_file [file join $root vddmin templates device.sp]]
     set blocks {}
     foreach device $devices {
         set negative [expr {[dict get $device polarity] eq "p"}]
-        lappend blocks [fill $fragment [list @LABEL@ [label $device] @TAG@ [tag [llength $blocks]] \
+        lappend blocks [char::fill $fragment [list @LABEL@ [label $device] @TAG@ [tag [llength $blocks]] \
             @MODEL@ [dict get $device name] @W@ [dict get $device w] @L@ [dict get $device l] \
             @JUNCTION@ [junction $device] \
             @SWEEP@ [expr {$negative ? "sweep_negative" : "sweep"}] \
             @DRAIN@ [expr {$negative ? "drain_negative" : "drain"}]]]
     }
-    return [fill [read_text [file join $root vddmin templates deck.sp]] [list \
+    return [char::fill [char::read_file [file join $root vddmin templates deck.sp]] [list \
         @CORNER@ $corner @DRAIN@ $idvg_drain @DEVICES@ [join $blocks \n] \
         @MODELS@ [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]]]
 }
