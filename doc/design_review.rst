@@ -255,8 +255,11 @@ e15d008, before the change, and in every CI run after it.
        reads nand2_1's two single-cut VPWR sources as one pair with two
        cuts.
      - serious
-     - The check is to split diffusion at the gates and count per terminal.
-     - Not built: the redundancy check and contact doubling are pending.
+     - ``checks/redundancy.py`` splits diffusion at the gates and counts
+       the cuts of each terminal.
+     - Unit test redundancy-2: nand2_1 with both outer pFET sources single
+       lists two singles, one per source; the no_doubling fault of
+       ``signoff/rr12t.toml``.
    * - R19
      - A full-width nFET LVTN band that moves with the nFET ends 0.17 um
        above VGND, 0.34 um from the mirrored row's band (lvtn.2).
@@ -274,6 +277,19 @@ e15d008, before the change, and in every CI run after it.
        only on "Final result: Circuits match uniquely." with nothing after
        it but netgen's closing line; netgen adds "Property errors were
        found." there when a size differs.
-     - The aoi21_swap and only_cut_removed faults of ``signoff/rr12t.toml``
+     - The aoi21_swap and source_cuts_removed faults of ``signoff/rr12t.toml``
        and the unit tests of the report parser (``tests/unit/checks.test``).
-
+   * - R21
+     - A dogbone's widened diffusion that comes near a gate's poly adds to
+       the drawn W where the mask rounds, or joins the gate, and Magic then
+       extracts another W; a widening joined to its strip by less than
+       difftap.1 leaves a neck that breaks the width rule.
+     - moderate
+     - ``retarget/contacts.tcl`` keeps every widening and neck at the
+       relaxed poly.4 (0.095 um) from every poly shape, so the gates stay
+       exactly where poly crosses the source's diffusion, and checks each
+       join against difftap.1 (diffusion) and li.1 (the li1 patch).
+     - The retargeter's own final check (gates and W, L unchanged), the
+       source against target match of every rr12t cell, the relaxed check
+       at zero markers, and unit tests retarget-dogbone-1 to -4 and
+       retarget-joint-1 and -2.

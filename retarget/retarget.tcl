@@ -53,16 +53,20 @@ proc retarget::run {source_path} {
         lappend log "$name: pin $pin landing $how at $box"
     }
     set doubled 0
+    set dogbones 0
     set singles {}
     foreach entry [dict get $cell contact_report] {
         lassign $entry verdict layer kind box reason
         if {$verdict eq "doubled"} {
             incr doubled
+            if {$reason eq "dogbone"} {
+                incr dogbones
+            }
         } else {
             lappend singles "$kind $layer at $box: $reason"
         }
     }
-    lappend log "$name: contacts: $doubled doubled, [llength $singles] single"
+    lappend log "$name: contacts: $doubled doubled ($dogbones by a dogbone), [llength $singles] single"
     foreach single $singles {
         lappend log "$name: single $single"
     }

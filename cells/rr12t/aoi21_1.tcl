@@ -9,6 +9,12 @@ paint::lvtn_bands {{-0.190 1.595} {2.035 4.270}}
 # DIFFUSION
 paint::rect ndiff 0.315 0.710 5.185 1.230
 paint::rect pdiff 0.315 2.580 5.205 3.000
+paint::rect ndiff 0.315 0.435 0.605 0.765
+paint::rect ndiff 3.730 0.455 4.020 0.785
+paint::rect ndiff 4.975 0.435 5.265 0.765
+paint::rect pdiff 0.255 2.300 0.545 2.630
+paint::rect pdiff 4.975 2.290 5.265 2.620
+paint::rect pdiff 4.975 2.620 5.265 2.630
 
 # POLY
 paint::rect poly 1.340 0.425 1.840 1.510
@@ -37,6 +43,11 @@ paint::rect pdiffc 4.955 2.730 5.125 2.900
 paint::rect polycont 0.710 1.720 0.880 1.890
 paint::rect polycont 2.230 1.720 2.400 1.890
 paint::rect polycont 4.170 1.720 4.340 1.890
+paint::rect ndiffc 0.375 0.515 0.545 0.685
+paint::rect ndiffc 3.790 0.535 3.960 0.705
+paint::rect ndiffc 5.035 0.515 5.205 0.685
+paint::rect pdiffc 0.315 2.380 0.485 2.550
+paint::rect pdiffc 5.035 2.370 5.205 2.540
 
 # LOCAL INTERCONNECT
 paint::rect locali 0.355 0.085 0.545 1.185
@@ -55,6 +66,11 @@ paint::rect locali 0.855 2.740 2.185 2.930
 paint::rect locali 3.205 2.730 3.705 2.970
 paint::rect locali 4.550 2.730 5.225 2.970
 paint::rect locali 0.855 2.930 1.045 3.995
+paint::rect locali 0.365 0.415 0.555 0.785
+paint::rect locali 3.780 0.435 3.970 0.815
+paint::rect locali 5.025 0.415 5.215 0.785
+paint::rect locali 0.305 2.280 0.495 2.740
+paint::rect locali 5.025 2.270 5.215 2.730
 paint::rect locali 1.975 1.775 2.165 1.965
 paint::rect locali 0.595 1.775 0.785 1.965
 paint::rect locali 4.275 1.775 4.465 1.965

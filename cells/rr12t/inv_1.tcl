@@ -9,6 +9,10 @@ paint::lvtn_bands {{-0.190 1.595} {2.035 4.270}}
 # DIFFUSION
 paint::rect ndiff 0.330 0.710 1.970 1.230
 paint::rect pdiff 0.330 2.580 1.940 3.000
+paint::rect ndiff 0.250 0.435 0.540 0.765
+paint::rect ndiff 1.760 0.450 2.050 0.780
+paint::rect pdiff 0.250 2.985 0.540 3.315
+paint::rect pdiff 1.760 2.265 2.050 2.595
 
 # POLY
 paint::rect poly 0.635 0.425 1.035 1.510
@@ -27,12 +31,20 @@ paint::rect ndiffc 1.740 0.890 1.910 1.060
 paint::rect pdiffc 0.390 2.705 0.560 2.875
 paint::rect pdiffc 1.710 2.705 1.880 2.875
 paint::rect polycont 0.705 1.840 0.875 2.010
+paint::rect ndiffc 0.310 0.515 0.480 0.685
+paint::rect ndiffc 1.820 0.530 1.990 0.700
+paint::rect pdiffc 0.310 3.065 0.480 3.235
+paint::rect pdiffc 1.820 2.345 1.990 2.515
 
 # LOCAL INTERCONNECT
 paint::rect locali 0.370 0.085 0.560 1.185
 paint::rect locali 1.710 0.790 1.910 2.990
 paint::rect locali 0.295 1.595 0.875 2.260
 paint::rect locali 0.370 2.575 0.560 3.995
+paint::rect locali 0.300 0.415 0.490 0.785
+paint::rect locali 1.720 0.520 2.090 0.790
+paint::rect locali 0.300 2.965 0.490 3.335
+paint::rect locali 1.810 2.245 2.000 2.615
 paint::rect locali 1.245 1.095 1.910 1.285
 paint::rect locali 0.595 1.775 0.785 1.965
 paint::rect locali 1.055 1.095 1.245 1.285

@@ -9,6 +9,11 @@ paint::lvtn_bands {{-0.190 1.595} {2.035 4.270}}
 # DIFFUSION
 paint::rect ndiff 0.145 0.710 2.575 1.230
 paint::rect pdiff 0.145 2.580 3.075 3.000
+paint::rect ndiff 2.365 0.435 2.655 0.765
+paint::rect pdiff 0.145 3.320 0.475 3.610
+paint::rect pdiff 0.145 3.000 0.355 3.320
+paint::rect pdiff 2.745 3.320 3.075 3.610
+paint::rect pdiff 2.865 3.000 3.075 3.320
 
 # POLY
 paint::rect poly 0.950 0.425 1.450 1.510
@@ -25,12 +30,15 @@ paint::rect pmoslvt 1.770 2.580 2.770 3.000
 # CONTACTS
 paint::rect ndiffc 0.205 0.885 0.375 1.055
 paint::rect ndiffc 2.345 0.875 2.515 1.045
-paint::rect pdiffc 0.205 2.705 0.375 2.875
+paint::rect pdiffc 0.205 2.750 0.375 2.920
 paint::rect pdiffc 1.525 2.705 1.695 2.875
-paint::rect pdiffc 2.845 2.705 3.015 2.875
+paint::rect pdiffc 2.845 2.750 3.015 2.920
 paint::rect polycont 0.520 1.730 0.690 1.900
 paint::rect polycont 1.885 1.840 2.055 2.010
 paint::rect ndiffc 0.565 0.885 0.735 1.055
+paint::rect ndiffc 2.425 0.515 2.595 0.685
+paint::rect pdiffc 0.225 3.380 0.395 3.550
+paint::rect pdiffc 2.825 3.380 2.995 3.550
 paint::rect polycont 0.520 2.090 0.690 2.260
 paint::rect polycont 2.245 1.840 2.415 2.010
 
@@ -44,6 +52,9 @@ paint::rect locali 0.095 1.595 0.940 2.260
 paint::rect locali 1.885 1.595 2.770 2.260
 paint::rect locali 0.185 2.575 0.375 3.995
 paint::rect locali 2.825 2.575 3.015 3.995
+paint::rect locali 2.415 0.415 2.605 0.785
+paint::rect locali 0.215 3.280 0.405 3.650
+paint::rect locali 2.815 3.280 3.005 3.650
 paint::rect locali 0.595 1.775 0.785 1.965
 paint::rect locali 2.435 1.775 2.625 1.965
 paint::rect locali 1.515 2.455 1.705 2.645

@@ -9,6 +9,10 @@ paint::lvtn_bands {{-0.190 1.595} {2.035 4.270}}
 # DIFFUSION
 paint::rect ndiff 0.345 0.710 3.335 1.230
 paint::rect pdiff 0.345 2.580 3.250 3.000
+paint::rect ndiff 0.265 0.435 0.555 0.765
+paint::rect ndiff 3.125 0.435 3.415 0.765
+paint::rect pdiff 0.310 2.985 0.600 3.315
+paint::rect pdiff 3.040 2.985 3.330 3.315
 
 # POLY
 paint::rect poly 0.650 0.425 1.050 1.430
@@ -36,6 +40,10 @@ paint::rect pdiffc 0.405 2.705 0.575 2.875
 paint::rect pdiffc 3.020 2.705 3.190 2.875
 paint::rect polycont 0.765 1.955 0.935 2.125
 paint::rect polycont 2.115 1.890 2.285 2.060
+paint::rect ndiffc 0.325 0.515 0.495 0.685
+paint::rect ndiffc 3.185 0.515 3.355 0.685
+paint::rect pdiffc 0.370 3.065 0.540 3.235
+paint::rect pdiffc 3.100 3.065 3.270 3.235
 paint::rect polycont 0.765 1.595 0.935 1.765
 paint::rect polycont 2.475 1.890 2.645 2.060
 
@@ -48,6 +56,10 @@ paint::rect locali 2.115 1.545 2.965 2.210
 paint::rect locali 1.735 2.560 3.190 2.790
 paint::rect locali 0.385 2.575 0.575 3.995
 paint::rect locali 3.000 2.790 3.190 2.990
+paint::rect locali 0.315 0.415 0.505 0.785
+paint::rect locali 3.175 0.415 3.365 0.785
+paint::rect locali 0.360 2.965 0.550 3.335
+paint::rect locali 3.090 2.625 3.280 3.335
 paint::rect locali 0.595 1.775 0.785 1.965
 paint::rect locali 2.435 1.775 2.625 1.965
 paint::rect locali 2.435 2.455 2.625 2.645

@@ -9,6 +9,15 @@ paint::lvtn_bands {{-0.190 1.595} {2.035 4.270}}
 # DIFFUSION
 paint::rect ndiff 0.145 0.710 3.845 1.230
 paint::rect pdiff 0.145 2.580 4.345 3.000
+paint::rect ndiff 0.155 0.370 0.445 0.700
+paint::rect ndiff 0.155 0.700 0.445 0.710
+paint::rect ndiff 1.565 0.360 1.855 0.690
+paint::rect ndiff 1.565 0.690 1.855 0.710
+paint::rect ndiff 3.615 0.370 3.905 0.700
+paint::rect ndiff 3.615 0.700 3.905 0.710
+paint::rect pdiff 0.145 3.320 0.475 3.610
+paint::rect pdiff 0.145 3.000 0.375 3.320
+paint::rect pdiff 4.115 2.290 4.405 2.620
 
 # POLY
 paint::rect poly 0.970 0.425 1.470 1.510
@@ -31,12 +40,17 @@ paint::rect ndiffc 0.225 0.810 0.395 0.980
 paint::rect ndiffc 1.545 0.800 1.715 0.970
 paint::rect ndiffc 2.775 0.810 2.945 0.980
 paint::rect ndiffc 3.595 0.810 3.765 0.980
-paint::rect pdiffc 0.225 2.730 0.395 2.900
+paint::rect pdiffc 0.225 2.750 0.395 2.920
 paint::rect pdiffc 2.775 2.740 2.945 2.910
 paint::rect pdiffc 4.095 2.730 4.265 2.900
 paint::rect polycont 0.540 1.720 0.710 1.890
 paint::rect polycont 1.770 1.720 1.940 1.890
 paint::rect polycont 3.090 1.720 3.260 1.890
+paint::rect ndiffc 0.215 0.450 0.385 0.620
+paint::rect ndiffc 1.625 0.440 1.795 0.610
+paint::rect ndiffc 3.675 0.450 3.845 0.620
+paint::rect pdiffc 0.225 3.380 0.395 3.550
+paint::rect pdiffc 4.175 2.370 4.345 2.540
 
 # LOCAL INTERCONNECT
 paint::rect locali 0.585 0.085 0.775 0.780
@@ -55,6 +69,11 @@ paint::rect locali 0.685 2.740 3.045 2.980
 paint::rect locali 3.850 2.730 4.365 2.920
 paint::rect locali 0.095 2.920 0.285 3.995
 paint::rect locali 3.850 2.920 4.040 3.995
+paint::rect locali 0.205 0.350 0.395 0.720
+paint::rect locali 1.615 0.340 1.805 0.780
+paint::rect locali 3.575 0.440 3.945 0.950
+paint::rect locali 0.215 3.280 0.405 3.650
+paint::rect locali 4.165 2.270 4.355 2.730
 paint::rect locali 3.575 0.755 4.275 0.945
 paint::rect locali 0.595 1.775 0.785 1.965
 paint::rect locali 1.515 1.775 1.705 1.965

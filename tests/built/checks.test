@@ -80,8 +80,8 @@ test checks-built-2 {A1 and B1 of aoi21_1 swapped fail on the pins} -body {
     list $status [lindex $lines 0]
 } -match glob -result {1 {aoi21_1: FAIL: netgen: Top level cell failed pin matching. *}}
 
-test checks-built-3 {inv_1 without the only licon of its outer nFET source fails} -body {
-    set targets [checks_built::planted cut inv_1 checks_only_cut_removed.patch]
+test checks-built-3 {inv_1 without the licon cuts of its outer nFET source fails} -body {
+    set targets [checks_built::planted cut inv_1 checks_source_cuts_removed.patch]
     lassign [checks_built::check $targets cut_check inv_1] status lines
     list $status [lindex $lines 0]
 } -match glob -result {1 {inv_1: FAIL: netgen: *}}

@@ -213,3 +213,76 @@ test retarget-write-4 {the cell width is whole sites, at least the source's} -bo
     regexp {paint::begin inv_1 ([0-9]+) target} [dict get $inv script] - sites
     expr {$sites >= 4}
 } -result 1
+
+# DOGBONE
+# One nFET in an empty 2.3 um cell: its strip is W 0.52 um, too narrow for
+# two cuts across, and its source, left of the gate, 0.305 um wide. The
+# gate's left edge sets how far left the second cut must go to keep the
+# relaxed poly.4, and the cell edge how far it may go: with the gate at
+# x 0.530 um the widening ends at the relaxed difftap.3 / 2 from the edge.
+# The poly runs from y 0.20 to 1.51 um, so no widening fits past its ends:
+# below them the NSDM band's edge and above them the nwell are too near.
+proc one_nfet {gate_x1 {nwell 1}} {
+    set gate_x2 [expr {$gate_x1 + 80}]
+    set cut_x2 [expr {$gate_x1 - 15}]
+    set cut_x1 [expr {$cut_x2 - 34}]
+    set strip_x1 [expr {$cut_x1 - 12}]
+    set objects [list \
+        [dict create layer diff over {nsdm} role piece type ndiff box [list $strip_x1 142 [expr {$gate_x2 + 61}] 246]] \
+        [dict create layer poly over {} role piece type poly box [list $gate_x1 40 $gate_x2 302]] \
+        [dict create layer poly over {diff nsdm lvtn} role gate type nmoslvt box [list $gate_x1 142 $gate_x2 246]] \
+        [dict create layer licon over {diff nsdm} role cut type ndiffc box [list $cut_x1 175 $cut_x2 209]] \
+        [dict create layer li1 over {} role piece type locali box [list [expr {$cut_x1 - 2}] 17 [expr {$cut_x2 + 2}] 237]] \
+        [dict create layer li1 over {} role band type rail box {0 -19 460 19}] \
+        [dict create layer met1 over {} role band type rail box {0 -48 460 48}] \
+        [dict create layer nsdm over {} role band type NSDM box {0 -38 460 339}] \
+        [dict create layer psdm over {} role band type PSDM box {0 407 460 854}]]
+    if {$nwell} {
+        lappend objects [dict create layer nwell over {} role band type nwell box {0 397 460 854}]
+    }
+    return [dict create name one_nfet width 460 height 816 objects $objects]
+}
+
+proc boxes_of {cell role layer} {
+    set boxes {}
+    foreach object [dict get $cell objects] {
+        if {[dict get $object role] eq $role && [dict get $object layer] eq $layer} {
+            lappend boxes [dict get $object box]
+        }
+    }
+    return $boxes
+}
+
+test retarget-dogbone-1 {a source too narrow for two cuts gets a dogbone with the gate where it was} -body {
+    set cell [retarget::double_cuts [one_nfet 106]]
+    list [lindex [dict get $cell contact_report] 0 0] [lindex [dict get $cell contact_report] 0 4] \
+        [llength [boxes_of $cell cut licon]] [llength [boxes_of $cell piece diff]] [boxes_of $cell gate poly]
+} -result {doubled dogbone 2 2 {{106 142 186 246}}}
+
+test retarget-dogbone-2 {the widening keeps the relaxed poly.4 and difftap.3 / 2 to the cell edge} -body {
+    set cell [retarget::double_cuts [one_nfet 106]]
+    lassign [lindex [boxes_of $cell piece diff] end] x1 y1 x2 y2
+    list $x1 [expr {106 - $x2}]
+} -result {29 19}
+
+test retarget-dogbone-3 {one grid step less room: the source stays single with the dogbone's reason} -body {
+    set cell [retarget::double_cuts [one_nfet 105]]
+    lassign [lindex [dict get $cell contact_report] 0] verdict - - - reason
+    list $verdict $reason [llength [boxes_of $cell cut licon]] [llength [boxes_of $cell piece diff]]
+} -match glob -result {single {*; dogbone: *} 1 1}
+
+test retarget-dogbone-4 {a cell without its nwell band cannot place a dogbone} -body {
+    retarget::double_cuts [one_nfet 106 0]
+} -returnCodes error -result {no nwell band to place a dogbone against}
+
+test retarget-joint-1 {a join along a shared edge exactly li.1 wide holds, one step narrower does not, a T always holds} -body {
+    list [retarget::joint_ok {0 0 38 100} {0 100 100 200} 38] \
+        [retarget::joint_ok {0 0 38 100} {1 100 100 200} 38] \
+        [retarget::joint_ok {0 0 50 100} {12 100 100 200} 38] \
+        [retarget::joint_ok {0 0 50 100} {13 100 100 200} 38]
+} -result {1 0 1 0}
+
+test retarget-joint-2 {a diagonal overlap is judged by its diagonal, in both orders} -body {
+    list [retarget::joint_ok {0 0 50 100} {20 76 100 200} 38] [retarget::joint_ok {20 76 100 200} {0 0 50 100} 38] \
+        [retarget::joint_ok {0 0 50 100} {20 80 100 200} 38] [retarget::joint_ok {20 80 100 200} {0 0 50 100} 38]
+} -result {1 1 0 0}

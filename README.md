@@ -1,6 +1,6 @@
 # riserows
 
-riserows is a SKY130 standard-cell library for always-on logic that runs near threshold. We draw the cells in a compact 2.72 um source template (`rrsrc`) that abuts sky130_fd_sc_hd in the same rows. A retargeter in Tcl moves them into a taller 4.08 um, 12-track template (`rr12t`) with relaxed rules, and will add redundant contacts, for better yield on a shuttle.
+riserows is a SKY130 standard-cell library for always-on logic that runs near threshold. We draw the cells in a compact 2.72 um source template (`rrsrc`) that abuts sky130_fd_sc_hd in the same rows. A retargeter in Tcl moves them into a taller 4.08 um, 12-track template (`rr12t`) with relaxed rules, and adds redundant contacts, for better yield on a shuttle.
 
 Every cell is built only from nfet_01v8_lvt and pfet_01v8_lvt. In SKY130 the nfet_01v8_lvt is the weak device near threshold and the pfet_01v8_lvt is the leaky one, so the pull-down of the inverter and of each NOR branch is two stacked nMOS, and every pMOS is drawn long (L = 1.0 um, and 1.2 um in the AOI21) to cut its off-current. The lengths are set by the sizing study below. The NAND keeps a standard series pull-down with an up-sized pMOS. The AOI21 and OAI21 are built as the NAND is: their nMOS are stacked only where the function puts them in series, and every pMOS is up-sized in length. In each of them the worst low output has two nMOS in series against two off pMOS in parallel, the NAND's case, so the pMOS length alone holds the ratio rule, and a further nMOS stack would halve the pull-down current again. The AOI21 takes L = 1.2 um because at 1.0 um one of 50 mismatch samples of its extracted netlist fell below the ratio rule. Cells are checked at 1.8 V and at a 0.30 V low supply.
 
@@ -86,7 +86,7 @@ The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cell
 
 ## Target library
 
-`retarget/` reads each built source .mag and writes the target paint script `cells/rr12t/NAME.tcl`, which is committed and built by Magic like a source script. It moves the nFET band up one 0.34 um track and the pFET band three, so the device bands move rigidly and the gaps grow, lands every pin on a 0.19 um li1 landing at a track crossing (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j), and solves every rule of `tech/rules.tcl` at its kit value plus its layer's margin as longest paths on a constraint graph, in x and then in y, with transistor W and L fixed. Contacts are written cut by cut, single for now. The target template in `tech/templates.tcl` has met1 rails of 0.48 um over 0.19 um li1 rails, full-width LVTN bands that cross the rail edges, and no HVTP. The schematics `cdl/rr12t/` are the source CDL with the subcircuit renamed by `cdl/rename.tcl`, and the site is `lef/rr12t/rr12t_site.lef` (0.46 by 4.08 um). LEF, Liberty at the four corners of `signoff/rr12t.limits.toml`, Verilog and the ratio bench `benches/ratio_rr12t.sp` come from the same tools as for the source cells.
+`retarget/` reads each built source .mag and writes the target paint script `cells/rr12t/NAME.tcl`, which is committed and built by Magic like a source script. It moves the nFET band up one 0.34 um track and the pFET band three, so the device bands move rigidly and the gaps grow, lands every pin on a 0.19 um li1 landing at a track crossing (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j), and solves every rule of `tech/rules.tcl` at its kit value plus its layer's margin as longest paths on a constraint graph, in x and then in y, with transistor W and L fixed. Contacts are written cut by cut, and doubled where they fit (below). The target template in `tech/templates.tcl` has met1 rails of 0.48 um over 0.19 um li1 rails, full-width LVTN bands that cross the rail edges, and no HVTP. The schematics `cdl/rr12t/` are the source CDL with the subcircuit renamed by `cdl/rename.tcl`, and the site is `lef/rr12t/rr12t_site.lef` (0.46 by 4.08 um). LEF, Liberty at the four corners of `signoff/rr12t.limits.toml`, Verilog and the ratio bench `benches/ratio_rr12t.sp` come from the same tools as for the source cells.
 
 | cell | rrsrc sites, area (um2) | rr12t sites, area (um2) | area ratio | site added, and the rule that forced it |
 |---|---|---|---|---|
@@ -97,13 +97,24 @@ The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cell
 | oai21_1 | 10, 12.512 | 10, 18.768 | 1.50 | none |
 | tap_1 | 1, 1.251 | 1, 1.877 | 1.50 | none |
 
-The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). The retargeter takes 4.8 s for the library in one tclsh process (`tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, measured once on 8 busy cores).
+The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). The retargeter's time is given under Contact redundancy.
 
-`checks/source_target.tcl` extracts each source and target cell with Magic, without parasitics, and compares them in netgen with the kit's setup file. It reads netgen's report file and passes only on its line "Final result: Circuits match uniquely." with nothing after it but netgen's closing line, since netgen exits 0 on a mismatch and adds "Property errors were found." after that line when a size differs. Every cell matches. The tap has no devices, so for it the check compares the layers that each port's node carries in the two extractions. Two planted faults of `signoff/rr12t.toml` must fail it: A1 and B1 of rr12t__aoi21_1 swapped, and the only cut of inv_1's outer nFET source removed.
+`checks/source_target.tcl` extracts each source and target cell with Magic, without parasitics, and compares them in netgen with the kit's setup file. It reads netgen's report file and passes only on its line "Final result: Circuits match uniquely." with nothing after it but netgen's closing line, since netgen exits 0 on a mismatch and adds "Property errors were found." after that line when a size differs. Every cell matches. The tap has no devices, so for it the check compares the layers that each port's node carries in the two extractions. Two planted faults of `signoff/rr12t.toml` must fail it: A1 and B1 of rr12t__aoi21_1 swapped, and both cuts of inv_1's outer nFET source removed.
 
 ### Contact redundancy
 
-The retargeter writes a second cut wherever the strips of both layers that a contact joins hold two at the relaxed spacing and enclosures (`retarget/contacts.tcl`); today that doubles the poly contacts of nand2_1 and nor2_1 and one nFET source of nand2_1. It does not yet widen the diffusion around a source or drain contact (a dogbone), so the narrow source and drain strips keep one cut each, and the pending row `riserows:doubling:dogbone` says so. `checks/redundancy.py` reads each target GDS, splits diffusion at the gates into terminals, counts the cuts of every terminal, tap, poly piece and li1 piece that reaches met1, and fails on a single cut whose strips would hold two. `doc/redundancy_report.md`, written by `make redundancy` (on the files of commit 5f7182f), lists every single with the reason the geometry gives. The no_doubling fault of `signoff/rr12t.toml` stops the doubling in a copy of the retargeter and must fail this check, and a built test removes one cut of a doubled contact and finds that source against target still matches.
+The retargeter's contacts step (`retarget/contacts.tcl`) writes a second cut wherever the strips of both layers that a contact joins hold two at the relaxed spacing and enclosures. Where a source or drain strip is too narrow for two, it draws a dogbone: the diffusion is widened beyond the channel's edge, at the relaxed poly.4 from every poly shape so that the gates and their W and L stay as solved, with a neck of at least difftap.1 where the widening lies past the end of the gates' poly, and the second cut sits in the widening under an li1 patch of the first cut's net. Each candidate is checked against the relaxed rules that it can meet (cell edge, well and implant bands, poly, other diffusion, poly contacts, li1 of other nets, and the cuts' own rules), and a cut that no candidate fits stays single with the reason of the one that came furthest. On today's cells (`make retarget` log):
+
+| cell | cuts doubled | of them by a dogbone | left single, with the retargeter's reason |
+|---|---|---|---|
+| inv_1 | 4 | 4 | 1: the poly contact, a pin landing |
+| nand2_1 | 6 | 3 | 1: the pFET drain between the two gates, whose poly leaves a neck of 0.13 um, under difftap.1 |
+| nor2_1 | 6 | 4 | 1: the nFET drain between the two gates, the same |
+| aoi21_1 | 5 | 5 | 5: two pFET terminals between gates (the same), three poly contacts (two pin landings, one li1 strip) |
+| oai21_1 | 5 | 5 | 5: the nFET and pFET terminals between gates (the same), three poly contacts (one pin landing, two li1 strips) |
+| tap_1 | 0 | 0 | 1: the tap strip |
+
+No cell grew a site for a dogbone. `checks/redundancy.py` reads each target GDS, splits diffusion at the gates into terminals, counts the cuts of every terminal, tap, poly piece and li1 piece that reaches met1, and fails on a single cut whose strips would hold two. `doc/redundancy_report.md`, written by `make redundancy`, lists every single with the reason the geometry gives: 16 in all (37 before the dogbones), 0 unconfirmed; it counts the tap's met1 rail contacts too, which the retargeter does not move. The no_doubling fault of `signoff/rr12t.toml` stops the doubling in a copy of the retargeter and must fail this check, and a built test removes one cut of a doubled contact and finds that source against target still matches. The dogbones cost the retargeter time: the library takes about 22 s in one tclsh process (`tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, measured once, with other jobs on the machine), mostly in the full search of the cuts that stay single.
 
 ### Relaxed rules
 

@@ -5,69 +5,48 @@ checks/redundancy.py reads each target GDS as Magic writes it, splits diffusion 
 
 ## rr12t__inv_1
 
-build/gds/rr12t/rr12t__inv_1.gds: 5 singles, 0 unconfirmed.
+build/gds/rr12t/rr12t__inv_1.gds: 1 singles, 0 unconfirmed.
 
 | reason | layer | piece (um) | cut (um) | geometry |
 |---|---|---|---|---|
-| strip too narrow | ndiff | 0.330 0.710 0.635 1.230 | 0.390 0.875 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 0.330 2.580 0.635 3.000 | 0.390 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.130 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 1.635 2.580 1.940 3.000 | 1.710 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.130 um, two cuts need 0.360 um |
-| strip too narrow | ndiff | 1.665 0.710 1.970 1.230 | 1.740 0.890 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
 | pin landing | poly | 0.635 0.425 1.665 3.220 | 0.705 1.840 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.295 um, two cuts need 0.360 um |
 
 ## rr12t__nand2_1
 
-build/gds/rr12t/rr12t__nand2_1.gds: 4 singles, 0 unconfirmed.
+build/gds/rr12t/rr12t__nand2_1.gds: 1 singles, 0 unconfirmed.
 
 | reason | layer | piece (um) | cut (um) | geometry |
 |---|---|---|---|---|
-| strip too narrow | pdiff | 0.145 2.580 0.450 3.000 | 0.205 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.130 um, two cuts need 0.360 um |
 | strip too narrow | pdiff | 1.450 2.580 1.770 3.000 | 1.525 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.130 um, two cuts need 0.360 um |
-| strip too narrow | ndiff | 2.270 0.710 2.575 1.230 | 2.345 0.875 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 2.770 2.580 3.075 3.000 | 2.845 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.130 um, two cuts need 0.360 um |
 
 ## rr12t__nor2_1
 
-build/gds/rr12t/rr12t__nor2_1.gds: 5 singles, 0 unconfirmed.
+build/gds/rr12t/rr12t__nor2_1.gds: 1 singles, 0 unconfirmed.
 
 | reason | layer | piece (um) | cut (um) | geometry |
 |---|---|---|---|---|
-| strip too narrow | ndiff | 0.345 0.710 0.650 1.230 | 0.405 0.875 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 0.345 2.580 0.695 3.000 | 0.405 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.205 x 0.130 um, two cuts need 0.360 um |
 | strip too narrow | ndiff | 1.680 0.710 2.000 1.230 | 1.755 0.895 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.230 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 2.945 2.580 3.250 3.000 | 3.020 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.130 um, two cuts need 0.360 um |
-| strip too narrow | ndiff | 3.030 0.710 3.335 1.230 | 3.105 0.875 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
 
 ## rr12t__aoi21_1
 
-build/gds/rr12t/rr12t__aoi21_1.gds: 10 singles, 0 unconfirmed.
+build/gds/rr12t/rr12t__aoi21_1.gds: 5 singles, 0 unconfirmed.
 
 | reason | layer | piece (um) | cut (um) | geometry |
 |---|---|---|---|---|
-| strip too narrow | pdiff | 0.315 2.580 0.640 3.000 | 0.395 2.740 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.180 x 0.130 um, two cuts need 0.360 um |
 | strip too narrow | pdiff | 1.840 2.580 2.160 3.000 | 1.915 2.740 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.130 um, two cuts need 0.360 um |
 | strip too narrow | pdiff | 3.360 2.580 3.680 3.000 | 3.435 2.730 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.130 um, two cuts need 0.360 um |
-| strip too narrow | ndiff | 4.880 0.710 5.185 1.230 | 4.955 0.875 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 4.880 2.580 5.205 3.000 | 4.955 2.730 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.180 x 0.130 um, two cuts need 0.360 um |
-| li1 strip too narrow | ndiff | 0.315 0.710 1.340 1.230 | 0.375 0.875 | li1 strip with li.5 0.100: room for centres 0.000 x 0.125 um, two cuts need 0.360 um |
 | pin landing | poly | 0.640 0.425 1.840 3.220 | 0.710 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
 | pin landing | poly | 2.160 0.425 3.360 3.220 | 2.230 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
-| pin landing | ndiff | 3.360 0.710 4.380 1.230 | 3.790 0.895 | a pin landing: li1 strip with li.5 0.100: room for centres 0.020 x 0.155 um, two cuts need 0.360 um |
 | pin landing | poly | 3.680 0.425 4.880 3.220 | 4.170 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.160 x 0.000 um, two cuts need 0.360 um |
 
 ## rr12t__oai21_1
 
-build/gds/rr12t/rr12t__oai21_1.gds: 10 singles, 0 unconfirmed.
+build/gds/rr12t/rr12t__oai21_1.gds: 5 singles, 0 unconfirmed.
 
 | reason | layer | piece (um) | cut (um) | geometry |
 |---|---|---|---|---|
-| strip too narrow | pdiff | 0.145 2.580 0.470 3.000 | 0.225 2.730 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.180 x 0.130 um, two cuts need 0.360 um |
 | strip too narrow | ndiff | 2.700 0.710 3.020 1.230 | 2.775 0.810 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.230 um, two cuts need 0.360 um |
 | strip too narrow | pdiff | 2.700 2.580 3.020 3.000 | 2.775 2.740 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.130 um, two cuts need 0.360 um |
-| strip too narrow | ndiff | 3.520 0.710 3.845 1.230 | 3.595 0.810 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.180 x 0.230 um, two cuts need 0.360 um |
-| strip too narrow | pdiff | 4.020 2.580 4.345 3.000 | 4.095 2.730 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.180 x 0.130 um, two cuts need 0.360 um |
-| li1 strip too narrow | ndiff | 0.145 0.710 0.970 1.230 | 0.225 0.810 | li1 strip with li.5 0.100: room for centres 0.020 x 0.230 um, two cuts need 0.360 um |
-| li1 strip too narrow | ndiff | 1.470 0.710 2.200 1.230 | 1.545 0.800 | li1 strip with li.5 0.100: room for centres 0.000 x 0.020 um, two cuts need 0.360 um |
 | pin landing | poly | 0.470 0.425 1.470 3.220 | 0.540 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
 | pin landing | poly | 1.700 0.425 2.700 3.220 | 1.770 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
 | pin landing | poly | 3.020 0.425 4.020 3.220 | 3.090 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
@@ -82,4 +61,4 @@ build/gds/rr12t/rr12t__tap_1.gds: 3 singles, 0 unconfirmed.
 | met1 strip too narrow | li1 | 0.000 -0.095 0.460 1.135 | 0.145 -0.085 | met1 strip with m1.4 0.060 and m1.5 0.090: room for centres 0.170 x 0.105 um, two cuts need 0.380 um |
 | met1 strip too narrow | li1 | 0.000 2.595 0.460 4.175 | 0.145 3.995 | met1 strip with m1.4 0.060 and m1.5 0.090: room for centres 0.170 x 0.105 um, two cuts need 0.380 um |
 
-Total: 37 singles, 0 unconfirmed.
+Total: 16 singles, 0 unconfirmed.
