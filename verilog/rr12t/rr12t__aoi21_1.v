@@ -21,11 +21,11 @@ module rr12t__aoi21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.16824, 0.238967);
+        (A1 => Y) = (1.19092, 0.249239);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (1.39881, 0.244707);
+        (A2 => Y) = (1.43933, 0.257584);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (1.18491, 0.160406);
+        (B1 => Y) = (1.21653, 0.164384);
     endspecify
 
 endmodule

@@ -20,9 +20,9 @@ module rr12t__nor2_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.895067, 0.221043);
+        (A => Y) = (0.907204, 0.225668);
         // rise is cell_rise of related pin B at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B => Y) = (0.788079, 0.20258);
+        (B => Y) = (0.797191, 0.206489);
     endspecify
 
 endmodule

@@ -21,11 +21,11 @@ module rr12t__oai21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.1632, 0.249976);
+        (A1 => Y) = (1.17978, 0.265386);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (1.05132, 0.224229);
+        (A2 => Y) = (1.06575, 0.233247);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (0.453423, 0.234574);
+        (B1 => Y) = (0.465158, 0.248316);
     endspecify
 
 endmodule

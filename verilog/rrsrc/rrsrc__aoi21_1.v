@@ -21,11 +21,11 @@ module rrsrc__aoi21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.11393, 0.232204);
+        (A1 => Y) = (1.13293, 0.240758);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (1.34898, 0.238779);
+        (A2 => Y) = (1.38888, 0.249676);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (1.14252, 0.156053);
+        (B1 => Y) = (1.17598, 0.161274);
     endspecify
 
 endmodule

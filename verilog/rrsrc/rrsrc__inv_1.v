@@ -19,7 +19,7 @@ module rrsrc__inv_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.410748, 0.185936);
+        (A => Y) = (0.422347, 0.190913);
     endspecify
 
 endmodule

@@ -103,7 +103,7 @@ The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr
 
 ### Contact redundancy
 
-The retargeter's contacts step (`retarget/contacts.tcl`) writes a second cut wherever the strips of both layers that a contact joins hold two at the relaxed spacing and enclosures. Where a source or drain strip is too narrow for two, it draws a dogbone: the diffusion is widened beyond the channel's edge, at the relaxed poly.4 from every poly shape so that the gates and their W and L stay as solved, with a neck of at least difftap.1 where the widening lies past the end of the gates' poly, and the second cut sits in the widening under an li1 patch of the first cut's net. Each candidate is checked against the relaxed rules that it can meet (cell edge, well and implant bands, poly, other diffusion, poly contacts, li1 of other nets, and the cuts' own rules), and a cut that no candidate fits stays single with the reason of the one that came furthest. On today's cells (`make retarget` log):
+The retargeter's contacts step (`retarget/contacts.tcl`) writes a second cut wherever the strips of both layers that a contact joins hold two at the relaxed spacing and enclosures. Where a source or drain strip is too narrow for two, it draws a dogbone: the diffusion is widened beyond the channel's edge, at the relaxed poly.4 from every poly shape so that the gates and their W and L stay as solved, with a neck of at least difftap.1 where the widening lies past the end of the gates' poly, and the second cut sits in the widening under an li1 patch of the first cut's net. Each candidate is checked against the relaxed rules that it can meet (cell edge, well and implant bands, poly, other diffusion, poly contacts, li1 of other nets, and the cuts' own rules), and a cut that no candidate fits stays single with the reason of the one that came furthest. On today's cells (the log of `make retarget`, build/log/retarget.log, at commit 13d1c58):
 
 | cell | cuts doubled | of them by a dogbone | left single, with the retargeter's reason |
 |---|---|---|---|
@@ -114,7 +114,7 @@ The retargeter's contacts step (`retarget/contacts.tcl`) writes a second cut whe
 | oai21_1 | 5 | 5 | 5: the nFET and pFET terminals between gates (the same), three poly contacts (one pin landing, two li1 strips) |
 | tap_1 | 0 | 0 | 1: the tap strip |
 
-No cell grew a site for a dogbone. `checks/redundancy.py` reads each target GDS, splits diffusion at the gates into terminals, counts the cuts of every terminal, tap, poly piece and li1 piece that reaches met1, and fails on a single cut whose strips would hold two. `doc/redundancy_report.md`, written by `make redundancy`, lists every single with the reason the geometry gives: 16 in all (37 before the dogbones), 0 unconfirmed; it counts the tap's met1 rail contacts too, which the retargeter does not move. The no_doubling fault of `signoff/rr12t.toml` stops the doubling in a copy of the retargeter and must fail this check, and a built test removes one cut of a doubled contact and finds that source against target still matches. The dogbones cost the retargeter time: the library takes about 22 s in one tclsh process (`tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, measured once, with other jobs on the machine), mostly in the full search of the cuts that stay single.
+No cell grew a site for a dogbone. `checks/redundancy.py` reads each target GDS, splits diffusion at the gates into terminals, counts the cuts of every terminal, tap, poly piece and li1 piece that reaches met1, and fails on a single cut whose strips would hold two. `doc/redundancy_report.md`, written by `make redundancy` on the files of commit 13d1c58, lists every single with the reason the geometry gives: 16 in all (37 before the dogbones), 0 unconfirmed; it counts the tap's met1 rail contacts too, which the retargeter does not move. The no_doubling fault of `signoff/rr12t.toml` stops the doubling in a copy of the retargeter and must fail this check, and a built test removes one cut of a doubled contact and finds that source against target still matches. The dogbones cost the retargeter time: the library takes about 22 s in one tclsh process (`tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, measured once, with other jobs on the machine), mostly in the full search of the cuts that stay single.
 
 ### Relaxed rules
 
