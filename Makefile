@@ -25,7 +25,7 @@ CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logi
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 RETARGETER := $(wildcard retarget/*.tcl) tech/rules.tcl tech/templates.tcl magic/limits.tcl
 
-.PHONY: all cells lef gds liberty verilog benches block unit built rebuild signoff pending test clean kit_compare vddmin supply mc paths sizing source_target retarget relaxed redundancy
+.PHONY: all cells lef gds liberty verilog benches block unit built rebuild signoff pending test clean kit_compare vddmin supply mc paths sizing source_target retarget relaxed redundancy growth
 
 all: cells lef gds liberty verilog benches retarget block
 
@@ -187,7 +187,12 @@ SUPPLY_PROCESSES := tt ss ff sf fs
 SUPPLY_RESULTS := $(foreach process,$(SUPPLY_PROCESSES),$(LOGIC_CELLS:%=build/supply/$(process)/rrsrc__%.tcl))
 MC_SAMPLES ?= 100
 MC_SEED ?= 1
-MC_RESULTS := $(LOGIC_CELLS:%=build/mc/$(MC_SAMPLES)_$(MC_SEED)/rrsrc__%.tcl)
+MC_PROCESSES := tt ss
+MC_FOLDER := build/mc/$(MC_SAMPLES)_$(MC_SEED)
+MC_RESULTS := $(foreach process,$(MC_PROCESSES),$(foreach library,$(LIBRARIES),$(LOGIC_CELLS:%=$(MC_FOLDER)/$(process)/$(library)__%.tcl)))
+MC_CODE := vddmin/mc.tcl sizing/bench.tcl sizing/grid.tcl $(CHARACTERISER)
+MC_BENCH_rrsrc := build/benches/ratio.sp
+MC_BENCH_rr12t := build/benches/ratio_rr12t.sp
 
 define supply_rules
 build/supply/$(1)/rrsrc__%.tcl: build/extracted/rrsrc__%.spice vddmin/supply.tcl $(CHARACTERISER)
@@ -200,10 +205,13 @@ $(foreach process,$(SUPPLY_PROCESSES),$(eval $(call supply_rules,$(process))))
 supply: $(SUPPLY_RESULTS)
 	tclsh vddmin/supply.tcl report doc/supply_report.md $(SUPPLY_RESULTS)
 
-build/mc/$(MC_SAMPLES)_$(MC_SEED)/rrsrc__%.tcl: build/extracted/rrsrc__%.spice vddmin/mc.tcl $(CHARACTERISER)
-	@mkdir -p $(@D) build/log
-	tclsh vddmin/mc.tcl run rrsrc__$* $< $@ $(MC_SAMPLES) $(MC_SEED) >build/log/mc_$*.log 2>&1 \
-		|| { tail -5 build/log/mc_$*.log; exit 1; }
+define mc_rules
+$(MC_FOLDER)/$(1)/$(2)__%.tcl: build/extracted/$(2)__%.spice $(MC_BENCH_$(2)) $(MC_CODE)
+	@mkdir -p $$(@D) build/log
+	tclsh vddmin/mc.tcl run $(2)__$$* $(1) $$< $(MC_BENCH_$(2)) $$@ $(MC_SAMPLES) $(MC_SEED) >build/log/mc_$(1)_$(2)__$$*.log 2>&1 \
+		|| { tail -5 build/log/mc_$(1)_$(2)__$$*.log; exit 1; }
+endef
+$(foreach process,$(MC_PROCESSES),$(foreach library,$(LIBRARIES),$(eval $(call mc_rules,$(process),$(library)))))
 
 mc: $(MC_RESULTS)
 	tclsh vddmin/mc.tcl report doc/mc_report.md $(MC_RESULTS)
@@ -213,7 +221,7 @@ mc: $(MC_RESULTS)
 # grid takes 3 to 14 minutes on one core; the drawn points are the chosen
 # ones and their neighbours, painted by the cells' own scripts.
 SIZING_COLUMNS := $(shell tclsh sizing/study.tcl targets)
-SIZING_CODE := sizing/study.tcl sizing/run.tcl sizing/rows.tcl sizing/grid.tcl sizing/choose.tcl \
+SIZING_CODE := sizing/study.tcl sizing/run.tcl sizing/bench.tcl sizing/rows.tcl sizing/grid.tcl sizing/choose.tcl \
 	vddmin/supply.tcl vddmin/mc.tcl $(CHARACTERISER)
 SIZING_DRAWN := rrsrc__inv_1_p0.8_n0.4 rrsrc__inv_1_p0.9_n0.4 rrsrc__inv_1_p1.0_n0.4 \
 	rrsrc__nand2_1_p0.8_n0.5 rrsrc__nand2_1_p0.9_n0.5 rrsrc__nand2_1_p1.0_n0.5 \
@@ -245,6 +253,33 @@ paths: $(EXTRACTED) $(PATH_CORNERS:%=build/lib/rrsrc__%.lib)
 
 build/paths/waves.tcl: build/extracted/rrsrc__inv_1.spice paths/wave.tcl paths/chain.tcl paths/templates/wave.sp paths/templates/wave_edge.sp
 	tclsh paths/wave.tcl $@ build/paths/wave $(PATH_CORNERS)
+
+# GROWTH
+# Outside CI: make -j2 growth rewrites doc/growth_report.md from the committed
+# Liberty and LEF files. The wire split extracts one cell pair again with
+# capacitance only and characterises it beside the library's RC results.
+GROWTH_CELL := nand2_1
+GROWTH_CORNER := tt_025C_0v30
+GROWTH_RC := $(LIBRARIES:%=build/char/$(GROWTH_CORNER)/%__$(GROWTH_CELL).tcl)
+GROWTH_C := $(LIBRARIES:%=build/growth/c/%__$(GROWTH_CELL).tcl)
+
+define growth_rules
+build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice: build/mag/$(1)/$(1)__$(GROWTH_CELL).mag \
+		cdl/$(1)/$(1)__$(GROWTH_CELL).cdl signoff/$(1).limits.toml char/growth.tcl
+	@mkdir -p build/log
+	tclsh char/growth.tcl extract $$< build/growth/c/$(1) >build/log/growth_extract_$(1).log 2>&1 \
+		|| { tail -5 build/log/growth_extract_$(1).log; exit 1; }
+
+build/growth/c/$(1)__$(GROWTH_CELL).tcl: build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice $$(CHARACTERISER) signoff/$(1).limits.toml
+	@mkdir -p build/log
+	tclsh char/characterise.tcl $(1)__$(GROWTH_CELL) $(GROWTH_CORNER) $$< $$@ >build/log/growth_char_$(1).log 2>&1 \
+		|| { tail -5 build/log/growth_char_$(1).log; exit 1; }
+endef
+$(foreach library,$(LIBRARIES),$(eval $(call growth_rules,$(library))))
+
+growth: $(GROWTH_RC) $(GROWTH_C) $(foreach library,$(LIBRARIES),$(CORNERS:%=lib/$(library)__%.lib) $(SOURCE_CELLS:%=lef/$(library)/$(library)__%.lef)) \
+		char/growth.tcl char/compare.tcl char/libparse.tcl char/provenance.tcl
+	tclsh char/growth.tcl report doc/growth_report.md $(GROWTH_RC) $(GROWTH_C)
 
 # CHECKS
 unit: SHELL := /bin/bash

@@ -15,7 +15,10 @@ namespace eval compare {
     }
     variable passive {rrsrc__tap_1 sky130_fd_sc_hd__tapvpwrvgnd_1}
     variable arc {A Y}
-    variable first_input {rrsrc__aoi21_1 A1 rrsrc__oai21_1 A1 sky130_fd_sc_hd__a21oi_1 A1 sky130_fd_sc_hd__o21ai_1 A1}
+    variable first_input {
+        rrsrc__aoi21_1 A1 rrsrc__oai21_1 A1 rr12t__aoi21_1 A1 rr12t__oai21_1 A1
+        sky130_fd_sc_hd__a21oi_1 A1 sky130_fd_sc_hd__o21ai_1 A1
+    }
     variable points {
         tt_025C_1v80 {slew 0.2  load 0.006 kit liberty}
         tt_025C_0v30 {slew 1500 load 0.006 kit characteriser}

@@ -1,7 +1,7 @@
 # Commit of the project for generated reports.
 
 namespace eval provenance {
-    variable reports {doc/kit_compare.md doc/vddmin_report.md doc/supply_report.md doc/mc_report.md doc/sizing_report.md}
+    variable reports {doc/kit_compare.md doc/vddmin_report.md doc/supply_report.md doc/mc_report.md doc/sizing_report.md doc/growth_report.md}
 }
 
 # The short commit and whether the tree had changes. Generated reports are

@@ -1,6 +1,7 @@
 namespace eval mc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable process tt_mm   ;# combined library section with MC_MM_SWITCH=1
+    variable processes {tt ss}   ;# combined library sections tt_mm and ss_mm, with MC_MM_SWITCH=1
+    variable libraries {rrsrc rr12t}
     variable supply 0.30
     variable temp 25
     variable report_name doc/mc_report.md
@@ -8,6 +9,9 @@ namespace eval mc {
 }
 source [file join $mc::root char characterise.tcl]
 source [file join $mc::root char provenance.tcl]
+foreach file {bench grid} {
+    source [file join $mc::root sizing $file.tcl]
+}
 
 # MARGINS
 # Distance of a static level from its right rail, as a share of the supply.
@@ -119,28 +123,19 @@ proc mc::median {values} {
     return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
-proc mc::run {name netlist result samples base} {
-    variable root
-    variable process
-    variable supply
-    variable temp
-    whole $samples "sample count"
-    whole $base "first seed"
-    if {![file readable $netlist]} {
-        error "$name: netlist $netlist cannot be read"
-    }
-    set cell [dict merge [cells::get $name] [list name $name]]
-    set corner [dict create name ${process}_${temp}C_${supply}V process $process temp $temp vdd $supply]
-
-    set work "[file rootname $result].work"
-    file mkdir $work
-    set deck [file join $work deck.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel [char::deck $cell $corner $netlist]
+proc mc::write {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
     close $channel
+}
 
-    set started [clock milliseconds]
-    set session [spice::start $deck [file join $work ngspice.log]]
+# LEVEL SAMPLES
+proc mc::levels {cell corner netlist work samples base} {
+    set name [dict get $cell name]
+    set deck [file join $work levels.sp]
+    write $deck [char::deck $cell $corner $netlist]
+    set session [spice::start $deck [file join $work levels.log]]
     set status [catch {
         set drawn {}
         for {set index 0} {$index < $samples} {incr index} {
@@ -180,20 +175,138 @@ proc mc::run {name netlist result samples base} {
         }
     }
     set worst [worst [lmap entry $drawn {dict merge [dict get $entry worst] [list seed [dict get $entry seed]]}]]
+    return [dict create failures [expr {[llength $failing] / 2}] failing $failing worst $worst spread $spread]
+}
+
+# RATIO SAMPLES
+# The nominal circuit with the mismatch switch off, then the samples and the
+# first seed once more. Check, if given, runs after each draw but the last.
+proc mc::ratio_samples {session bench context samples base {check {}}} {
+    sizing::alter $session {{alterparam mc_mm_switch=0}}
+    draw $session $base
+    {*}$check
+    set nominal [sizing::ratios $session $bench "$context, mismatch off"]
+    sizing::alter $session {{alterparam mc_mm_switch=1}}
+    set drawn {}
+    for {set index 0} {$index < $samples} {incr index} {
+        set seed [expr {$base + $index}]
+        draw $session $seed
+        {*}$check
+        lappend drawn [sizing::ratios $session $bench "$context, seed $seed"]
+    }
+    # The first seed drawn again must give the same circuit.
+    draw $session $base
+    set again [sizing::ratios $session $bench "$context, seed $base again"]
+    if {$again ne [lindex $drawn 0]} {
+        error "$context: seed $base drawn again gives other ratios"
+    }
+    if {$nominal in $drawn} {
+        error "$context: a mismatch sample equals the nominal circuit, so the draw did not take effect"
+    }
+    return [list $nominal $drawn]
+}
+
+# The bench tags a state by the short cell name and its inputs (nand2_1_a0b1).
+proc mc::state_of {name tag} {
+    set short [lindex [sizing::prefix $name] 1]
+    foreach state [logic::states [dict get [cells::get $name] inputs]] {
+        set text ${short}_
+        dict for {pin value} $state {
+            append text [string tolower $pin]$value
+        }
+        if {$text eq $tag} {
+            return [logic::when $state]
+        }
+    }
+    error "$name has no input state tagged '$tag'"
+}
+
+# Samples below the rule and the margin in sigma, with states named as the
+# level check names them.
+proc mc::margin {name drawn rule} {
+    set found [sizing::spread $drawn $rule]
+    set least [dict get $found least]
+    set margin [dict get $found margin]
+    dict set least state [state_of $name [dict get $least state]]
+    dict set margin state [state_of $name [dict get $margin state]]
+    return [dict create below [dict get $found failures] least $least margin $margin]
+}
+
+proc mc::ratio_figures {name section netlist bench work samples base} {
+    variable temp
+    set deck [file join $work ratio.sp]
+    write $deck [sizing::bench_deck $name $section $netlist $bench $temp]
+    set session [spice::start $deck [file join $work ratio.log]]
+    set status [catch {ratio_samples $session $bench "$name at $section" $samples $base} found options]
+    spice::stop $session
+    if {$status} {
+        return -options $options $found
+    }
+    lassign $found nominal drawn
+    set lowest {}
+    dict for {level entry} [sizing::lowest $nominal] {
+        dict set lowest $level [dict create state [state_of $name [dict get $entry state]] ratio [dict get $entry ratio]]
+    }
+    return [dict merge [margin $name $drawn $sizing::rule] [dict create rule $sizing::rule nominal $lowest]]
+}
+
+# RUN
+proc mc::run {name process netlist bench_path result samples base} {
+    variable root
+    variable processes
+    variable libraries
+    variable supply
+    variable temp
+    whole $samples "sample count"
+    whole $base "first seed"
+    if {$samples < 2} {
+        error "a margin in sigma needs at least two samples, not $samples"
+    }
+    if {$process ni $processes} {
+        error "no Monte Carlo process named '$process'; the processes are [join $processes]"
+    }
+    set cell [dict merge [cells::get $name] [list name $name]]
+    lassign [sizing::prefix $name] library
+    if {$library ni $libraries} {
+        error "$name is not a cell of [join $libraries { or }]"
+    }
+    if {![file readable $netlist]} {
+        error "$name: netlist $netlist cannot be read"
+    }
+    set bench [sizing::bench $bench_path $name $supply]
+    set section ${process}_mm
+    set corner [dict create name ${section}_${temp}C_${supply}V process $section temp $temp vdd $supply]
+    set work "[file rootname $result].work"
+    file mkdir $work
+
+    set started [clock milliseconds]
+    set figures [levels $cell $corner $netlist $work $samples $base]
+    set middle [clock milliseconds]
+    set figures [dict merge $figures [ratio_figures $name $section $netlist $bench $work $samples $base]]
+    set ended [clock milliseconds]
 
     lassign [provenance::of $root] commit dirty
-    set figures [dict create cell $name process $process supply $supply temp $temp samples $samples \
-        seed $base failures [expr {[llength $failing] / 2}] failing $failing worst $worst spread $spread \
-        coefficients [coefficients] commit $commit dirty $dirty]
-    puts "$name: [dict get $figures failures] of $samples samples fail, [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
-    set channel [open $result w]
-    puts $channel "# Written by vddmin/mc.tcl."
-    puts $channel [list set figures $figures]
-    close $channel
+    set figures [dict merge $figures [dict create cell $name library $library process $process section $section \
+        supply $supply temp $temp samples $samples seed $base netlist [shown $netlist] bench [shown $bench_path] \
+        coefficients [coefficients] commit $commit dirty $dirty]]
+    puts "$name at $section: [dict get $figures failures] of $samples samples fail the level check,\
+        [format %.1f [expr {($middle - $started) / 1000.0}]] s;\
+        [dict get $figures below] are below the ratio rule, margin [format %.2f [dict get $figures margin sigma]] sigma,\
+        [format %.1f [expr {($ended - $middle) / 1000.0}]] s"
+    write $result "# Written by vddmin/mc.tcl.\n[list set figures $figures]\n"
 }
 
 # REPORT
+proc mc::field {figures path keys} {
+    if {[catch {dict exists $figures {*}$keys} present] || !$present} {
+        error "result $path has no [join $keys .]"
+    }
+    return [dict get $figures {*}$keys]
+}
+
 proc mc::load {path} {
+    variable processes
+    variable libraries
     if {![file readable $path]} {
         error "result $path cannot be read"
     }
@@ -206,15 +319,39 @@ proc mc::load {path} {
     if {$status} {
         error "result $path cannot be read: $figures"
     }
-    foreach key {cell process supply temp samples seed failures failing worst spread coefficients commit dirty} {
-        if {[catch {dict exists $figures $key} present] || !$present} {
-            error "result $path has no $key"
-        }
+    foreach key {cell library process section supply temp samples seed netlist bench failures failing worst spread
+            rule below least margin nominal coefficients commit dirty} {
+        field $figures $path $key
     }
-    foreach key {samples seed failures} {
+    foreach keys {{worst state} {worst expected} {least state} {least level} {margin state} {margin level}
+            {nominal low state} {nominal high state}} {
+        field $figures $path $keys
+    }
+    foreach key {samples seed failures below} {
         if {![string is integer -strict [dict get $figures $key]]} {
             error "result $path has a $key '[dict get $figures $key]' that is not a whole number"
         }
+    }
+    foreach keys {supply temp rule {worst level} {worst distance} {worst seed} {least ratio} {margin sigma}
+            {margin deviation} {nominal low ratio} {nominal high ratio}} {
+        set value [field $figures $path $keys]
+        if {![measure::finite $value]} {
+            error "result $path has a [join $keys .] '$value' that is not a number"
+        }
+    }
+    set process [dict get $figures process]
+    if {$process ni $processes} {
+        error "result $path has an unknown process '$process'"
+    }
+    set name [dict get $figures cell]
+    if {[catch {sizing::prefix $name} parts] || [lindex $parts 0] ni $libraries || [catch {cells::get $name}]} {
+        error "result $path names an unknown cell '$name'"
+    }
+    if {[dict get $figures library] ne [lindex $parts 0]} {
+        error "result $path has library '[dict get $figures library]' for $name"
+    }
+    if {[dict get $figures failures] * 2 != [llength [dict get $figures failing]]} {
+        error "result $path counts [dict get $figures failures] failures but lists [expr {[llength [dict get $figures failing]] / 2}]"
     }
     return $figures
 }
@@ -225,7 +362,7 @@ proc mc::shown {path} {
     if {[string first $root/ $full] == 0} {
         return [string range $full [string length $root/] end]
     }
-    return [file tail $full]
+    return $full
 }
 
 proc mc::coefficient_text {coefficients} {
@@ -240,21 +377,64 @@ proc mc::percent {share} {
     return [format %.2f [expr {$share * 100.0}]]
 }
 
-proc mc::report {out paths} {
-    variable listed
-    set results {}
-    foreach path [lsort $paths] {
-        lappend results [load $path]
+proc mc::ratio_text {value} {
+    return [format [expr {$value < 100 ? "%.3g" : "%.0f"}] $value]
+}
+
+proc mc::level_word {expected} {
+    return [expr {$expected ? "high" : "low"}]
+}
+
+# Every cell of both libraries at every process, in the order of the
+# tables: cell, then process, then the source beside its target.
+proc mc::arrange {results} {
+    variable processes
+    variable libraries
+    set found {}
+    foreach result $results {
+        set key [list [dict get $result cell] [dict get $result process]]
+        if {[dict exists $found $key]} {
+            error "two results for [join $key { at }]"
+        }
+        dict set found $key $result
     }
+    set ordered {}
+    foreach source [cells::names [lindex $libraries 0]] {
+        set short [lindex [sizing::prefix $source] 1]
+        foreach process $processes {
+            foreach library $libraries {
+                set key [list ${library}__$short $process]
+                if {![dict exists $found $key]} {
+                    error "no result for [join $key { at }]"
+                }
+                lappend ordered [dict get $found $key]
+            }
+        }
+    }
+    if {[llength $ordered] != [dict size $found]} {
+        error "results of cells that the report does not know"
+    }
+    return $ordered
+}
+
+proc mc::text {out results} {
+    variable listed
+    variable processes
+    variable libraries
     if {![llength $results]} {
         error "no results to report"
     }
+    set results [arrange $results]
     set first [lindex $results 0]
-    measure::agree $results {process supply temp samples seed coefficients}
+    measure::agree $results {supply temp samples seed rule coefficients}
     set samples [dict get $first samples]
     set base [dict get $first seed]
+    set last [expr {$base + $samples - 1}]
     set supply [dict get $first supply]
+    set rule [dict get $first rule]
     set commits {}
+    set benches {}
+    set folders {}
     foreach result $results {
         set commit [dict get $result commit]
         if {![dict exists $commits $commit]} {
@@ -263,37 +443,58 @@ proc mc::report {out paths} {
         if {[dict get $result dirty]} {
             dict set commits $commit 1
         }
+        dict set benches [dict get $result library] [dict get $result bench] 1
+        dict set folders [file dirname [dict get $result netlist]] 1
     }
     set sources {}
     dict for {commit dirty} $commits {
         lappend sources "commit $commit, from [expr {$dirty ? "a working tree with uncommitted changes" : "a clean working tree"}]"
     }
+    set bench_text {}
+    dict for {library paths} $benches {
+        lappend bench_text "[join [dict keys $paths] { and }] for $library"
+    }
+    set sections [lmap process $processes {string cat $process _mm}]
 
-    set failures [list "| Cell | Samples | Failures | Worst state | Output should be | Worst level (% of supply) | Off its rail (% of supply) | Seed |" \
-        "| --- | ---: | ---: | --- | --- | ---: | ---: | ---: |"]
-    set spreads [list "| Cell | State | Least (pW) | Median (pW) | Most (pW) | Distinct values |" \
-        "| --- | --- | ---: | ---: | ---: | ---: |"]
+    set levels [list "| Cell | Process | Library | Samples | Failures | Worst state | Output should be | Worst level (% of supply) | Off its rail (% of supply) | Seed |" \
+        "| --- | --- | --- | ---: | ---: | --- | --- | ---: | ---: | ---: |"]
+    set margins [list "| Cell | Process | Library | Samples | Samples below $rule | Least ratio | Low ratio, no mismatch | High ratio, no mismatch | Margin (sigma) | Margin state | Output should be |" \
+        "| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |"]
+    set spreads [list "| Cell | Process | Library | State | Least (pW) | Median (pW) | Most (pW) | Distinct values |" \
+        "| --- | --- | --- | --- | ---: | ---: | ---: | ---: |"]
     set notes {}
     foreach result $results {
         set name [dict get $result cell]
+        set place "[lindex [sizing::prefix $name] 1] | [dict get $result process] | [dict get $result library]"
         set worst [dict get $result worst]
         set level [expr {[dict get $worst level] / $supply}]
-        lappend failures "| $name | $samples | [dict get $result failures] | [dict get $worst state] |\
-            [expr {[dict get $worst expected] ? "high" : "low"}] | [percent $level] | [percent [dict get $worst distance]] | [dict get $worst seed] |"
-        foreach entry [dict get $result spread] {
-            set row [list $name [dict get $entry state]]
-            foreach key {least median most} {
-                lappend row [format %.3g [expr {[dict get $entry $key] * 1000.0}]]
-            }
-            lappend spreads "| [join $row { | }] | [dict get $entry distinct] |"
-        }
+        lappend levels "| $place | $samples | [dict get $result failures] | [dict get $worst state] |\
+            [level_word [dict get $worst expected]] | [percent $level] | [percent [dict get $worst distance]] | [dict get $worst seed] |"
+        set margin [dict get $result margin]
+        lappend margins "| $place | $samples | [dict get $result below] | [ratio_text [dict get $result least ratio]] |\
+            [ratio_text [dict get $result nominal low ratio]] | [ratio_text [dict get $result nominal high ratio]] |\
+            [format %.2f [dict get $margin sigma]] | [dict get $margin state] | [dict get $margin level] |"
         set shown 0
         foreach {seed fault} [dict get $result failing] {
             if {[incr shown] > $listed} {
-                lappend notes "- $name, [expr {[dict get $result failures] - $listed}] more samples"
+                lappend notes "- $name at [dict get $result process], [expr {[dict get $result failures] - $listed}] more samples"
                 break
             }
-            lappend notes "- $name, seed $seed: $fault"
+            lappend notes "- $name at [dict get $result process], seed $seed: $fault"
+        }
+    }
+
+    # Source and target of each state in adjacent rows
+    foreach {source target} $results {
+        foreach one [dict get $source spread] other [dict get $target spread] {
+            foreach result [list $source $target] entry [list $one $other] {
+                set row [list [lindex [sizing::prefix [dict get $result cell]] 1] [dict get $result process] \
+                    [dict get $result library] [dict get $entry state]]
+                foreach key {least median most} {
+                    lappend row [format %.3g [expr {[dict get $entry $key] * 1000.0}]]
+                }
+                lappend spreads "| [join $row { | }] | [dict get $entry distinct] |"
+            }
         }
     }
 
@@ -301,41 +502,56 @@ proc mc::report {out paths} {
         "<!-- Generated by vddmin/mc.tcl; do not edit. -->" \
         "# Mismatch Monte Carlo at the low supply" \
         "" \
-        "We draw local mismatch samples of each rrsrc logic cell at [format %.2f $supply] V, [string map {_mm {}} [dict get $first process]], [dict get $first temp] C, and count the samples that are not functional. A sample fails when the static output of any input state is more than 10% of the supply away from its right rail, which is the level check of the characteriser (char::levels) on the extracted netlist." \
+        "We draw local mismatch samples of each logic cell of the source library [lindex $libraries 0] and of the target library [lindex $libraries 1] at [format %.2f $supply] V and [dict get $first temp] C, at the [join $processes { and }] processes. Each cell runs $samples samples at each process, with the seeds $base to $last. We count the samples that are not functional, and we give the margin of the Ion/Ioff ratio to the rule of $rule in standard deviations. A sample fails when the static output of any input state is more than 10% of the supply away from its right rail, which is the level check of the characteriser (char::levels) on the extracted netlist." \
         "" \
-        "The make target mc runs `tclsh vddmin/mc.tcl run CELL NETLIST RESULT SAMPLES SEED` once per cell and then `tclsh vddmin/mc.tcl report [shown $out] RESULT...`. The results were computed at [join $sources { and at }]." \
+        "The make target mc runs `tclsh vddmin/mc.tcl run CELL PROCESS NETLIST BENCH RESULT SAMPLES SEED` once per cell and process and then `tclsh vddmin/mc.tcl report [shown $out] RESULT...`. The results were computed at [join $sources { and at }]." \
         "" \
         "## Method" \
         "" \
-        "- The models are the [dict get $first process] section of the kit's combined library, which sets MC_MM_SWITCH=1 so that every device gets its own AGAUSS draw of delvto with a standard deviation of A / sqrt(W L). The kit gives A = [coefficient_text [dict get $first coefficients]]." \
-        "- Each cell runs $samples samples in one ngspice session with one thread. Sample k uses seed $base + k, so the seeds are $base to [expr {$base + $samples - 1}]. A sample is drawn with `setseed`, `remcirc` and `mc_source`, which reparses the deck held in memory, so the model files are read once per cell." \
+        "- The models are the [join $sections { and }] sections of the kit's combined library, which set MC_MM_SWITCH=1 so that every device gets its own AGAUSS draw of delvto with a standard deviation of A / sqrt(W L). The kit gives A = [coefficient_text [dict get $first coefficients]]." \
+        "- Each cell at each process runs in one job with one thread. The job runs the level samples on a deck of the extracted cell and then the ratio samples on the ratio bench, each in one ngspice session. Sample k uses seed $base + k, so the seeds are $base to $last in both. A sample is drawn with `setseed`, `remcirc` and `mc_source`, which reparses the deck held in memory, so the model files are read once per session." \
+        "- The level deck and the ratio bench hold different devices, so a seed gives other offsets in the two. The same seeds make each run repeatable; they do not make a ratio sample the same circuit as the level sample of its seed." \
+        "- The cells are the extracted netlists in [join [dict keys $folders] { and }], used as they are in both decks." \
         "- The worst level is the static output furthest from its right rail over every state and sample, given as a share of the supply in the failing direction." \
+        "- The ratios come from the ratio bench of the sizing study ([join $bench_text {, }]), read and run by sizing/bench.tcl. The bench holds two copies of the cell per input state, with the output held at the supply and at ground, at an operating point with `.option gmin=1e-15`. The low-level ratio of a state is Ion,n / Ioff,p and the high-level ratio Ion,p / Ioff,n. The other cells of the bench are stood in by two 1 GOhm resistors each. The bench has its own copy of the cell for each state and output level, so a ratio sample is a set of independently drawn cells rather than one cell in every state." \
+        "- The margin of a state and output level is (mean of log10 ratio - log10 $rule) / standard deviation of log10 ratio over the samples, with the standard deviation taken over n - 1. The table gives the smallest over the states and levels of the cell, with its state. It is the figure of the sizing study (sizing::spread). A sample is below the rule when either ratio of any state is below $rule, and a ratio of exactly $rule meets it. The ratios with no mismatch are the smallest of each level over the states, from the same session with MC_MM_SWITCH set to 0." \
         "" \
         "## Results" \
         "" \
-        [join $failures \n] \
+        "Static levels, with the source and the target of each cell in adjacent rows:" \
+        "" \
+        [join $levels \n] \
         "" \
     ]
     if {[llength $notes]} {
         lappend text "The failing samples and their first fault:" "" {*}$notes ""
     }
     lappend text \
+        "Ion/Ioff ratios against the rule of $rule. The least ratio is the smallest over every state, output level and sample:" \
+        "" \
+        [join $margins \n] \
+        "" \
         "## Samples differ" \
         "" \
-        "Every run checks that the samples are distinct circuits and that a seed gives the same circuit again. After the last sample the first seed is drawn once more, and its leakage must match the first sample in every state, or the run stops. The run also stops when a state has the same leakage in every sample. Leakage per state over the samples:" \
+        "Every run checks that the samples are distinct circuits and that a seed gives the same circuit again. After the last sample the first seed is drawn once more, and its leakage must match the first sample in every state, or the run stops. The run also stops when a state has the same leakage in every sample. The ratio samples are checked the same way. The first seed drawn again must give the ratios of the first sample, no sample may give the ratios of the circuit with no mismatch, and the run stops when a ratio is the same in every sample. Leakage per state over the level samples:" \
         "" \
         [join $spreads \n]
-    file mkdir [file dirname $out]
-    set channel [open $out w]
-    puts $channel [join $text \n]
-    close $channel
+    return [join $text \n]\n
+}
+
+proc mc::report {out paths} {
+    set results {}
+    foreach path [lsort $paths] {
+        lappend results [load $path]
+    }
+    write $out [text $out $results]
 }
 
 proc mc::main {argv} {
-    set usage "usage: tclsh vddmin/mc.tcl run CELL NETLIST RESULT SAMPLES SEED | report REPORT RESULT..."
+    set usage "usage: tclsh vddmin/mc.tcl run CELL PROCESS NETLIST BENCH RESULT SAMPLES SEED | report REPORT RESULT..."
     switch -- [lindex $argv 0] {
         run {
-            if {[llength $argv] != 6} {
+            if {[llength $argv] != 8} {
                 error $usage
             }
             run {*}[lrange $argv 1 end]

@@ -1,0 +1,180 @@
+source [file join $root vddmin mc.tcl]
+
+namespace eval mc_test {}
+
+proc mc_test::failure {script} {
+    if {[catch {uplevel 1 $script} message]} {
+        return $message
+    }
+    return "no error"
+}
+
+proc mc_test::case {name} {
+    return [file join $::root tests cases $name]
+}
+
+# Samples of one cell from per-state lists: level tag values ...
+proc mc_test::drawn {ratios} {
+    set count [llength [lindex $ratios 2]]
+    set drawn {}
+    for {set index 0} {$index < $count} {incr index} {
+        set sample {}
+        foreach {level tag values} $ratios {
+            dict set sample $level $tag [lindex $values $index]
+        }
+        lappend drawn $sample
+    }
+    return $drawn
+}
+
+# Every cell of both libraries at both processes from one result, less
+# those named in skip as CELL PROCESS pairs.
+proc mc_test::results {{skip {}}} {
+    set result [mc::load [case mc_rrsrc__inv_1.tcl]]
+    set found {}
+    foreach library $mc::libraries {
+        foreach name [cells::names $library] {
+            foreach process $mc::processes {
+                if {[list $name $process] in $skip} {
+                    continue
+                }
+                lappend found [dict merge $result [list cell $name library $library process $process section ${process}_mm]]
+            }
+        }
+    }
+    return $found
+}
+
+# MARGIN
+test mc-margin-1 {the margin in sigma against a hand calculation} -body {
+    # log10 of 80, 200, 500 and 125: mean 2.25, deviation over n - 1 0.34057,
+    # so (2.25 - 1.69897) / 0.34057 = 1.618.
+    set drawn [mc_test::drawn {low inv_1_a1 {80 200 500 125} high inv_1_a0 {5000 8000 20000 2000}}]
+    set found [mc::margin rrsrc__inv_1 $drawn 50]
+    list [dict get $found below] [dict get $found margin state] [dict get $found margin level] \
+        [format %.3f [dict get $found margin sigma]] [format %.4f [dict get $found margin deviation]] \
+        [dict get $found least state] [dict get $found least ratio]
+} -result {0 A low 1.618 0.3406 A 80}
+
+test mc-margin-2 {a ratio exactly at the rule meets it and one just below does not} -body {
+    set at [mc_test::drawn {low inv_1_a1 {50 200 500} high inv_1_a0 {5000 8000 20000}}]
+    set below [mc_test::drawn {low inv_1_a1 {49.999 200 500} high inv_1_a0 {5000 8000 20000}}]
+    list [dict get [mc::margin rrsrc__inv_1 $at 50] below] [dict get [mc::margin rrsrc__inv_1 $below 50] below]
+} -result {0 1}
+
+test mc-margin-3 {the smallest margin wins in either order of states and levels} -body {
+    # !A&B: log10 of 100, 200, 400 gives (2.301 - 1.699) / 0.301 = 2.000;
+    # A&!B gives 3.000 and the others more.
+    set found {}
+    foreach ratios {
+        {low nand2_1_a1b1 {1000 2000 4000} high nand2_1_a0b1 {100 200 400} high nand2_1_a1b0 {200 400 800}}
+        {high nand2_1_a1b0 {200 400 800} high nand2_1_a0b1 {100 200 400} low nand2_1_a1b1 {1000 2000 4000}}
+    } {
+        set margin [dict get [mc::margin rrsrc__nand2_1 [mc_test::drawn $ratios] 50] margin]
+        lappend found [dict get $margin state] [format %.3f [dict get $margin sigma]]
+    }
+    set found
+} -result {!A&B 2.000 !A&B 2.000}
+
+test mc-margin-4 {the smallest margin wins when it is the low level, in either order} -body {
+    set found {}
+    foreach ratios {
+        {low inv_1_a1 {80 200 500 125} high inv_1_a0 {90 300 600 150}}
+        {high inv_1_a0 {90 300 600 150} low inv_1_a1 {80 200 500 125}}
+    } {
+        lappend found [dict get [mc::margin rrsrc__inv_1 [mc_test::drawn $ratios] 50] margin state]
+    }
+    set found
+} -result {A A}
+
+test mc-margin-5 {a target cell's tags map to its states} -body {
+    list [mc::state_of rr12t__nand2_1 nand2_1_a0b1] [mc::state_of rr12t__aoi21_1 aoi21_1_a11a20b11]
+} -result {!A&B A1&!A2&B1}
+
+test mc-margin-6 {a tag that is no state of the cell fails} -body {
+    mc_test::failure {mc::state_of rrsrc__inv_1 inv_1_b1}
+} -result {rrsrc__inv_1 has no input state tagged 'inv_1_b1'}
+
+# BENCH
+test mc-bench-1 {the target bench gives the target cell's tags without its prefix} -body {
+    dict get [sizing::bench [mc_test::case mc_bench_rr12t.sp] rr12t__inv_1 0.30] tags
+} -result {low inv_1_a1 high inv_1_a0}
+
+test mc-bench-2 {a bench of the other library fails} -body {
+    set path [mc_test::case mc_bench_rr12t.sp]
+    string equal [mc_test::failure {sizing::bench $path rrsrc__inv_1 0.30}] "ratio bench $path has no instance of rrsrc__inv_1"
+} -result 1
+
+test mc-bench-3 {the deck of a target cell stands in the other target cells} -body {
+    set bench [sizing::bench [mc_test::case mc_bench_rr12t.sp] rr12t__inv_1 0.30]
+    set deck [sizing::bench_deck rr12t__inv_1 tt_mm cell.spice $bench 25]
+    list [regexp -all -line {^\.subckt rr12t__\w+ } $deck] [string match *rrsrc__* $deck] \
+        [string match "*\nxinv_1_a0_hi 0 0 0 vdd vdd y_inv_1_a0_hi rr12t__inv_1\nvinv_1_a0_hi y_inv_1_a0_hi 0 0.30\n*" $deck]
+} -result {4 0 1}
+
+# RUN
+test mc-run-1 {a process other than tt and ss fails before ngspice starts} -body {
+    mc_test::failure {mc::run rrsrc__inv_1 ff missing.spice missing.sp missing.tcl 5 1}
+} -result {no Monte Carlo process named 'ff'; the processes are tt ss}
+
+test mc-run-2 {one sample gives no margin in sigma} -body {
+    mc_test::failure {mc::run rrsrc__inv_1 tt missing.spice missing.sp missing.tcl 1 1}
+} -result {a margin in sigma needs at least two samples, not 1}
+
+# RESULTS
+test mc-load-1 {a result file loads} -body {
+    set result [mc::load [mc_test::case mc_rrsrc__inv_1.tcl]]
+    list [dict get $result cell] [dict get $result process] [dict get $result margin sigma]
+} -result {rrsrc__inv_1 tt 4.2565}
+
+test mc-load-2 {a result file with no margin fails} -body {
+    set path [mc_test::case mc_no_margin.tcl]
+    string equal [mc_test::failure {mc::load $path}] "result $path has no margin"
+} -result 1
+
+test mc-load-3 {a result file with a garbled margin fails} -body {
+    set path [mc_test::case mc_garbled.tcl]
+    string equal [mc_test::failure {mc::load $path}] "result $path has a margin.sigma '4.2.65' that is not a number"
+} -result 1
+
+test mc-load-4 {a cut result file fails} -body {
+    set path [mc_test::case mc_truncated.tcl]
+    string match "result $path cannot be read: *" [mc_test::failure {mc::load $path}]
+} -result 1
+
+test mc-load-5 {a missing result file fails} -body {
+    set path [mc_test::case mc_missing.tcl]
+    string equal [mc_test::failure {mc::load $path}] "result $path cannot be read"
+} -result 1
+
+# REPORT
+test mc-report-1 {the source and the target of a cell are adjacent rows} -body {
+    set lines [split [mc::text doc/mc_report.md [mc_test::results]] \n]
+    set first [lsearch -glob $lines "| nor2_1 | ss | rrsrc | 5 | 0 | 146 | *"]
+    list [lindex $lines 0] [lindex $lines $first] [lindex $lines $first+1]
+} -result {{<!-- Generated by vddmin/mc.tcl; do not edit. -->} {| nor2_1 | ss | rrsrc | 5 | 0 | 146 | 246 | 41751 | 4.26 | A | low |} {| nor2_1 | ss | rr12t | 5 | 0 | 146 | 246 | 41751 | 4.26 | A | low |}}
+
+test mc-report-2 {a missing cell fails} -body {
+    mc_test::failure {mc::text doc/mc_report.md [mc_test::results {{rr12t__nor2_1 ss}}]}
+} -result {no result for rr12t__nor2_1 at ss}
+
+test mc-report-3 {a missing process fails} -body {
+    set skip {}
+    foreach library $mc::libraries {
+        foreach name [cells::names $library] {
+            lappend skip [list $name ss]
+        }
+    }
+    mc_test::failure {mc::text doc/mc_report.md [mc_test::results $skip]}
+} -result {no result for rrsrc__inv_1 at ss}
+
+test mc-report-4 {two results of one cell and process fail} -body {
+    set results [mc_test::results]
+    mc_test::failure {mc::text doc/mc_report.md [concat $results [lrange $results 0 0]]}
+} -result {two results for rrsrc__inv_1 at tt}
+
+test mc-report-5 {results of other sample counts fail} -body {
+    set results [mc_test::results]
+    lset results end [dict replace [lindex $results end] samples 100]
+    mc_test::failure {mc::text doc/mc_report.md $results}
+} -result {results differ in samples: 5 and 100}
