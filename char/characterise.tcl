@@ -10,6 +10,7 @@ foreach file {corners cells logic measure spice} {
 namespace eval char {
     variable root [file dirname $here]
     variable retries 3
+    variable resistor_floor 1   ;# ohm
 }
 
 proc char::fill {template values} {
@@ -44,8 +45,40 @@ proc char::node {port} {
     }
 }
 
+# WIRE RESISTORS
+# Magic's RC extraction writes some wire resistors of a few milliohms. Their
+# conductance rounds the solved supply current by about 0.1 pA, which is the
+# whole leakage of a cell at 0.30 V, so the deck takes a copy of the netlist
+# with every resistor below 1 ohm raised to 1 ohm. That moves no node by more
+# than a nanovolt and no delay by more than a femtosecond.
+proc char::floored {netlist} {
+    variable resistor_floor
+    set text [read_file $netlist]
+    set lines {}
+    set raised 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(r\S*\s+\S+\s+\S+\s+)(\S+)\s*$} $line -> head value]
+                && [string is double -strict $value] && $value < $resistor_floor} {
+            set line "$head$resistor_floor"
+            incr raised
+        }
+        lappend lines $line
+    }
+    if {!$raised} {
+        return $netlist
+    }
+    set copy "[file rootname $netlist].floored.spice"
+    set temporary "$copy.[pid]"
+    set channel [open $temporary w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $copy
+    return $copy
+}
+
 proc char::deck {cell corner netlist} {
     variable root
+    set netlist [floored $netlist]
     set sources {}
     foreach pin [dict get $cell inputs] {
         lappend sources "v$pin $pin 0 pwl(0 0 1 0)"

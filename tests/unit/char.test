@@ -145,3 +145,28 @@ test agree-2 {a setting that differs is refused, whichever result comes first} -
 test limits-default-1 {target cells take the target limits, source and kit cells the source limits} -body {
     lmap name {rr12t__inv_1 rrsrc__inv_1 sky130_fd_sc_hd__inv_1} {file tail [char::default_limits $name]}
 } -result {rr12t.limits.toml rrsrc.limits.toml rrsrc.limits.toml}
+
+# WIRE RESISTORS
+test char-floored-1 {a resistor just under 1 ohm is raised to it, one at or above it is kept} -setup {
+    set folder [file join $::root build test char_floored]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::root tests cases char_wires.spice] $folder
+} -body {
+    set copy [char::floored [file join $folder char_wires.spice]]
+    set values {}
+    foreach line [split [char::read_file $copy] \n] {
+        if {[string match R* $line]} {
+            lappend values [lindex $line 3]
+        }
+    }
+    list [file tail $copy] $values
+} -result {char_wires.floored.spice {1 1 1.001 1}}
+
+test char-floored-2 {a netlist without a resistor under 1 ohm is used as it is} -body {
+    expr {[char::floored [file join $::root tests cases growth_c.spice]] eq [file join $::root tests cases growth_c.spice]}
+} -result 1
+
+test char-floored-3 {a missing netlist cannot be read} -body {
+    char::floored [file join $::root tests cases no_such.spice]
+} -returnCodes error -match glob -result {*no_such.spice*}

@@ -21,11 +21,11 @@ module rrsrc__aoi21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.13293, 0.240758);
+        (A1 => Y) = (1.13294, 0.240775);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (1.38888, 0.249676);
+        (A2 => Y) = (1.38888, 0.2497);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (1.17598, 0.161274);
+        (B1 => Y) = (1.17599, 0.161288);
     endspecify
 
 endmodule

@@ -20,9 +20,9 @@ module rrsrc__nand2_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.423136, 0.192877);
+        (A => Y) = (0.423149, 0.192877);
         // rise is cell_rise of related pin B at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B => Y) = (0.505612, 0.193952);
+        (B => Y) = (0.505627, 0.193953);
     endspecify
 
 endmodule

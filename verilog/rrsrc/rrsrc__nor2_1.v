@@ -20,9 +20,9 @@ module rrsrc__nor2_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.888073, 0.223167);
+        (A => Y) = (0.888076, 0.223173);
         // rise is cell_rise of related pin B at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B => Y) = (0.774899, 0.203465);
+        (B => Y) = (0.774905, 0.203477);
     endspecify
 
 endmodule

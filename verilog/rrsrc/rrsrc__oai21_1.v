@@ -21,11 +21,11 @@ module rrsrc__oai21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.07455, 0.243667);
+        (A1 => Y) = (1.07457, 0.243668);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (0.956677, 0.213284);
+        (A2 => Y) = (0.956692, 0.213284);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (0.434386, 0.236421);
+        (B1 => Y) = (0.434399, 0.236421);
     endspecify
 
 endmodule
