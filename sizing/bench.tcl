@@ -80,6 +80,8 @@ proc sizing::bench_deck {cell section netlist bench {temp {}}} {
     if {$temp eq ""} {
         set temp $sizing::temp
     }
+    # milliohm wires of an RC netlist raised as the characteriser does
+    set netlist [char::floored $netlist]
     set lines [list "* ratio bench of $cell at $section, written by sizing/bench.tcl" \
         ".lib [models] $section" ".option gmin=1e-15" ".temp $temp" ".include [file normalize $netlist]"]
     foreach other [cells::names [lindex [prefix $cell] 0]] {

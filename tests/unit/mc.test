@@ -107,7 +107,7 @@ test mc-bench-2 {a bench of the other library fails} -body {
 
 test mc-bench-3 {the deck of a target cell stands in the other target cells} -body {
     set bench [sizing::bench [mc_test::case mc_bench_rr12t.sp] rr12t__inv_1 0.30]
-    set deck [sizing::bench_deck rr12t__inv_1 tt_mm cell.spice $bench 25]
+    set deck [sizing::bench_deck rr12t__inv_1 tt_mm [file join $::root tests cases growth_c.spice] $bench 25]
     list [regexp -all -line {^\.subckt rr12t__\w+ } $deck] [string match *rrsrc__* $deck] \
         [string match "*\nxinv_1_a0_hi 0 0 0 vdd vdd y_inv_1_a0_hi rr12t__inv_1\nvinv_1_a0_hi y_inv_1_a0_hi 0 0.30\n*" $deck]
 } -result {4 0 1}

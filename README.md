@@ -52,7 +52,7 @@ The starting sizes were already the least area for four cells. The schematic stu
 
 ## Characterisation
 
-The characteriser in `char/` turns the netlist that `signoff extract` writes into Liberty at the four corners of the locked limits. One ngspice process runs in pipe mode per cell and corner, so the models of `libs.tech/combined` load once, with one thread and `.option gmin=1e-15`. Decks are filled from the templates in `char/templates/`.
+The characteriser in `char/` turns the netlist that `signoff extract` writes into Liberty at the four corners of the locked limits. Both signoff configurations extract with wire resistance and capacitance (`parasitics = "rc"`), so the Liberty files and signoff's re-simulation of them see the same RC netlists. Magic writes some wire resistors of a few milliohms, whose conductance rounds the solved supply current by about 0.1 pA, as much as a cell's whole leakage at 0.30 V; the characteriser's decks therefore use a copy of the netlist with every resistor below 1 ohm raised to 1 ohm (`char::floored`), which moves no delay by more than a femtosecond. Before that change, the rr12t nand2_1 and oai21_1 leakage in two states was 1.7 and 3.2 times signoff's own figure, and signoff's arcs check failed on them. One ngspice process runs in pipe mode per cell and corner, so the models of `libs.tech/combined` load once, with one thread and `.option gmin=1e-15`. Decks are filled from the templates in `char/templates/`.
 
 Before any transient, the output level of every input state is taken from an operating point. A project cell that does not come within 10% of a rail is an error, and a kit cell that does not is reported as not functional at that corner. The same operating points give the leakage of each state. Then every arc is run over a 5 by 5 grid of input slew and output load, with a straight-ramp driver, delay at 50% and slew from 20% to 80%. A table without a `when` holds the slowest side-input state, found at the middle grid point. Energy is what the supply gives less leakage and, on a rising output, the load's CV2. Pin capacitance is input charge over swing at the middle slew and the lightest load.
 
@@ -159,7 +159,8 @@ The figures come from `make rebuild` on the files of commit 9e252f6, read from `
 | `make kit_compare` | characterises the kit cells and rewrites `doc/kit_compare.md` |
 | `make vddmin` | runs the device sweeps and rewrites `doc/vddmin_report.md` |
 | `make supply` | finds the lowest functional supply of each cell and corner and rewrites `doc/supply_report.md` |
-| `make mc` | runs the mismatch Monte Carlo at 0.30 V, tt (100 samples per cell, seeds from 1) and rewrites `doc/mc_report.md` |
+| `make mc` | runs the mismatch Monte Carlo of both libraries at 0.30 V, tt and ss (100 samples per cell, seeds from 1) and rewrites `doc/mc_report.md` |
+| `make growth` | extracts one cell pair with capacitance only, characterises it and rewrites `doc/growth_report.md` from the committed Liberty and LEF files |
 | `make retarget` | writes the target scripts and schematics from the built source cells into `build/rebuilt/`, where the rebuilt check compares them with the committed ones |
 | `make source_target` | builds the target cells and compares each with its source in netgen |
 | `make relaxed` | runs the relaxed-rule deck on every rr12t cell |
