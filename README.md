@@ -48,7 +48,7 @@ The pfet_01v8_lvt of W 0.42 um sets each derived Vdd,min (L = 1.0 um, and 1.2 um
 | rrsrc__aoi21_1 | 10 | 11 | 2.50 / 2.75 | 191, 1842 | 3600, 751 | 360 / 345 | 1509 / 2801 | 1729 / 2841 |
 | rrsrc__oai21_1 | 10 | 10 | 2.50 / 2.50 | 140, 1449 | 4678, 930 | 360 / 360 | 1490 / 2921 | 1486 / 2913 |
 
-The starting sizes were already the least area for four cells. The schematic study would have given aoi21_1 9 sites at pMOS L 0.9 um and nand2_1 and oai21_1 two nMOS fingers, but a second finger of a series stack interleaves the inputs' gates, which one poly layer cannot join, and the drawn aoi21_1 at L 0.9 and 1.0 um each had a failing sample on the extracted netlist. The ratios are the signoff ratio bench on the files of commit 9e252f6; the delays are the kit comparison's point (1500 ns, 0.006 pF, A or A1 to Y) from `make kit_compare` at commits d0faf88 (before) and 9e252f6 (after). The study's columns and drawn points ran on a working tree at commit a6a683e with the study's code not yet committed, as its report says.
+The starting sizes were already the least area for four cells. The schematic study would have given aoi21_1 9 sites at pMOS L 0.9 um and nand2_1 and oai21_1 two nMOS fingers, but a second finger of a series stack interleaves the inputs' gates, which one poly layer cannot join, and the drawn aoi21_1 at L 0.9 and 1.0 um each had a failing sample on the extracted netlist. The ratios are the signoff ratio bench on the files of commit 9e252f6; the delays are the kit comparison's point (1500 ns, 0.006 pF, A or A1 to Y) from `make kit_compare` at commits d0faf88 (before) and 9e252f6 (after). The study's columns and drawn points ran on a working tree at commit a6a683e with the study's code not yet committed, as its report says. Its drawn points were extracted with capacitance only and were not run again after the libraries moved to RC extraction; at the 0.30 V point the RC Liberty gives the same delays to four digits (`doc/kit_compare.md` before and after commit f9c0ab3).
 
 ## Characterisation
 
@@ -82,7 +82,19 @@ The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky
 
 ## Minimum supply
 
-The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.4 mV (L = 1.2 um; 142.3 mV at L = 1.0 um), so the low supply of 0.30 V has a margin of 157.6 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (runs at commit 9e252f6, named in each report). The sweeps hold every device size that the cells draw.
+The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.4 mV (L = 1.2 um; 142.3 mV at L = 1.0 um), so the low supply of 0.30 V has a margin of 157.6 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (each report names its run: the sweeps at commit 9e252f6, the supply and Monte Carlo at 3f506db). The sweeps hold every device size that the cells draw.
+
+`make mc` draws 100 local-mismatch samples (seeds 1 to 100) of every logic cell of both libraries at 0.30 V, 25 C, at tt and at ss. No sample of any cell fails the static level check; the worst level is 0.26% of the supply off its rail (rrsrc nand2_1 at tt). Beside that count, each cell's margin is the mean over the standard deviation of log10 of its worst-state Ion/Ioff ratio, measured from the ratio rule of 50:
+
+| cell | rrsrc tt | rr12t tt | rrsrc ss | rr12t ss |
+|---|---|---|---|---|
+| inv_1 | 3.07 | 3.10 | 7.53 | 7.39 |
+| nand2_1 | 2.67 | 2.85 | 8.20 | 8.33 |
+| nor2_1 | 3.09 | 3.15 | 7.45 | 7.51 |
+| aoi21_1 | 3.54 | 3.53 | 7.22 | 7.27 |
+| oai21_1 | 2.50 | 2.50 | 8.22 | 7.72 |
+
+The margins are in sigma, from `doc/mc_report.md` at commit 3f506db. Retargeting leaves them as they were, since W and L do not change. oai21_1 at tt has 1 (rrsrc) and 3 (rr12t) of 100 samples below the rule, which the sizing study's 50 samples did not show; the pending row `riserows:mc:oai21_1_ratio` holds it open.
 
 ## Target library
 
@@ -100,6 +112,20 @@ The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cell
 The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). The retargeter's time is given under Contact redundancy.
 
 `checks/source_target.tcl` extracts each source and target cell with Magic, without parasitics, and compares them in netgen with the kit's setup file. It reads netgen's report file and passes only on its line "Final result: Circuits match uniquely." with nothing after it but netgen's closing line, since netgen exits 0 on a mismatch and adds "Property errors were found." after that line when a size differs. Every cell matches. The tap has no devices, so for it the check compares the layers that each port's node carries in the two extractions. Two planted faults of `signoff/rr12t.toml` must fail it: A1 and B1 of rr12t__aoi21_1 swapped, and both cuts of inv_1's outer nFET source removed.
+
+### Growth from source to target
+
+`make growth` writes `doc/growth_report.md` from the committed Liberty and LEF files of both libraries: area, A-to-Y delay (A1 for aoi21_1 and oai21_1), switching energy, leakage and input capacitance of each pair at the kit comparison's points of the four corners (0.2 ns and 0.006 pF at 1.80 and 1.60 V, 1500 ns and 0.006 pF at 0.30 V). At tt_025C_0v30 (the report at commit 3f506db):
+
+| cell | area ratio | rise delay ratio | fall delay ratio | leakage ratio | energy ratio |
+|---|---|---|---|---|---|
+| inv_1 | 1.87 | 1.03 | 1.05 | 1.00 | 1.44 |
+| nand2_1 | 1.50 | 1.03 | 1.05 | 1.00 | 1.42 |
+| nor2_1 | 1.71 | 1.02 | 1.03 | 1.00 | 1.17 |
+| aoi21_1 | 1.64 | 1.05 | 1.05 | 1.00 | 1.23 |
+| oai21_1 | 1.50 | 1.07 | 1.10 | 1.00 | 1.41 |
+
+inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.14 (oai21_1 at ss_025C_0v30). The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At 1.80 V the RC extraction added 2 to 4% to every delay against the C-only one (the Verilog specify delays of commits 13d1c58 and f9c0ab3); the split was not made there. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
 
 ### Contact redundancy
 

@@ -3,7 +3,7 @@
 
 We compare the rrsrc cells with their counterparts in the SKY130 high-density library (sky130_fd_sc_hd): the inverter, the two-input NAND and NOR, the AND-OR-invert and OR-AND-invert gates of three inputs, and the well tap. The logic cells are compared on the arc from A to Y (from A1 in a21oi_1, o21ai_1 and ours) at one point of each corner, and the tap on its area only.
 
-This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit f9c0ab3, from a clean working tree. The make target kit_compare extracts and characterises the kit cells and then runs the script.
+This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit 3f506db, from a clean working tree. The make target kit_compare extracts and characterises the kit cells and then runs the script.
 
 ## Method
 
@@ -41,8 +41,8 @@ Ratios are project over kit. The figures are read at these points:
 | inv_1 | Leakage | nW | 0.00435 | 0.005327 | 0.817 | 0.0003917 | 2.903e-06 | 135 |
 | nand2_1 | Delay A to Y, output rise | ns | 0.4231 | 0.136 | 3.11 | 1158 | 249464 | 0.00464 |
 | nand2_1 | Delay A to Y, output fall | ns | 0.1929 | 0.1007 | 1.92 | 2499 | 72215 | 0.0346 |
-| nand2_1 | Switching energy | pJ | 0.003764 | 0.002574 | 1.46 | 6.085e-05 | 0.0001032 | 0.59 |
-| nand2_1 | Leakage | nW | 0.004655 | 0.002118 | 2.2 | 0.0004146 | 3.185e-06 | 130 |
+| nand2_1 | Switching energy | pJ | 0.003764 | 0.002574 | 1.46 | 6.062e-05 | 0.0001032 | 0.587 |
+| nand2_1 | Leakage | nW | 0.004588 | 0.002118 | 2.17 | 0.0004152 | 3.185e-06 | 130 |
 | nor2_1 | Delay A to Y, output rise | ns | 0.8881 | 0.1918 | 4.63 | 1435 | 624150 | 0.0023 |
 | nor2_1 | Delay A to Y, output fall | ns | 0.2232 | 0.09333 | 2.39 | 3054 | 29146 | 0.105 |
 | nor2_1 | Switching energy | pJ | 0.007998 | 0.005081 | 1.57 | 8.914e-05 | 0.0001174 | 0.759 |
@@ -53,8 +53,8 @@ Ratios are project over kit. The figures are read at these points:
 | aoi21_1 | Leakage | nW | 0.004737 | 0.001652 | 2.87 | 0.0004466 | 3.786e-06 | 118 |
 | oai21_1 | Delay A1 to Y, output rise | ns | 1.075 | 0.2232 | 4.82 | 1486 | 714104 | 0.00208 |
 | oai21_1 | Delay A1 to Y, output fall | ns | 0.2437 | 0.1213 | 2.01 | 2913 | 79842 | 0.0365 |
-| oai21_1 | Switching energy | pJ | 0.01066 | 0.007013 | 1.52 | 0.0001271 | 0.0001619 | 0.785 |
-| oai21_1 | Leakage | nW | 0.005423 | 0.001047 | 5.18 | 0.0005532 | 3.779e-06 | 146 |
+| oai21_1 | Switching energy | pJ | 0.01066 | 0.007013 | 1.52 | 0.0001267 | 0.0001619 | 0.783 |
+| oai21_1 | Leakage | nW | 0.005898 | 0.001047 | 5.63 | 0.0005491 | 3.779e-06 | 145 |
 
 ## Kit at 0.30 V
 

@@ -3,7 +3,7 @@
 
 We find the lowest supply at which each rrsrc logic cell still gives correct static levels, at the five process corners (tt, ss, ff, sf, fs) and 25 C. A cell functions at a supply when the output of every input state settles within 10% of the right rail, which is the static level check of the characteriser (char::levels) on the extracted netlist with the kit's combined models and `.option gmin=1e-15`.
 
-The make target supply runs `tclsh vddmin/supply.tcl run CELL PROCESS NETLIST RESULT` once per cell and corner and then `tclsh vddmin/supply.tcl report doc/supply_report.md RESULT...`. The results were computed at commit f9c0ab3, from a clean working tree.
+The make target supply runs `tclsh vddmin/supply.tcl run CELL PROCESS NETLIST RESULT` once per cell and corner and then `tclsh vddmin/supply.tcl report doc/supply_report.md RESULT...`. The results were computed at commit 05229a5, from a clean working tree and at commit 3f506db, from a clean working tree.
 
 ## Method
 
