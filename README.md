@@ -200,7 +200,7 @@ The figures come from `make rebuild` on the files of commit 9e252f6, read from `
 
 The project needs the `signoff` command, which is installed on the machine with Magic, Netgen, ngspice and KLayout, and the sky130A kit under `PDK_ROOT`. It is configured by `signoff/rrsrc.toml`, which includes the locked limits `signoff/rrsrc.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`signoff/rr12t.toml` configures the target library the same way, with the locked `signoff/rr12t.limits.toml`. Its run ends in SIGNOFF OPEN: every check passes, the faults check catches both planted faults, and only the routed item stays open (`rr12t:routed` in the pending list) until the counter_cmp block of rr12t cells exists.
+`signoff/rr12t.toml` configures the target library the same way, with the locked `signoff/rr12t.limits.toml`. Its run ends in SIGNOFF OPEN: every check passes, the faults check catches all four planted faults (two for the source against target check, one for the relaxed deck and one for the redundancy check), and only the routed item stays open (`rr12t:routed` in the pending list) until the counter_cmp block of rr12t cells exists.
 
 The rrsrc run signs off the six rrsrc cells: the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, spec, lock and rebuilt checks pass, and goals and faults have nothing to judge yet. The project as a whole is not released, because `signoff/pending` still lists every cell, row and fault of the specification that is not built yet. CI prints that list.
 
