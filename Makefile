@@ -257,11 +257,15 @@ build/paths/waves.tcl: build/extracted/rrsrc__inv_1.spice paths/wave.tcl paths/c
 # GROWTH
 # Outside CI: make -j2 growth rewrites doc/growth_report.md from the committed
 # Liberty and LEF files. The wire split extracts one cell pair again with
-# capacitance only and characterises it beside the library's RC results.
+# capacitance only and characterises it beside the library's RC results at
+# each corner of the split.
 GROWTH_CELL := nand2_1
-GROWTH_CORNER := tt_025C_0v30
-GROWTH_RC := $(LIBRARIES:%=build/char/$(GROWTH_CORNER)/%__$(GROWTH_CELL).tcl)
-GROWTH_C := $(LIBRARIES:%=build/growth/c/%__$(GROWTH_CELL).tcl)
+GROWTH_CORNERS := tt_025C_1v80 tt_025C_0v30
+GROWTH_RC := $(foreach corner,$(GROWTH_CORNERS),$(LIBRARIES:%=build/char/$(corner)/%__$(GROWTH_CELL).tcl))
+GROWTH_C := $(foreach corner,$(GROWTH_CORNERS),$(LIBRARIES:%=build/growth/c/$(corner)/%__$(GROWTH_CELL).tcl))
+# Five words a corner: CORNER RC_SOURCE RC_TARGET C_SOURCE C_TARGET.
+GROWTH_SPLIT := $(foreach corner,$(GROWTH_CORNERS),$(corner) \
+	$(LIBRARIES:%=build/char/$(corner)/%__$(GROWTH_CELL).tcl) $(LIBRARIES:%=build/growth/c/$(corner)/%__$(GROWTH_CELL).tcl))
 
 define growth_rules
 build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice: build/mag/$(1)/$(1)__$(GROWTH_CELL).mag \
@@ -269,17 +273,20 @@ build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice: build/mag/$(1)/$
 	@mkdir -p build/log
 	tclsh char/growth.tcl extract $$< build/growth/c/$(1) >build/log/growth_extract_$(1).log 2>&1 \
 		|| { tail -5 build/log/growth_extract_$(1).log; exit 1; }
+endef
 
-build/growth/c/$(1)__$(GROWTH_CELL).tcl: build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice $$(CHARACTERISER) signoff/$(1).limits.toml
-	@mkdir -p build/log
-	tclsh char/characterise.tcl $(1)__$(GROWTH_CELL) $(GROWTH_CORNER) $$< $$@ >build/log/growth_char_$(1).log 2>&1 \
-		|| { tail -5 build/log/growth_char_$(1).log; exit 1; }
+define growth_corner_rules
+build/growth/c/$(2)/$(1)__$(GROWTH_CELL).tcl: build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice $$(CHARACTERISER) signoff/$(1).limits.toml
+	@mkdir -p build/growth/c/$(2) build/log
+	tclsh char/characterise.tcl $(1)__$(GROWTH_CELL) $(2) $$< $$@ >build/log/growth_char_$(2)_$(1).log 2>&1 \
+		|| { tail -5 build/log/growth_char_$(2)_$(1).log; exit 1; }
 endef
 $(foreach library,$(LIBRARIES),$(eval $(call growth_rules,$(library))))
+$(foreach library,$(LIBRARIES),$(foreach corner,$(GROWTH_CORNERS),$(eval $(call growth_corner_rules,$(library),$(corner)))))
 
 growth: $(GROWTH_RC) $(GROWTH_C) $(foreach library,$(LIBRARIES),$(CORNERS:%=lib/$(library)__%.lib) $(SOURCE_CELLS:%=lef/$(library)/$(library)__%.lef)) \
 		char/growth.tcl char/compare.tcl char/libparse.tcl char/provenance.tcl
-	tclsh char/growth.tcl report doc/growth_report.md $(GROWTH_RC) $(GROWTH_C)
+	tclsh char/growth.tcl report doc/growth_report.md $(GROWTH_SPLIT)
 
 # CHECKS
 unit: SHELL := /bin/bash

@@ -1,6 +1,7 @@
-# Usage: tclsh char/growth.tcl report OUT.md RC_SOURCE RC_TARGET C_SOURCE C_TARGET
+# Usage: tclsh char/growth.tcl report OUT.md CORNER RC_SOURCE RC_TARGET C_SOURCE C_TARGET ...
 #        tclsh char/growth.tcl extract LAYOUT FOLDER
-# RC_ and C_ name characteriser results of the wire split.
+# RC_ and C_ name characteriser results of the wire split, five words for
+# each corner of the split.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]
@@ -28,7 +29,7 @@ namespace eval growth {
     variable bounds {area 1.5 delay 1.2}
     variable bound_corner tt_025C_0v30
     variable split_cell nand2_1
-    variable split_corner tt_025C_0v30
+    variable split_corners {tt_025C_1v80 tt_025C_0v30}
     variable agreement 0.001   ;# RC results against lib/
 }
 
@@ -271,21 +272,56 @@ proc growth::check_parasitics {netlist kind} {
     return $count
 }
 
-# Results as a dict of parasitics (rc, c) and library; figures alike.
+# Report arguments as a dict of corner, parasitics (rc, c) and library.
+proc growth::split_arguments {words} {
+    if {![llength $words] || [llength $words] % 5} {
+        error "the wire split takes CORNER RC_SOURCE RC_TARGET C_SOURCE C_TARGET for each corner, got [llength $words] words"
+    }
+    set results {}
+    foreach {corner rc_source rc_target c_source c_target} $words {
+        if {[dict exists $results $corner]} {
+            error "corner $corner is given twice for the wire split"
+        }
+        dict set results $corner [dict create rc [dict create rrsrc $rc_source rr12t $rc_target] \
+            c [dict create rrsrc $c_source rr12t $c_target]]
+    }
+    return $results
+}
+
+# Results as a dict of corner, parasitics (rc, c) and library; figures
+# alike. Every corner of the split and no other.
 proc growth::split_figures {results} {
+    variable split_corners
+    foreach corner [dict keys $results] {
+        if {$corner ni $split_corners} {
+            error "corner $corner is not a corner of the wire split ([join $split_corners {, }])"
+        }
+    }
+    foreach corner $split_corners {
+        if {![dict exists $results $corner]} {
+            error "no results are given for corner $corner of the wire split"
+        }
+    }
+    set figures {}
+    foreach corner $split_corners {
+        dict set figures $corner [corner_split [dict get $results $corner] $corner]
+    }
+    return $figures
+}
+
+proc growth::corner_split {results corner} {
     variable root
     variable libraries
     variable split_cell
-    variable split_corner
-    lassign [point $split_corner] slew load
+    lassign [point $corner] slew load
     set figures {}
     foreach kind {rc c} {
         foreach library $libraries {
             if {![dict exists $results $kind $library]} {
-                error "no $kind result is given for $library"
+                error "no $kind result is given for $library at $corner"
             }
             set path [dict get $results $kind $library]
-            set found [compare::result_figures $path ${library}__$split_cell $split_corner $slew $load]
+            set found [compare::result_figures $path ${library}__$split_cell $corner $slew $load]
             if {![dict get $found functional]} {
                 error "characteriser result $path is of a cell that is not functional"
             }
@@ -498,14 +534,13 @@ proc growth::resolved {figures} {
 }
 
 # Whether lib/ holds the RC figures used here.
-proc growth::agreement_text {data figures} {
+proc growth::agreement_text {data figures corner} {
     variable split_cell
-    variable split_corner
     variable agreement
     set largest 0.0
     foreach library {rrsrc rr12t} {
         foreach edge {rise fall} {
-            set listed [dict get $data figures $split_corner $split_cell $library $edge]
+            set listed [dict get $data figures $corner $split_cell $library $edge]
             set measured [dict get $figures rc $library $edge]
             set largest [expr {max($largest, abs([ratio $listed $measured "$library $split_cell $edge"] - 1.0))}]
         }
@@ -522,6 +557,97 @@ proc growth::agreement_text {data figures} {
     return "The RC delays of the split differ from those of lib/ at this point by up to $difference%, so the tables above and this split do not come from the same netlists."
 }
 
+# SUPPLY SUMMARY
+proc growth::supply {corner} {
+    if {![regexp {_(\d+)v(\d+)$} $corner -> volts decimals]} {
+        error "corner $corner names no supply"
+    }
+    return "$volts.$decimals V"
+}
+
+# How much wire resistance adds to the delay of each library, as the
+# largest share of its C delay over both edges.
+proc growth::library_shares {figures} {
+    set shares {}
+    foreach library {rrsrc rr12t} {
+        set highest -Inf
+        foreach edge {rise fall} {
+            set capacitive [dict get $figures c $library $edge]
+            if {$capacitive == 0} {
+                error "the C delay of $library, output $edge, is zero"
+            }
+            set highest [expr {max($highest, ([dict get $figures rc $library $edge] - $capacitive) / double($capacitive))}]
+        }
+        dict set shares $library "[format %.2g [expr {100.0 * $highest}]]%"
+    }
+    return $shares
+}
+
+# The edge whose resistance part is the largest share of its growth.
+proc growth::largest_share {figures} {
+    set best ""
+    set highest -Inf
+    foreach edge {rise fall} {
+        set parts [wire_parts $figures $edge]
+        if {[dict get $parts growth] == 0} {
+            continue
+        }
+        set value [expr {abs([dict get $parts resistance] / double([dict get $parts growth]))}]
+        if {$value > $highest} {
+            set highest $value
+            set best $edge
+        }
+    }
+    if {$best eq ""} {
+        error "no edge of the split has a delay growth"
+    }
+    set parts [wire_parts $figures $best]
+    set effect [expr {[dict get $parts resistance] * [dict get $parts growth] < 0 ? "takes" : "brings"}]
+    return [list $best $effect "[format %.0f [expr {100.0 * $highest}]]%"]
+}
+
+proc growth::joined {items word} {
+    if {[llength $items] < 2} {
+        return [join $items]
+    }
+    return "[join [lrange $items 0 end-1] {, }] $word [lindex $items end]"
+}
+
+# One sentence on the supplies at which wire resistance matters.
+proc growth::supply_text {figures} {
+    set shown {}
+    set clauses {}
+    set hidden {}
+    dict for {corner found} $figures {
+        if {![resolved $found]} {
+            lappend hidden [supply $corner]
+            continue
+        }
+        set shares [library_shares $found]
+        lassign [largest_share $found] edge effect part
+        set clause "it adds up to [dict get $shares rrsrc] to the delay of rrsrc and [dict get $shares rr12t] to that of rr12t"
+        if {$effect eq "takes"} {
+            append clause " and so takes $part off the growth of the output $edge"
+        } else {
+            append clause " and so brings $part of the growth of the output $edge"
+        }
+        lappend shown [supply $corner]
+        lappend clauses [list [supply $corner] $clause]
+    }
+    if {![llength $shown]} {
+        return "We resolve no delay growth from wire resistance at [joined $hidden or], so at these supplies it does not matter."
+    }
+    if {[llength $clauses] == 1} {
+        set told "where [lindex $clauses 0 1]"
+    } else {
+        set told "as [join [lmap pair $clauses {lassign $pair volts clause; string cat "at $volts " $clause}] {, and }]"
+    }
+    if {![llength $hidden]} {
+        return "Wire resistance matters at [joined $shown and], $told."
+    }
+    return "Wire resistance matters at [joined $shown and] only, $told, and at [joined $hidden or] we resolve none of it."
+}
+
 # REPORT
 proc growth::report {out results} {
     variable root
@@ -529,7 +655,7 @@ proc growth::report {out results} {
     variable bounds
     variable bound_corner
     variable split_cell
-    variable split_corner
+    variable split_corners
     lassign [provenance::of $root] commit dirty
     set areas [areas [file join $root lef]]
     set data [collect [liberty_paths [file join $root lib]]]
@@ -538,16 +664,20 @@ proc growth::report {out results} {
     lassign [largest_delay $data $bound_corner] delay_pick delay_ratio
     lassign $delay_pick delay_cell delay_edge
     set figures [split_figures $results]
-    lassign [split_tables $figures] split_delays split_parts
 
     set arguments [list [provenance::shown_path $root $out]]
-    foreach kind {rc c} {
-        foreach library {rrsrc rr12t} {
-            lappend arguments [dict get $figures $kind $library result]
+    set points {}
+    foreach corner $split_corners {
+        lappend arguments $corner
+        foreach kind {rc c} {
+            foreach library {rrsrc rr12t} {
+                lappend arguments [dict get $figures $corner $kind $library result]
+            }
         }
+        lassign [point $corner] slew load
+        lappend points "$corner ($slew ns, $load pF)"
     }
     set state [expr {$dirty ? "a working tree with uncommitted changes" : "a clean working tree"}]
-    lassign [point $split_corner] low_slew low_load
     if {[catch {exec git -C $root status --porcelain -- lib lef} changes]} {
         error "cannot read the state of lib/ and lef/: $changes"
     }
@@ -562,7 +692,7 @@ proc growth::report {out results} {
         "" \
         "We compare each rr12t cell with the rrsrc cell it was retargeted from, to see what the 4.08 um template with relaxed rules and doubled contacts costs in area, delay, energy, leakage and input capacitance. The logic cells are compared on the arc from A to Y (from A1 in aoi21_1 and oai21_1) at one point of each corner, and the tap on its area only." \
         "" \
-        "This note was written by `tclsh char/growth.tcl report [join $arguments]` at commit $commit, from $state. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. $inputs The make target growth brings the four characteriser results of the wire split up to date and then runs the script." \
+        "This note was written by `tclsh char/growth.tcl report [join $arguments]` at commit $commit, from $state. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. $inputs The make target growth brings the four characteriser results of each corner of the wire split up to date and then runs the script." \
         "" \
         "## Method" \
         "" \
@@ -601,25 +731,32 @@ proc growth::report {out results} {
         "" \
         "## Wire capacitance and wire resistance" \
         "" \
-        "We split the delay growth of $split_cell at $split_corner ($low_slew ns, $low_load pF) into a part that wire capacitance brings and a part that wire resistance brings. Each cell of the pair is extracted twice, once with wire resistance and capacitance (RC) and once with capacitance only (C), and each netlist is characterised with char/characterise.tcl at $split_corner. The growth is the target's RC delay less the source's. The resistance part is the target's RC delay less its C delay, less the same difference of the source. The capacitance part is the rest, that is the target's C delay less the source's, so it holds the larger source and drain areas of the target layout as well as its wire capacitance." \
+        "We split the delay growth of $split_cell at [joined $points and] into a part that wire capacitance brings and a part that wire resistance brings. Each cell of the pair is extracted twice, once with wire resistance and capacitance (RC) and once with capacitance only (C), and each netlist is characterised with char/characterise.tcl at each of these corners. The growth is the target's RC delay less the source's. The resistance part is the target's RC delay less its C delay, less the same difference of the source. The capacitance part is the rest, that is the target's C delay less the source's, so it holds the larger source and drain areas of the target layout as well as its wire capacitance." \
         "" \
-        [compare::row {Run Parasitics Netlist {Characteriser result} {Wire resistors}}] \
-        [compare::row {--- --- --- --- ---:}]
-    foreach kind {rc c} {
-        foreach library {rrsrc rr12t} {
-            set found [dict get $figures $kind $library]
-            lappend lines [compare::row [list "$library [string toupper $kind]" $kind [dict get $found netlist] \
-                [dict get $found result] [dict get $found resistors]]]
+        [compare::row {Corner Run Parasitics Netlist {Characteriser result} {Wire resistors}}] \
+        [compare::row {--- --- --- --- --- ---:}]
+    foreach corner $split_corners {
+        foreach kind {rc c} {
+            foreach library {rrsrc rr12t} {
+                set found [dict get $figures $corner $kind $library]
+                lappend lines [compare::row [list $corner "$library [string toupper $kind]" $kind [dict get $found netlist] \
+                    [dict get $found result] [dict get $found resistors]]]
+            }
         }
     }
     lappend lines "" \
-        "The RC netlists come from the library's own extraction, `signoff extract signoff/rrsrc.toml` and `signoff extract signoff/rr12t.toml` with the parasitics those files set, and the C netlists from `tclsh char/growth.tcl extract LAYOUT FOLDER`, which runs `signoff extract extract.toml CELL` in a folder of its own with parasitics = \"c\". Each result was written by `tclsh char/characterise.tcl CELL $split_corner NETLIST RESULT`. The script checks that every RC netlist holds wire resistors and that no C netlist holds one." \
-        "" \
-        $split_delays \
-        "" \
-        $split_parts \
-        "" \
-        "[resolution_text $figures] [agreement_text $data $figures]" \
+        "The RC netlists come from the library's own extraction, `signoff extract signoff/rrsrc.toml` and `signoff extract signoff/rr12t.toml` with the parasitics those files set, and the C netlists from `tclsh char/growth.tcl extract LAYOUT FOLDER`, which runs `signoff extract extract.toml CELL` in a folder of its own with parasitics = \"c\". Each result was written by `tclsh char/characterise.tcl CELL CORNER NETLIST RESULT`, so both corners simulate the same netlists. The script checks that every RC netlist holds wire resistors and that no C netlist holds one." \
+        ""
+    foreach corner $split_corners {
+        set found [dict get $figures $corner]
+        lassign [split_tables $found] split_delays split_parts
+        lassign [point $corner] slew load
+        lappend lines "### Wire split at $corner" "" \
+            "Read at $slew ns input slew and $load pF load." "" \
+            $split_delays "" $split_parts "" \
+            "[resolution_text $found] [agreement_text $data $found $corner]" ""
+    }
+    lappend lines [supply_text $figures] \
         "" \
         "## Second simulation" \
         "" \
@@ -635,12 +772,10 @@ proc growth::main {argv} {
     set command [lindex $argv 0]
     switch -- $command {
         report {
-            if {[llength $argv] != 6} {
-                error "usage: tclsh char/growth.tcl report OUT.md RC_SOURCE RC_TARGET C_SOURCE C_TARGET"
+            if {[llength $argv] < 2} {
+                error "usage: tclsh char/growth.tcl report OUT.md CORNER RC_SOURCE RC_TARGET C_SOURCE C_TARGET ..."
             }
-            lassign $argv - out rc_source rc_target c_source c_target
-            report $out [dict create rc [dict create rrsrc $rc_source rr12t $rc_target] \
-                c [dict create rrsrc $c_source rr12t $c_target]]
+            report [lindex $argv 1] [split_arguments [lrange $argv 2 end]]
         }
         extract {
             if {[llength $argv] != 3} {

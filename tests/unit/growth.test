@@ -121,9 +121,38 @@ test growth-missing-5 {a corner with no point is refused} -body {
     growth_test::failure {growth::point ff_n40C_1v95}
 } -result {corner ff_n40C_1v95 has no point to read}
 
-test growth-missing-6 {a wire split without one of its four results is refused} -body {
+test growth-missing-6 {a wire split with no results is refused} -body {
     growth_test::failure {growth::split_figures {}}
-} -result {no rc result is given for rrsrc}
+} -result {no results are given for corner tt_025C_1v80 of the wire split}
+
+test growth-missing-7 {a wire split without one of its corners is refused, either corner} -body {
+    list [growth_test::failure {growth::split_figures {tt_025C_1v80 {}}}] \
+        [growth_test::failure {growth::split_figures {tt_025C_0v30 {}}}]
+} -result {{no results are given for corner tt_025C_0v30 of the wire split} {no results are given for corner tt_025C_1v80 of the wire split}}
+
+test growth-missing-8 {a corner outside the wire split is refused} -body {
+    growth_test::failure {growth::split_figures {tt_025C_1v80 {} tt_025C_0v30 {} ss_025C_0v30 {}}}
+} -result {corner ss_025C_0v30 is not a corner of the wire split (tt_025C_1v80, tt_025C_0v30)}
+
+test growth-missing-9 {a corner of the wire split without one of its four results is refused} -body {
+    growth_test::failure {growth::split_figures {tt_025C_1v80 {} tt_025C_0v30 {}}}
+} -result {no rc result is given for rrsrc at tt_025C_1v80}
+
+test growth-missing-10 {a result of the other corner is refused} -body {
+    set results [dict create rc [dict create rrsrc [growth_test::case growth_result.tcl]]]
+    growth_test::failure {growth::corner_split $results tt_025C_1v80}
+} -match glob -result {characteriser result *growth_result.tcl is of corner tt_025C_0v30, expected tt_025C_1v80}
+
+# ARGUMENTS
+test growth-arguments-1 {five words a corner give the results of the wire split} -body {
+    growth::split_arguments {tt_025C_1v80 a b c d tt_025C_0v30 e f g h}
+} -result {tt_025C_1v80 {rc {rrsrc a rr12t b} c {rrsrc c rr12t d}} tt_025C_0v30 {rc {rrsrc e rr12t f} c {rrsrc g rr12t h}}}
+
+test growth-arguments-2 {no words, words short of a corner and a corner given twice are refused} -body {
+    list [growth_test::failure {growth::split_arguments {}}] \
+        [growth_test::failure {growth::split_arguments {tt_025C_1v80 a b c d tt_025C_0v30 e}}] \
+        [growth_test::failure {growth::split_arguments {tt_025C_1v80 a b c d tt_025C_1v80 e f g h}}]
+} -result {{the wire split takes CORNER RC_SOURCE RC_TARGET C_SOURCE C_TARGET for each corner, got 0 words} {the wire split takes CORNER RC_SOURCE RC_TARGET C_SOURCE C_TARGET for each corner, got 7 words} {corner tt_025C_1v80 is given twice for the wire split}}
 
 # GARBLED INPUT
 test growth-garbled-1 {a garbled Liberty file is refused with its line} -body {
@@ -134,12 +163,12 @@ test growth-garbled-1 {a garbled Liberty file is refused with its line} -body {
 
 test growth-garbled-2 {a garbled characteriser result is refused} -body {
     set results [dict create rc [dict create rrsrc [growth_test::case growth_garbled.tcl]]]
-    growth_test::failure {growth::split_figures $results}
+    growth_test::failure {growth::corner_split $results tt_025C_0v30}
 } -match glob -result {characteriser result *growth_garbled.tcl cannot be read: *}
 
 test growth-garbled-3 {a result whose netlist cannot be told is refused} -body {
     set results [dict create rc [dict create rrsrc [growth_test::case growth_result.tcl]]]
-    growth_test::failure {growth::split_figures $results}
+    growth_test::failure {growth::corner_split $results tt_025C_0v30}
 } -match glob -result {characteriser result *growth_result.tcl has no deck *growth_result.work/deck.sp}
 
 # WIRE SPLIT
@@ -169,5 +198,46 @@ test growth-split-4 {RC results that differ from lib/ are said to come from othe
     set data [growth_test::delays {nand2_1 {1000 1100} {2000 2200}}]
     set figures [dict create rc [dict create rrsrc {rise 1000 fall 2000} rr12t {rise 1100 fall 2222}] \
         c [dict create rrsrc {rise 990 fall 1990} rr12t {rise 1080 fall 2180}]]
-    growth::agreement_text $data $figures
+    growth::agreement_text $data $figures tt_025C_0v30
 } -result {The RC delays of the split differ from those of lib/ at this point by up to 1%, so the tables above and this split do not come from the same netlists.}
+
+# Hand figures in the other order: growth 100 - 110 = -10, resistance
+# (100 - 98) - (110 - 105) = -3, capacitance 98 - 105 = -7.
+test growth-split-5 {the parts of a delay that shrinks against a hand calculation} -body {
+    set figures [dict create rc [dict create rrsrc {rise 110} rr12t {rise 100}] \
+        c [dict create rrsrc {rise 105} rr12t {rise 98}]]
+    growth::wire_parts $figures rise
+} -result {growth -10 resistance -3 capacitance -7}
+
+# SUPPLY SUMMARY
+# Hand figures at 1.80 V: rrsrc adds 0.04 / 0.4 = 10% (rise), rr12t adds
+# 0.03 / 0.43 = 7.0% (rise); rise growth 0.02, resistance part
+# 0.03 - 0.04 = -0.01, half of it. At 0.30 V: rrsrc adds 10 / 990 = 1.0%,
+# rr12t 40 / 1060 = 3.8%; rise growth 100, resistance part 40 - 10 = 30.
+namespace eval growth_test {
+    variable resolved_high {rc {rrsrc {rise 0.44 fall 0.2} rr12t {rise 0.46 fall 0.21}}
+        c {rrsrc {rise 0.4 fall 0.19} rr12t {rise 0.43 fall 0.2}}}
+    variable unresolved_high {rc {rrsrc {rise 0.411851 fall 0.188245} rr12t {rise 0.433749 fall 0.195155}}
+        c {rrsrc {rise 0.41185 fall 0.188244} rr12t {rise 0.433748 fall 0.195154}}}
+    variable resolved_low {rc {rrsrc {rise 1000 fall 2000} rr12t {rise 1100 fall 2200}}
+        c {rrsrc {rise 990 fall 1990} rr12t {rise 1060 fall 2180}}}
+    variable unresolved_low {rc {rrsrc {rise 1158.07 fall 2499.41} rr12t {rise 1187.8 fall 2629.17}}
+        c {rrsrc {rise 1158.06 fall 2499.4} rr12t {rise 1187.79 fall 2629.16}}}
+}
+
+test growth-supply-1 {the supply of a corner is read from its name} -body {
+    list [growth::supply tt_025C_1v80] [growth::supply ss_025C_0v30] [growth_test::failure {growth::supply typical}]
+} -result {{1.80 V} {0.30 V} {corner typical names no supply}}
+
+test growth-supply-2 {wire resistance resolved at 1.80 V only, taking off the growth} -body {
+    growth::supply_text [dict create tt_025C_1v80 $growth_test::resolved_high tt_025C_0v30 $growth_test::unresolved_low]
+} -result {Wire resistance matters at 1.80 V only, where it adds up to 10% to the delay of rrsrc and 7% to that of rr12t and so takes 50% off the growth of the output rise, and at 0.30 V we resolve none of it.}
+
+test growth-supply-3 {wire resistance resolved at 0.30 V only, bringing growth} -body {
+    growth::supply_text [dict create tt_025C_1v80 $growth_test::unresolved_high tt_025C_0v30 $growth_test::resolved_low]
+} -result {Wire resistance matters at 0.30 V only, where it adds up to 1% to the delay of rrsrc and 3.8% to that of rr12t and so brings 30% of the growth of the output rise, and at 1.80 V we resolve none of it.}
+
+test growth-supply-4 {wire resistance resolved at both supplies and at neither} -body {
+    list [growth::supply_text [dict create tt_025C_1v80 $growth_test::resolved_high tt_025C_0v30 $growth_test::resolved_low]] \
+        [growth::supply_text [dict create tt_025C_1v80 $growth_test::unresolved_high tt_025C_0v30 $growth_test::unresolved_low]]
+} -result {{Wire resistance matters at 1.80 V and 0.30 V, as at 1.80 V it adds up to 10% to the delay of rrsrc and 7% to that of rr12t and so takes 50% off the growth of the output rise, and at 0.30 V it adds up to 1% to the delay of rrsrc and 3.8% to that of rr12t and so brings 30% of the growth of the output rise.} {We resolve no delay growth from wire resistance at 1.80 V or 0.30 V, so at these supplies it does not matter.}}
