@@ -115,7 +115,7 @@ The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr
 
 ### Growth from source to target
 
-`make growth` writes `doc/growth_report.md` from the committed Liberty and LEF files of both libraries: area, A-to-Y delay (A1 for aoi21_1 and oai21_1), switching energy, leakage and input capacitance of each pair at the kit comparison's points of the four corners (0.2 ns and 0.006 pF at 1.80 and 1.60 V, 1500 ns and 0.006 pF at 0.30 V). At tt_025C_0v30 (the report at commit 3f506db):
+`make growth` writes `doc/growth_report.md` from the committed Liberty and LEF files of both libraries: area, A-to-Y delay (A1 for aoi21_1 and oai21_1), switching energy, leakage and input capacitance of each pair at the kit comparison's points of the four corners (0.2 ns and 0.006 pF at 1.80 and 1.60 V, 1500 ns and 0.006 pF at 0.30 V). At tt_025C_0v30 (the report at commit 9fff83f; the figures of the pairs are those of 3f506db, whose Liberty files are unchanged since):
 
 | cell | area ratio | rise delay ratio | fall delay ratio | leakage ratio | energy ratio |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr
 | aoi21_1 | 1.64 | 1.05 | 1.05 | 1.00 | 1.23 |
 | oai21_1 | 1.50 | 1.07 | 1.10 | 1.00 | 1.41 |
 
-inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.14 (oai21_1 at ss_025C_0v30). The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At 1.80 V the RC extraction added 2 to 4% to every delay against the C-only one (the Verilog specify delays of commits 13d1c58 and f9c0ab3); the split was not made there. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
+inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.14 (oai21_1 at ss_025C_0v30). The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance, the larger source and drain areas included; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At tt_025C_1v80 (0.2 ns, 0.006 pF) the growth is 18.9 ps rise and 5.8 ps fall, capacitance brings 21.9 and 6.9 ps of it, and wire resistance takes 3.0 and 1.1 ps off it: resistance adds 2.7% to the delay of the source cell and only 1.9% to that of the target, whose li1 is wider and whose contacts are doubled. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
 
 ### Contact redundancy
 

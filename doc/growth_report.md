@@ -3,7 +3,7 @@
 
 We compare each rr12t cell with the rrsrc cell it was retargeted from, to see what the 4.08 um template with relaxed rules and doubled contacts costs in area, delay, energy, leakage and input capacitance. The logic cells are compared on the arc from A to Y (from A1 in aoi21_1 and oai21_1) at one point of each corner, and the tap on its area only.
 
-This note was written by `tclsh char/growth.tcl report doc/growth_report.md build/char/tt_025C_0v30/rrsrc__nand2_1.tcl build/char/tt_025C_0v30/rr12t__nand2_1.tcl build/growth/c/rrsrc__nand2_1.tcl build/growth/c/rr12t__nand2_1.tcl` at commit 3f506db, from a clean working tree. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. The folders lib/ and lef/ had no uncommitted changes. The make target growth brings the four characteriser results of the wire split up to date and then runs the script.
+This note was written by `tclsh char/growth.tcl report doc/growth_report.md tt_025C_1v80 build/char/tt_025C_1v80/rrsrc__nand2_1.tcl build/char/tt_025C_1v80/rr12t__nand2_1.tcl build/growth/c/tt_025C_1v80/rrsrc__nand2_1.tcl build/growth/c/tt_025C_1v80/rr12t__nand2_1.tcl tt_025C_0v30 build/char/tt_025C_0v30/rrsrc__nand2_1.tcl build/char/tt_025C_0v30/rr12t__nand2_1.tcl build/growth/c/tt_025C_0v30/rrsrc__nand2_1.tcl build/growth/c/tt_025C_0v30/rr12t__nand2_1.tcl` at commit 9fff83f, from a clean working tree. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. The folders lib/ and lef/ had no uncommitted changes. The make target growth brings the four characteriser results of each corner of the wire split up to date and then runs the script.
 
 ## Method
 
@@ -177,16 +177,40 @@ inv_1 (area), nor2_1 (area) and aoi21_1 (area) exceed 1.5 in area or 1.2 in dela
 
 ## Wire capacitance and wire resistance
 
-We split the delay growth of nand2_1 at tt_025C_0v30 (1500 ns, 0.006 pF) into a part that wire capacitance brings and a part that wire resistance brings. Each cell of the pair is extracted twice, once with wire resistance and capacitance (RC) and once with capacitance only (C), and each netlist is characterised with char/characterise.tcl at tt_025C_0v30. The growth is the target's RC delay less the source's. The resistance part is the target's RC delay less its C delay, less the same difference of the source. The capacitance part is the rest, that is the target's C delay less the source's, so it holds the larger source and drain areas of the target layout as well as its wire capacitance.
+We split the delay growth of nand2_1 at tt_025C_1v80 (0.2 ns, 0.006 pF) and tt_025C_0v30 (1500 ns, 0.006 pF) into a part that wire capacitance brings and a part that wire resistance brings. Each cell of the pair is extracted twice, once with wire resistance and capacitance (RC) and once with capacitance only (C), and each netlist is characterised with char/characterise.tcl at each of these corners. The growth is the target's RC delay less the source's. The resistance part is the target's RC delay less its C delay, less the same difference of the source. The capacitance part is the rest, that is the target's C delay less the source's, so it holds the larger source and drain areas of the target layout as well as its wire capacitance.
 
-| Run | Parasitics | Netlist | Characteriser result | Wire resistors |
-| --- | --- | --- | --- | ---: |
-| rrsrc RC | rc | build/extracted/rrsrc__nand2_1.floored.spice | build/char/tt_025C_0v30/rrsrc__nand2_1.tcl | 19 |
-| rr12t RC | rc | build/extracted/rr12t__nand2_1.floored.spice | build/char/tt_025C_0v30/rr12t__nand2_1.tcl | 19 |
-| rrsrc C | c | build/growth/c/rrsrc/build/extracted/rrsrc__nand2_1.spice | build/growth/c/rrsrc__nand2_1.tcl | 0 |
-| rr12t C | c | build/growth/c/rr12t/build/extracted/rr12t__nand2_1.spice | build/growth/c/rr12t__nand2_1.tcl | 0 |
+| Corner | Run | Parasitics | Netlist | Characteriser result | Wire resistors |
+| --- | --- | --- | --- | --- | ---: |
+| tt_025C_1v80 | rrsrc RC | rc | build/extracted/rrsrc__nand2_1.floored.spice | build/char/tt_025C_1v80/rrsrc__nand2_1.tcl | 19 |
+| tt_025C_1v80 | rr12t RC | rc | build/extracted/rr12t__nand2_1.floored.spice | build/char/tt_025C_1v80/rr12t__nand2_1.tcl | 19 |
+| tt_025C_1v80 | rrsrc C | c | build/growth/c/rrsrc/build/extracted/rrsrc__nand2_1.spice | build/growth/c/tt_025C_1v80/rrsrc__nand2_1.tcl | 0 |
+| tt_025C_1v80 | rr12t C | c | build/growth/c/rr12t/build/extracted/rr12t__nand2_1.spice | build/growth/c/tt_025C_1v80/rr12t__nand2_1.tcl | 0 |
+| tt_025C_0v30 | rrsrc RC | rc | build/extracted/rrsrc__nand2_1.floored.spice | build/char/tt_025C_0v30/rrsrc__nand2_1.tcl | 19 |
+| tt_025C_0v30 | rr12t RC | rc | build/extracted/rr12t__nand2_1.floored.spice | build/char/tt_025C_0v30/rr12t__nand2_1.tcl | 19 |
+| tt_025C_0v30 | rrsrc C | c | build/growth/c/rrsrc/build/extracted/rrsrc__nand2_1.spice | build/growth/c/tt_025C_0v30/rrsrc__nand2_1.tcl | 0 |
+| tt_025C_0v30 | rr12t C | c | build/growth/c/rr12t/build/extracted/rr12t__nand2_1.spice | build/growth/c/tt_025C_0v30/rr12t__nand2_1.tcl | 0 |
 
-The RC netlists come from the library's own extraction, `signoff extract signoff/rrsrc.toml` and `signoff extract signoff/rr12t.toml` with the parasitics those files set, and the C netlists from `tclsh char/growth.tcl extract LAYOUT FOLDER`, which runs `signoff extract extract.toml CELL` in a folder of its own with parasitics = "c". Each result was written by `tclsh char/characterise.tcl CELL tt_025C_0v30 NETLIST RESULT`. The script checks that every RC netlist holds wire resistors and that no C netlist holds one.
+The RC netlists come from the library's own extraction, `signoff extract signoff/rrsrc.toml` and `signoff extract signoff/rr12t.toml` with the parasitics those files set, and the C netlists from `tclsh char/growth.tcl extract LAYOUT FOLDER`, which runs `signoff extract extract.toml CELL` in a folder of its own with parasitics = "c". Each result was written by `tclsh char/characterise.tcl CELL CORNER NETLIST RESULT`, so both corners simulate the same netlists. The script checks that every RC netlist holds wire resistors and that no C netlist holds one.
+
+### Wire split at tt_025C_1v80
+
+Read at 0.2 ns input slew and 0.006 pF load.
+
+| Edge | rrsrc C (ns) | rrsrc RC (ns) | rr12t C (ns) | rr12t RC (ns) | Last digit (ns) |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| output rise | 0.411850 | 0.423149 | 0.433748 | 0.442056 | 0.000001 |
+| output fall | 0.188244 | 0.192877 | 0.195154 | 0.198669 | 0.000001 |
+
+| Edge | Growth (ns) | Capacitance part (ns) | Resistance part (ns) | Capacitance share | Resistance share |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| output rise | 0.018907 | 0.021898 | -0.002991 | 116% | -16% |
+| output fall | 0.005792 | 0.006910 | -0.001118 | 119% | -19% |
+
+Each delay of a characteriser result carries six significant digits, as ngspice prints them, so each part is known to within two steps of the last digit, that is within 0.000002 ns here. The resistance part is larger than that. The RC delays of the split agree with those of lib/ at this point to within 0.1%.
+
+### Wire split at tt_025C_0v30
+
+Read at 1500 ns input slew and 0.006 pF load.
 
 | Edge | rrsrc C (ns) | rrsrc RC (ns) | rr12t C (ns) | rr12t RC (ns) | Last digit (ns) |
 | --- | ---: | ---: | ---: | ---: | ---: |
@@ -199,6 +223,8 @@ The RC netlists come from the library's own extraction, `signoff extract signoff
 | output fall | 129.76 | 129.76 | 0.00 | 100% | 0% |
 
 Each delay of a characteriser result carries six significant digits, as ngspice prints them, so each part is known to within two steps of the last digit, that is within 0.02 ns here. The resistance part is within that, so at this point we resolve no delay growth from wire resistance. The RC delays of the split agree with those of lib/ at this point to within 0.1%. As the resistance part is not resolved, this does not show whether lib/ was characterised from RC or from C netlists.
+
+Wire resistance matters at 1.80 V only, where it adds up to 2.7% to the delay of rrsrc and 1.9% to that of rr12t and so takes 19% off the growth of the output fall, and at 0.30 V we resolve none of it.
 
 ## Second simulation
 
