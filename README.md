@@ -212,13 +212,15 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 ## CI stage times
 
-| stage | 2 cores | budget on 2 cores |
-|---|---|---|
-| unit tests | 8 s | 1 min |
-| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed src_block | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
-| cross-check tests (ngspice benches, the block's testbench, row-edge and whole-path tests, source against target, sizing hand check) | 225 s | 3 min for own checks |
-| signoff runs of both libraries | 119 s | 25 min |
-| whole `make test` | 802 s | 60 min |
+| stage | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
+|---|---|---|---|
+| unit tests | 21 s | 8 s | 1 min |
+| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed src_block | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
+| cross-check tests (ngspice benches, the block's testbench, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check) | 353 s | 225 s | 3 min for own checks |
+| signoff runs of both libraries | 122 s | 119 s | 25 min |
+| whole `make test` | 1040 s | 802 s | 60 min |
+
+The abf43c6 column was measured by `taskset -c 0,1 make test` in a clean clone of commit abf43c6, while other jobs ran on the machine's other cores. Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
 |---|---|---|---|---|
@@ -233,7 +235,7 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 | rr12t__aoi21_1 | 21.0 s | 23.3 s | 18.1 s | 21.8 s |
 | rr12t__oai21_1 | 22.6 s | 25.7 s | 17.0 s | 18.8 s |
 
-Each characterisation time is one ngspice process, of which loading the models takes several seconds; the forty run two at a time. All of these were measured by `taskset -c 0,1 make test` in a clean clone of commit e068ffa, while other jobs ran on the machine's other cores. The own-checks stage is past its 3-minute budget by 45 s on 2 cores, and the relaxed-rule test added after that run (about 70 s on 8 cores) makes it longer; the whole run stays inside its hour. On 8 cores the whole `.ci/run` took about 8 min at the same commit, Debian packages included.
+Each characterisation time is one ngspice process, of which loading the models takes several seconds; the forty run two at a time. They were measured by `taskset -c 0,1 make test` in a clean clone of commit e068ffa. The whole run stays inside its hour. On 8 cores the stages of `.ci/run` at abf43c6 took 20 s, 210 s, 389 s and 49 s, with other jobs on the machine.
 
 ## Repository
 
