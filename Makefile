@@ -234,7 +234,7 @@ $(SIZING_COLUMNS): build/sizing/%.tcl: build/benches/ratio.sp $(SIZING_CODE)
 	tclsh sizing/study.tcl run $< $@ >build/log/sizing_$(subst /,_,$*).log 2>&1 \
 		|| { tail -5 build/log/sizing_$(subst /,_,$*).log; exit 1; }
 
-build/sizing/drawn/%.tcl: build/benches/ratio.sp $(SIZING_CODE) sizing/drawn.tcl $(HELPERS) $(wildcard cells/rrsrc/*.tcl cdl/rrsrc/*.cdl)
+build/sizing/drawn/%.tcl: build/benches/ratio.sp $(SIZING_CODE) sizing/drawn.tcl char/extract.tcl $(HELPERS) $(wildcard cells/rrsrc/*.tcl cdl/rrsrc/*.cdl)
 	@mkdir -p $(@D) build/log
 	tclsh sizing/drawn.tcl run $(word 1,$(subst _p, ,$*)) $(subst _n, ,$(word 2,$(subst _p, ,$*))) $< $@ \
 		>build/log/sizing_drawn_$*.log 2>&1 || { tail -5 build/log/sizing_drawn_$*.log; exit 1; }
@@ -269,7 +269,7 @@ GROWTH_SPLIT := $(foreach corner,$(GROWTH_CORNERS),$(corner) \
 
 define growth_rules
 build/growth/c/$(1)/build/extracted/$(1)__$(GROWTH_CELL).spice: build/mag/$(1)/$(1)__$(GROWTH_CELL).mag \
-		cdl/$(1)/$(1)__$(GROWTH_CELL).cdl signoff/$(1).limits.toml char/growth.tcl
+		cdl/$(1)/$(1)__$(GROWTH_CELL).cdl signoff/$(1).limits.toml char/growth.tcl char/extract.tcl
 	@mkdir -p build/log
 	tclsh char/growth.tcl extract $$< build/growth/c/$(1) >build/log/growth_extract_$(1).log 2>&1 \
 		|| { tail -5 build/log/growth_extract_$(1).log; exit 1; }

@@ -28,6 +28,13 @@ proc char::read_file {path} {
     return $text
 }
 
+proc char::write_file {path text} {
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 proc char::ports {netlist cell} {
     foreach line [split [read_file $netlist] \n] {
         if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {

@@ -5,6 +5,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here compare.tcl]
+source [file join $here extract.tcl]
 
 namespace eval growth {
     variable root [file dirname $here]
@@ -391,25 +392,7 @@ proc growth::extract {layout folder} {
     if {![file readable $layout]} {
         error "layout $layout cannot be read"
     }
-    set folder [file normalize $folder]
-    file mkdir [file join $folder signoff]
-    file copy -force [file join $root signoff $library.limits.toml] [file join $folder signoff]
-    set netlist [file join $folder build extracted $cell.spice]
-    file delete -force $netlist
-    set channel [open [file join $folder extract.toml] w]
-    puts $channel [join [list \
-        "include = \"signoff/$library.limits.toml\"" {[library]} "cells = \[\"$cell\"\]" \
-        "layout = \"[file dirname [file normalize $layout]]/{cell}.mag\"" \
-        "schematic = \"$root/cdl/$library/{cell}.cdl\"" "tap = \"${library}__tap_1\"" \
-        {parasitics = "c"}] \n]
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec signoff extract extract.toml $cell >[file join $folder extract.log] 2>@1}]
-    cd $here
-    if {$status || ![file exists $netlist]} {
-        error "signoff extract of $cell failed (see $folder/extract.log)"
-    }
+    set netlist [extract::alone $cell $library [file dirname $layout] [file join $root cdl $library] $folder c]
     check_parasitics $netlist c
     puts "wrote $netlist"
 }
@@ -677,7 +660,7 @@ proc growth::report {out results} {
         lassign [point $corner] slew load
         lappend points "$corner ($slew ns, $load pF)"
     }
-    set state [expr {$dirty ? "a working tree with uncommitted changes" : "a clean working tree"}]
+    set state [provenance::state $dirty]
     if {[catch {exec git -C $root status --porcelain -- lib lef} changes]} {
         error "cannot read the state of lib/ and lef/: $changes"
     }

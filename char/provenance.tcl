@@ -21,6 +21,31 @@ proc provenance::of {root} {
     return [list $commit [expr {$changes ne ""}]]
 }
 
+# The state of the tree in words
+proc provenance::state {dirty} {
+    return [expr {$dirty ? "a working tree with uncommitted changes" : "a clean working tree"}]
+}
+
+# One phrase per commit of the results, with a changed tree where any
+# result of that commit came from one
+proc provenance::sources {results} {
+    set commits {}
+    foreach result $results {
+        set commit [dict get $result commit]
+        if {![dict exists $commits $commit]} {
+            dict set commits $commit 0
+        }
+        if {[dict get $result dirty]} {
+            dict set commits $commit 1
+        }
+    }
+    set sources {}
+    dict for {commit dirty} $commits {
+        lappend sources "commit $commit, from [state $dirty]"
+    }
+    return $sources
+}
+
 # A path inside the project as written from its root.
 proc provenance::shown_path {root path} {
     set full [file normalize $path]

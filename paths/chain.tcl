@@ -41,12 +41,7 @@ proc path::setting {corner key} {
     return [dict get $settings $corner $key]
 }
 
-proc path::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} path::write {} char::write_file
 
 # NETS
 proc path::net {index} {

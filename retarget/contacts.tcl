@@ -355,6 +355,10 @@ proc retarget::dogbone {object layers others rule bands width} {
     set own [li1_net $box $li1_parts]
     set lw [expr {max(0, ([dict get $rule li.1] - $size + 1) / 2)}]
     set le [dict get $rule li.5]
+    set setting [dict create layers $layers others $others rule $rule box $box strip $strip \
+        implant $implant half $half width $width nwell_y1 $nwell_y1 nwell_y2 $nwell_y2 \
+        enclosure $enclosure implants $implants li1_parts $li1_parts own $own lw $lw le $le \
+        poly4 $poly4 neck_width $neck_width]
 
     set furthest -1
     set reason ""
@@ -369,7 +373,7 @@ proc retarget::dogbone {object layers others rule bands width} {
             foreach move [lsort -unique -integer [list $reach 0]] {
                 set first [shifted $box 0 [expr {$dir * $move}]]
                 # wells and implants bound y alone, so one try tells for all x
-                lassign [dogbone_try $first [shifted $first 0 [expr {$dir * ($pitch + $extra)}]] $a $a $dir $strip] stage
+                lassign [dogbone_try $setting $first [shifted $first 0 [expr {$dir * ($pitch + $extra)}]] $a $a $dir] stage
                 if {$stage == 1} {
                     if {$stage > $furthest} {
                         set furthest $stage
@@ -380,7 +384,7 @@ proc retarget::dogbone {object layers others rule bands width} {
                 foreach dx [offsets $pitch] {
                     set second [shifted $first $dx [expr {$dir * ($pitch + $extra)}]]
                     foreach {ex ey} [list $a $c $c $a] {
-                        lassign [dogbone_try $first $second $ex $ey $dir $strip] stage stop added patch
+                        lassign [dogbone_try $setting $first $second $ex $ey $dir] stage stop added patch
                         if {$stop eq ""} {
                             return [list ok $first $second $added $patch]
                         }
@@ -397,13 +401,9 @@ proc retarget::dogbone {object layers others rule bands width} {
 }
 
 # One candidate: returns the stage reached, the check that stopped it (empty
-# when it passes), the diffusion boxes added and the li1 patch. It reads the
-# search's settings from the caller.
-proc retarget::dogbone_try {first second ex ey dir strip} {
-    foreach name {layers others rule box implant half width nwell_y1 nwell_y2 enclosure implants
-            li1_parts own lw le poly4 neck_width} {
-        upvar 1 $name $name
-    }
+# when it passes), the diffusion boxes added and the li1 patch.
+proc retarget::dogbone_try {setting first second ex ey dir} {
+    dict with setting {}
     lassign $strip sx1 sy1 sx2 sy2
     set widening [grown $second $ex $ey]
     lassign $widening wx1 wy1 wx2 wy2

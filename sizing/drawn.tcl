@@ -5,6 +5,7 @@
 
 source [file join [file dirname [file normalize [info script]]] run.tcl]
 source [file join $sizing::here choose.tcl]
+source [file join $supply::root char extract.tcl]
 
 namespace eval sizing {
     variable magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
@@ -51,23 +52,9 @@ proc sizing::draw {cell pmos_l nmos_l work} {
         error "$cell at pMOS L $pmos_l, nMOS L $nmos_l: Magic wrote no layout (see $work/magic.log)"
     }
 
-    # signoff extract writes into build/extracted of the folder it runs in,
-    # so it runs in a root of its own beside the project's.
-    set root [file join $work root]
-    file mkdir [file join $root signoff]
-    file copy -force [file join $supply::root signoff rrsrc.limits.toml] [file join $root signoff]
     write [file join $work $cell.cdl] [drawn_schematic $cell $pmos_l $nmos_l]
-    write [file join $root extract.toml] [join [list \
-        {include = "signoff/rrsrc.limits.toml"} {[library]} "cells = \[\"$cell\"\]" \
-        "layout = \"[file normalize $mag_dir]/{cell}.mag\"" \
-        "schematic = \"[file normalize $work]/{cell}.cdl\"" {tap = "rrsrc__tap_1"}] \n]\n
-    set here [pwd]
-    cd $root
-    set status [catch {exec signoff extract extract.toml $cell >[file join $work extract.log] 2>@1} message]
-    cd $here
-    set extracted [file join $root build extracted $cell.spice]
-    if {$status || ![file exists $extracted]} {
-        error "$cell at pMOS L $pmos_l, nMOS L $nmos_l: signoff extract failed (see $work/extract.log)"
+    if {[catch {extract::alone $cell rrsrc $mag_dir $work [file join $work root] c} extracted]} {
+        error "$cell at pMOS L $pmos_l, nMOS L $nmos_l: $extracted"
     }
     return [list $mag $extracted]
 }

@@ -268,24 +268,13 @@ proc sizing::report {out table paths} {
             error "result for $name is not a column of the grid"
         }
     }
-    set commits {}
     set cells {}
     foreach result $results {
-        set commit [dict get $result commit]
-        if {![dict exists $commits $commit]} {
-            dict set commits $commit 0
-        }
-        if {[dict get $result dirty]} {
-            dict set commits $commit 1
-        }
         foreach candidate [dict get $result candidates] {
             dict lappend cells [dict get $candidate cell] $candidate
         }
     }
-    set sources {}
-    dict for {commit dirty} $commits {
-        lappend sources "commit $commit, from [expr {$dirty ? "a working tree with uncommitted changes" : "a clean working tree"}]"
-    }
+    set sources [provenance::sources $results]
     set samples [dict get $first samples]
     set seed [dict get $first seed]
     set rule [dict get $first rule]

@@ -4,12 +4,7 @@ foreach file {bench rows grid} {
     source [file join $supply::root sizing $file.tcl]
 }
 
-proc sizing::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} sizing::write {} char::write_file
 
 # RESIZE
 # alterparam takes effect at the next reload, which mc::draw makes; the seed

@@ -123,12 +123,7 @@ proc mc::median {values} {
     return [expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}]
 }
 
-proc mc::write {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} mc::write {} char::write_file
 
 # LEVEL SAMPLES
 proc mc::levels {cell corner netlist work samples base} {
@@ -432,24 +427,13 @@ proc mc::text {out results} {
     set last [expr {$base + $samples - 1}]
     set supply [dict get $first supply]
     set rule [dict get $first rule]
-    set commits {}
     set benches {}
     set folders {}
     foreach result $results {
-        set commit [dict get $result commit]
-        if {![dict exists $commits $commit]} {
-            dict set commits $commit 0
-        }
-        if {[dict get $result dirty]} {
-            dict set commits $commit 1
-        }
         dict set benches [dict get $result library] [dict get $result bench] 1
         dict set folders [file dirname [dict get $result netlist]] 1
     }
-    set sources {}
-    dict for {commit dirty} $commits {
-        lappend sources "commit $commit, from [expr {$dirty ? "a working tree with uncommitted changes" : "a clean working tree"}]"
-    }
+    set sources [provenance::sources $results]
     set bench_text {}
     dict for {library paths} $benches {
         lappend bench_text "[join [dict keys $paths] { and }] for $library"
