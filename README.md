@@ -82,7 +82,7 @@ The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky
 
 ## Minimum supply
 
-The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.4 mV (L = 1.2 um; 142.3 mV at L = 1.0 um), so the low supply of 0.30 V has a margin of 157.6 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (each report names its run: the sweeps at commit 9e252f6, the supply and Monte Carlo at 3f506db). The sweeps hold every device size that the cells draw.
+The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.4 mV (L = 1.2 um; 142.3 mV at L = 1.0 um), so the low supply of 0.30 V has a margin of 157.6 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the cells need 345 to 360 mV, with fs as the limit. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (each report names its run: the sweeps at commit 9e252f6, the supply at 05229a5 and 3f506db, the Monte Carlo at 3f506db). The sweeps hold every device size that the cells draw.
 
 `make mc` draws 100 local-mismatch samples (seeds 1 to 100) of every logic cell of both libraries at 0.30 V, 25 C, at tt and at ss. No sample of any cell fails the static level check; the worst level is 0.26% of the supply off its rail (rrsrc nand2_1 at tt). Beside that count, each cell's margin is the mean over the standard deviation of log10 of its worst-state Ion/Ioff ratio, measured from the ratio rule of 50:
 
