@@ -7,8 +7,8 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 export OMP_NUM_THREADS := 1
 
-SOURCE_CELLS := inv_1 nand2_1 nor2_1 aoi21_1 oai21_1 tap_1
-LOGIC_CELLS := inv_1 nand2_1 nor2_1 aoi21_1 oai21_1
+SOURCE_CELLS := inv_1 inv_2 buf_2 nand2_1 nor2_1 aoi21_1 oai21_1 conb_1 tap_1 fill_1
+LOGIC_CELLS := inv_1 inv_2 buf_2 nand2_1 nor2_1 aoi21_1 oai21_1 conb_1
 CORNERS := tt_025C_1v80 ss_100C_1v60 tt_025C_0v30 ss_025C_0v30
 VERILOG_CORNER := tt_025C_1v80
 
@@ -122,7 +122,8 @@ build/benches/ratio_rr12t.sp: benches/ratio_deck.tcl char/cells.tcl char/logic.t
 # the job server and OMP_NUM_THREADS are dropped.
 BLOCK_RESULTS := build/block/results/sky130hd/src_block/base
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
-BLOCK_SOURCES := $(wildcard block/src_block/*.v block/src_block/*.sdc) block/src_block/config.mk
+BLOCK_NETLIST := block/src_block/src_block.v
+BLOCK_SOURCES := $(wildcard block/src_block/*.v block/src_block/*.sdc block/src_block/*.tcl) block/src_block/config.mk
 
 block: build/block/cell_report.txt build/block/gatesim.txt
 
@@ -130,12 +131,13 @@ $(BLOCK_RESULTS)/6_final.odb: $(SOURCE_LEF) $(SOURCE_GDS) build/lib/rrsrc__tt_02
 	@mkdir -p build/log
 	rm -rf build/block/results build/block/logs build/block/objects build/block/reports
 	env -u OMP_NUM_THREADS -u MAKEFLAGS $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/src_block/config.mk \
-		WORK_HOME=build/block NUM_CORES=$(JOBS) TAP_CELL_NAME=rrsrc__tap_1 finish >build/log/src_block.log 2>&1 \
+		WORK_HOME=build/block NUM_CORES=$(JOBS) finish >build/log/src_block.log 2>&1 \
 		|| { tail -20 build/log/src_block.log; exit 1; }
 	@test -f $@
 
-build/block/cell_report.txt: $(BLOCK_RESULTS)/6_final.odb block/check_block.tcl block/cells_used.tcl
-	ODB=$< REPORT=$@ REQUIRED="$(SOURCE_CELLS:%=rrsrc__%)" openroad -exit -no_init block/check_block.tcl
+build/block/cell_report.txt: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_NETLIST) block/check_block.tcl block/cells_used.tcl block/netlist.tcl
+	ODB=$< REPORT=$@.part REQUIRED="$(SOURCE_CELLS:%=rrsrc__%)" NETLIST=$(BLOCK_NETLIST) openroad -exit -no_init block/check_block.tcl
+	mv $@.part $@
 
 build/block/gatesim.txt: $(BLOCK_RESULTS)/6_final.odb $(VERILOG) block/src_block/tb_src_block.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/block/gatesim.vvp -s tb_src_block \
@@ -147,7 +149,7 @@ build/block/gatesim.txt: $(BLOCK_RESULTS)/6_final.odb $(VERILOG) block/src_block
 
 # KIT COMPARISON
 # Outside CI: make -j6 kit_compare rewrites doc/kit_compare.md.
-KIT_CELLS := inv_1 nand2_1 nor2_1 a21oi_1 o21ai_1
+KIT_CELLS := inv_1 nand2_1 nor2_1 a21oi_1 o21ai_1 inv_2 buf_2
 KIT_CORNERS := tt_025C_1v80 tt_025C_0v30
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice)
 KIT_RESULTS := $(foreach corner,$(KIT_CORNERS),$(KIT_CELLS:%=build/char/$(corner)/sky130_fd_sc_hd__%.tcl))

@@ -41,6 +41,10 @@ proc deck {} {
     set cells {}
     foreach cell [cells::names $::library] {
         set spec [cells::get $cell]
+        # A tie cell has no off network against either output, only a gate, so it has no ratio.
+        if {![llength [dict get $spec inputs]]} {
+            continue
+        }
         set function [lindex [dict get $spec function] 1]
         lappend lines "" "* [string toupper [string map [list ${::library}__ ""] $cell]]"
         set cell_low {}

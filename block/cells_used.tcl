@@ -26,15 +26,16 @@ proc cells_used::missing {required counts} {
 
 # rows: list of rows, each a list of {x1 x2 master} sorted by x. A cell of
 # the library abuts a kit cell when an edge is shared with one whose master
-# matches kit and not the exclude pattern.
-proc cells_used::abutting {rows library kit {exclude {^$}}} {
+# matches kit and not the exclude pattern. Library cells matching skip are
+# not counted at all.
+proc cells_used::abutting {rows library kit {exclude {^$}} {skip {^$}}} {
     set touching 0
     set total 0
     foreach row $rows {
         set count [llength $row]
         for {set index 0} {$index < $count} {incr index} {
             lassign [lindex $row $index] x1 x2 master
-            if {![string match ${library}__* $master]} {
+            if {![string match ${library}__* $master] || [regexp $skip $master]} {
                 continue
             }
             incr total

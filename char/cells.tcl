@@ -7,6 +7,9 @@ namespace eval cells {
         rrsrc__nor2_1  {inputs {A B} outputs {Y} function {Y "!(A|B)"}}
         rrsrc__aoi21_1 {inputs {A1 A2 B1} outputs {Y} function {Y "!((A1&A2)|B1)"}}
         rrsrc__oai21_1 {inputs {A1 A2 B1} outputs {Y} function {Y "!((A1|A2)&B1)"}}
+        rrsrc__inv_2   {inputs {A}   outputs {Y} function {Y "!A"}}
+        rrsrc__buf_2   {inputs {A}   outputs {X} function {X "A"}}
+        rrsrc__conb_1  {inputs {}    outputs {HI LO} function {HI "1" LO "0"}}
     }
     variable kit {
         sky130_fd_sc_hd__inv_1   {inputs {A}   outputs {Y} function {Y "!A"}}
@@ -14,6 +17,8 @@ namespace eval cells {
         sky130_fd_sc_hd__nor2_1  {inputs {A B} outputs {Y} function {Y "!(A|B)"}}
         sky130_fd_sc_hd__a21oi_1 {inputs {A1 A2 B1} outputs {Y} function {Y "!((A1&A2)|B1)"}}
         sky130_fd_sc_hd__o21ai_1 {inputs {A1 A2 B1} outputs {Y} function {Y "!((A1|A2)&B1)"}}
+        sky130_fd_sc_hd__inv_2   {inputs {A}   outputs {Y} function {Y "!A"}}
+        sky130_fd_sc_hd__buf_2   {inputs {A}   outputs {X} function {X "A"}}
     }
 }
 

@@ -10,8 +10,8 @@ source [file join $here extract.tcl]
 namespace eval growth {
     variable root [file dirname $here]
     variable libraries {rrsrc rr12t}
-    variable cells {inv_1 nand2_1 nor2_1 aoi21_1 oai21_1}
-    variable passive {tap_1}
+    variable cells {inv_1 nand2_1 nor2_1 aoi21_1 oai21_1 inv_2 buf_2}
+    variable area_only {conb_1 fill_1 tap_1}   ;# no arcs to read
     variable corners {tt_025C_1v80 ss_100C_1v60 tt_025C_0v30 ss_025C_0v30}
     # The kit comparison has points at 1.80 V and 0.30 V only.
     variable point_of {
@@ -21,8 +21,8 @@ namespace eval growth {
         ss_025C_0v30 tt_025C_0v30
     }
     variable quantities {
-        rise        {"Delay %s to Y, output rise" ns}
-        fall        {"Delay %s to Y, output fall" ns}
+        rise        {"Delay %s to %s, output rise" ns}
+        fall        {"Delay %s to %s, output fall" ns}
         energy      {"Switching energy" pJ}
         leakage     {"Leakage" nW}
         capacitance {"Input capacitance of %s" pF}
@@ -154,9 +154,9 @@ proc growth::figure_ratio {data corner cell key} {
 proc growth::areas {folder} {
     variable libraries
     variable cells
-    variable passive
+    variable area_only
     set areas {}
-    foreach cell [concat $cells $passive] {
+    foreach cell [concat $cells $area_only] {
         foreach library $libraries {
             set name ${library}__$cell
             dict set areas $cell $library [compare::lef_area [file join $folder $library $name.lef] $name]
@@ -176,8 +176,9 @@ proc growth::exceeds {value bound} {
     return [expr {$value > $bound * (1.0 + 1e-9)}]
 }
 
-# Each cell with the figures over their bound at the bound corner.
-proc growth::over_bounds {data areas} {
+# Each cell with the figures over their bound at the bound corner. Cells
+# with no arcs are held to the area bound only.
+proc growth::over_bounds {data areas {area_only {}}} {
     variable bounds
     variable bound_corner
     set over {}
@@ -193,6 +194,11 @@ proc growth::over_bounds {data areas} {
         }
         if {[llength $reasons]} {
             dict set over $cell $reasons
+        }
+    }
+    foreach cell $area_only {
+        if {[exceeds [area_ratio $areas $cell] [dict get $bounds area]]} {
+            dict set over $cell area
         }
     }
     return $over
@@ -404,9 +410,9 @@ proc growth::ratio_cell {source target key} {
 
 proc growth::area_table {areas} {
     variable cells
-    variable passive
+    variable area_only
     set lines [list [compare::row {Cell {rrsrc (um2)} {rr12t (um2)} Ratio}] [compare::row {--- ---: ---: ---:}]]
-    foreach cell [concat $cells $passive] {
+    foreach cell [concat $cells $area_only] {
         set source [dict create functional 1 area [dict get $areas $cell rrsrc]]
         set target [dict create functional 1 area [dict get $areas $cell rr12t]]
         lappend lines [compare::row [list $cell [compare::number [dict get $source area]] \
@@ -420,19 +426,18 @@ proc growth::corner_table {data corner} {
     variable quantities
     set lines [list [compare::row {Cell Figure Unit rrsrc rr12t Ratio}] [compare::row {--- --- --- ---: ---: ---:}]]
     foreach cell $cells {
-        set pin [lindex [compare::arc_of rrsrc__$cell] 0]
         set source [dict get $data figures $corner $cell rrsrc]
         set target [dict get $data figures $corner $cell rr12t]
         dict for {key description} $quantities {
             lassign $description label unit
-            lappend lines [compare::row [list $cell [format $label $pin] $unit [compare::figure_text $source $key] \
+            lappend lines [compare::row [list $cell [compare::label $label rrsrc__$cell] $unit [compare::figure_text $source $key] \
                 [compare::figure_text $target $key] [ratio_cell $source $target $key]]]
         }
     }
     return [join $lines \n]
 }
 
-proc growth::bound_table {data areas over} {
+proc growth::bound_table {data areas over {area_only {}}} {
     variable cells
     variable bound_corner
     set lines [list [compare::row {Cell {Area ratio} {Rise delay ratio} {Fall delay ratio} {Over the bounds}}] \
@@ -445,6 +450,10 @@ proc growth::bound_table {data areas over} {
         lappend lines [compare::row [list $cell [format %.3g [area_ratio $areas $cell]] \
             [format %.3g [figure_ratio $data $bound_corner $cell rise]] \
             [format %.3g [figure_ratio $data $bound_corner $cell fall]] $reasons]]
+    }
+    foreach cell $area_only {
+        set reasons [expr {[dict exists $over $cell] ? "area" : "none"}]
+        lappend lines [compare::row [list $cell [format %.3g [area_ratio $areas $cell]] "no arc" "no arc" $reasons]]
     }
     return [join $lines \n]
 }
@@ -642,8 +651,8 @@ proc growth::report {out results} {
     lassign [provenance::of $root] commit dirty
     set areas [areas [file join $root lef]]
     set data [collect [liberty_paths [file join $root lib]]]
-    set over [over_bounds $data $areas]
-    lassign [largest_area $areas $growth::cells] area_cell area_ratio
+    set over [over_bounds $data $areas $growth::area_only]
+    lassign [largest_area $areas [concat $growth::cells $growth::area_only]] area_cell area_ratio
     lassign [largest_delay $data $bound_corner] delay_pick delay_ratio
     lassign $delay_pick delay_cell delay_edge
     set figures [split_figures $results]
@@ -673,7 +682,7 @@ proc growth::report {out results} {
         "<!-- Generated by char/growth.tcl; do not edit. -->" \
         "# Growth from rrsrc to rr12t" \
         "" \
-        "We compare each rr12t cell with the rrsrc cell it was retargeted from, to see what the 4.08 um template with relaxed rules and doubled contacts costs in area, delay, energy, leakage and input capacitance. The logic cells are compared on the arc from A to Y (from A1 in aoi21_1 and oai21_1) at one point of each corner, and the tap on its area only." \
+        "We compare each rr12t cell with the rrsrc cell it was retargeted from, to see what the 4.08 um template with relaxed rules and doubled contacts costs in area, delay, energy, leakage and input capacitance. The logic cells are compared on the arc from A to Y (to X in buf_2, from A1 in aoi21_1 and oai21_1) at one point of each corner. The tie, fill and tap cells have no arcs and are compared on their area only." \
         "" \
         "This note was written by `tclsh char/growth.tcl report [join $arguments]` at commit $commit, from $state. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. $inputs The make target growth brings the four characteriser results of each corner of the wire split up to date and then runs the script." \
         "" \
@@ -689,8 +698,8 @@ proc growth::report {out results} {
             [dict get $data lookup $corner]]]
     }
     lappend lines "" \
-        "- Delays are cell_rise and cell_fall of the timing group of pin Y related to pin A (A1). Rise and fall name the output edge. Both libraries measure delay at 50% of the supply and slew from 20% to 80%, and the script checks these thresholds and the units in every Liberty file." \
-        "- Switching energy per transition is the mean of rise_power and fall_power of the internal_power group of pin Y related to pin A (A1), with nothing added. Our characteriser takes the load's charge out, so this is the energy of the cell itself." \
+        "- Delays are cell_rise and cell_fall of the timing group of pin Y (X) related to pin A (A1). Rise and fall name the output edge. Both libraries measure delay at 50% of the supply and slew from 20% to 80%, and the script checks these thresholds and the units in every Liberty file." \
+        "- Switching energy per transition is the mean of rise_power and fall_power of the internal_power group of pin Y (X) related to pin A (A1), with nothing added. Our characteriser takes the load's charge out, so this is the energy of the cell itself." \
         "- Leakage is cell_leakage_power, the mean over input states of the static supply current times the supply." \
         "- Input capacitance is the capacitance of pin A (A1), the mean of its rise_capacitance and fall_capacitance. The characteriser takes them as the input charge over the swing at the middle slew of the grid and the lightest load, so they are not read at the points above." \
         "- Area is the SIZE of the macro in lef/rrsrc and lef/rr12t." \
@@ -708,7 +717,7 @@ proc growth::report {out results} {
     lappend lines "## Cells over the bounds" "" \
         "We mark a cell whose area grows by more than a factor of [dict get $bounds area], or whose rise or fall delay grows by more than a factor of [dict get $bounds delay] at $bound_corner." \
         "" \
-        [bound_table $data $areas $over] \
+        [bound_table $data $areas $over $growth::area_only] \
         "" \
         "[bound_text $over] The largest area ratio is [format %.3g $area_ratio], of $area_cell, and the largest delay ratio at $bound_corner is [format %.3g $delay_ratio], of $delay_cell with the output $delay_edge." \
         "" \

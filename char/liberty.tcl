@@ -8,7 +8,13 @@ foreach file {corners cells logic} {
 
 namespace eval liberty {
     variable root [file dirname $here]
-    variable passive tap_1   ;# cells with no logic, given area and supplies only
+    variable passive {tap_1 fill_1}   ;# cells with no logic, given area and supplies only
+    variable pg_types {
+        VGND {pg_type : primary_ground; voltage_name : VGND;}
+        VNB {pg_type : pwell; voltage_name : VNB; physical_connection : device_layer;}
+        VPB {pg_type : nwell; voltage_name : VPB; physical_connection : device_layer;}
+        VPWR {pg_type : primary_power; voltage_name : VPWR;}
+    }
 }
 
 proc liberty::number {value} {
@@ -40,7 +46,7 @@ proc liberty::table {indent kind template figures values} {
     return [join $lines \n]
 }
 
-proc liberty::lef_size {lef_dir cell} {
+proc liberty::lef_text {lef_dir cell} {
     set path [file join $lef_dir $cell.lef]
     if {![file readable $path]} {
         error "$cell: LEF $path cannot be read for the area"
@@ -48,19 +54,72 @@ proc liberty::lef_size {lef_dir cell} {
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "$cell: $path has no SIZE"
+    return $text
+}
+
+proc liberty::lef_size {lef_dir cell} {
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [lef_text $lef_dir $cell] -> width height]} {
+        error "$cell: [file join $lef_dir $cell.lef] has no SIZE"
     }
     return [expr {$width * $height}]
 }
 
-proc liberty::pg_pins {} {
-    return [join {
-        "        pg_pin (VGND) \{ pg_type : primary_ground; voltage_name : VGND; \}"
-        "        pg_pin (VNB) \{ pg_type : pwell; voltage_name : VNB; physical_connection : device_layer; \}"
-        "        pg_pin (VPB) \{ pg_type : nwell; voltage_name : VPB; physical_connection : device_layer; \}"
-        "        pg_pin (VPWR) \{ pg_type : primary_power; voltage_name : VPWR; \}"
-    } \n]
+# Pins of the cell's macro in LEF order, each with its USE.
+proc liberty::lef_pins {lef_dir cell} {
+    set path [file join $lef_dir $cell.lef]
+    set pins {}
+    set macro ""
+    set pin ""
+    foreach line [split [lef_text $lef_dir $cell] \n] {
+        set words [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $words 0] {
+            MACRO {
+                set macro [lindex $words 1]
+            }
+            PIN {
+                if {$macro eq $cell} {
+                    set pin [lindex $words 1]
+                    dict set pins $pin ""
+                }
+            }
+            USE {
+                if {$pin ne ""} {
+                    dict set pins $pin [lindex $words 1]
+                }
+            }
+            END {
+                if {[lindex $words 1] eq $pin} {
+                    set pin ""
+                }
+            }
+        }
+    }
+    if {![dict size $pins]} {
+        error "$cell: $path has no PIN of MACRO $cell"
+    }
+    return $pins
+}
+
+proc liberty::pg_pins {{names {VGND VNB VPB VPWR}}} {
+    variable pg_types
+    set lines {}
+    foreach name $names {
+        lappend lines "        pg_pin ($name) \{ [dict get $pg_types $name] \}"
+    }
+    return [join $lines \n]
+}
+
+# A passive cell takes exactly the supply pins of its LEF, and has no other pin.
+proc liberty::passive_pins {lef_dir cell} {
+    variable pg_types
+    set names {}
+    dict for {pin use} [lef_pins $lef_dir $cell] {
+        if {![dict exists $pg_types $pin] || $use ni {POWER GROUND}} {
+            error "$cell: LEF pin $pin (USE '$use') is not a supply, and a cell with no logic has only supplies"
+        }
+        lappend names $pin
+    }
+    return [lsort $names]
 }
 
 proc liberty::header {library corner} {
@@ -133,7 +192,10 @@ proc liberty::cell {figures area} {
     }
     lappend lines "        cell_leakage_power : [number [expr {$total / [llength $levels]}]];"
     foreach level $levels {
-        lappend lines "        leakage_power () \{ when : \"[logic::when [dict get $level state]]\"; value : [number [dict get $level leakage]]; \}"
+        set when [logic::when [dict get $level state]]
+        # a cell with no inputs has one state, which takes no condition
+        set condition [expr {$when eq "" ? "" : "when : \"$when\"; "}]
+        lappend lines "        leakage_power () \{ ${condition}value : [number [dict get $level leakage]]; \}"
     }
     lappend lines [pg_pins]
 
@@ -194,9 +256,9 @@ proc liberty::cell {figures area} {
     return [join $lines \n]
 }
 
-proc liberty::passive_cell {name area} {
+proc liberty::passive_cell {name area supplies} {
     return [join [list "    cell ($name) \{" "        area : [number $area];" \
-        "        cell_leakage_power : 0;" [pg_pins] "    \}"] \n]
+        "        cell_leakage_power : 0;" [pg_pins $supplies] "    \}"] \n]
 }
 
 proc liberty::main {argv} {
@@ -227,7 +289,8 @@ proc liberty::main {argv} {
         lappend cells [cell $figures [lef_size $lef_dir [dict get $figures cell]]]
     }
     foreach name $passive {
-        lappend cells [passive_cell ${library}__$name [lef_size $lef_dir ${library}__$name]]
+        set cell ${library}__$name
+        lappend cells [passive_cell $cell [lef_size $lef_dir $cell] [passive_pins $lef_dir $cell]]
     }
     file mkdir [file dirname $out]
     set channel [open $out w]

@@ -316,14 +316,25 @@ proc verilog::module {source name ports body} {
         "`default_nettype wire"] \n]
 }
 
-proc verilog::model {library cell source} {
+# Supply pins in the order of the hand-written models, then any others.
+proc verilog::rails {cell} {
     variable supplies
+    set rails [supplies $cell $supplies]
+    foreach pg_pin [libparse::groups $cell pg_pin] {
+        if {[dict get $pg_pin name] ni $rails} {
+            lappend rails [dict get $pg_pin name]
+        }
+    }
+    return $rails
+}
+
+proc verilog::model {library cell source} {
     set name [dict get $cell name]
     set pins [libparse::pins $cell]
 
-    # cells without signal pins keep the primary supplies only
+    # cells without signal pins keep the supplies that Liberty gives them
     if {![llength $pins]} {
-        set rails [supplies $cell {primary_power primary_ground}]
+        set rails [rails $cell]
         if {![llength $rails]} {
             return ""
         }
@@ -391,13 +402,7 @@ proc verilog::model {library cell source} {
     foreach input $inputs {
         lappend signals [list input $input]
     }
-    set rails [supplies $cell $supplies]
-    foreach pg_pin [libparse::groups $cell pg_pin] {
-        if {[dict get $pg_pin name] ni $rails} {
-            lappend rails [dict get $pg_pin name]
-        }
-    }
-    return [module $source $name [ports $signals $rails] $body]
+    return [module $source $name [ports $signals [rails $cell]] $body]
 }
 
 proc verilog::main {argv} {

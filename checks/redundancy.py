@@ -34,7 +34,7 @@ LAYERS = {
     "npc": (95, 20),
     "li1pin": (67, 16),
 }
-# Every cell draws these; diff or tap as well
+# Every cell with devices draws these, and diff or tap as well
 NEEDED = ("licon", "li1", "mcon", "met1")
 
 RULES = ("licon.2", "licon.4", "licon.5a", "licon.5c", "licon.7", "licon.8",
@@ -93,9 +93,13 @@ class Cell:
             self.region[name] = db.Region(top.begin_shapes_rec(index))
             if not self.region[name].is_empty():
                 present.add(name)
-        missing = [name for name in NEEDED if name not in present]
-        if "diff" not in present and "tap" not in present:
-            missing.append("diff or tap")
+        # A filler has no device layer at all, and only its rail contacts count
+        if not present & {"licon", "diff", "tap", "poly"}:
+            missing = [name for name in NEEDED if name not in present and name != "licon"]
+        else:
+            missing = [name for name in NEEDED if name not in present]
+            if "diff" not in present and "tap" not in present:
+                missing.append("diff or tap")
         if missing:
             raise CannotRun("%s: no shapes on %s" % (self.name, ", ".join(missing)))
         self.cuts = {"licon": self.read_cuts("licon"), "mcon": self.read_cuts("mcon")}

@@ -7,7 +7,9 @@ by the signoff abutment check on the first cells, and changed the source
 template. R14 was found while building the Vdd,min tool. R15 came from a row
 of mixed cells placed as a new user would, and changed the source template
 again. R16 to R20 are the second round of *Design review of the
-architecture*, for the target library. The first release holds
+architecture*, for the target library, and R24 to R26 are from its third
+round, for the cells that a routed block needs. R28 was found by signoff's
+abutment check on the first retargeted buf_2. The first release holds
 rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1, rrsrc__aoi21_1, rrsrc__oai21_1
 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
@@ -92,8 +94,11 @@ e15d008, before the change, and in every CI run after it.
      - The seven cells are painted in the source template with their own
        schematics first, then retargeted (the architecture, section Order of
        work).
-     - Not built yet. The seven source cells and the rr12t cells are open in
-       the pending list.
+     - inv_2, buf_2, conb_1 and fill_1 are painted by hand-written scripts
+       in ``cells/rrsrc/`` and retargeted without hand edits; signoff's lvs
+       compares each source and target layout with its schematic, and the
+       source against target check matches the three with devices. nand3_1,
+       nor3_1 and aoi22_1 are not built, and stay open in the pending list.
    * - R6
      - With an L = 0.35 um pMOS, the stacked inverter reaches only 0.9 for
        Ion,n / Ioff,p at tt, 0.30 V, far short of 50.
@@ -293,3 +298,64 @@ e15d008, before the change, and in every CI run after it.
        source against target match of every rr12t cell, the relaxed check
        at zero markers, and unit tests retarget-dogbone-1 to -4 and
        retarget-joint-1 and -2.
+   * - R24
+     - With only the rr12t LEF and Liberty, OpenROAD's ``buffer_ports`` and
+       ``repair_timing`` stop with RSZ-0022 "no buffers found", clock tree
+       synthesis stops with RSZ-0110 even under a virtual clock, floorplan's
+       tie repair needs a tie cell, and gaps between cells need a filler
+       that keeps the wells, implants and LVTN bands whole.
+     - serious
+     - inv_2, buf_2, conb_1 and fill_1 are drawn in both templates before
+       counter_cmp. conb_1 is a tie from devices (HI from a pFET whose gate
+       is LO, LO from an nFET whose gate is HI), because the retargeter
+       carries no resistor layer. The rr12t fill_1 carries the template's
+       LVTN bands across its site, since it has no device of its own.
+     - ``signoff run`` of both configurations on the four cells (drc,
+       abutment in every flip, lvs, lef, logic, liberty, arcs, rebuilt), the
+       row-edge test on the rrsrc cells, and the routed src_block, which
+       uses all four. The counter_cmp platform that names rr12t__buf_2 and
+       rr12t__conb_1 is not built (pending rows rr12t:routed and
+       riserows:block:counter_cmp).
+   * - R25
+     - The flow edits a netlist it thinks it may edit: ``remove_buffers``
+       in global placement deleted both buf_2 of a probe, one driving an
+       output port, and Yosys and ``eliminate_dead_logic`` dropped an
+       inverter whose output reaches no port, so signoff's routed check
+       fails with "has no instance" for buf_2.
+     - serious
+     - src_block is a structural netlist given as SYNTH_NETLIST_FILES, so
+       Yosys never runs on it. A hook before floorplan sets every instance
+       and net dont_touch, GPL_TIMING_DRIVEN = 0 and DONT_BUFFER_PORTS = 1,
+       and clock tree synthesis leaves clk alone. ``global_connect`` skips
+       dont_touch instances (ODB-0383), so two hooks release them for the
+       power grid step only.
+     - ``block/check_block.tcl`` compares the final instances, masters and
+       pin connections with the given netlist and fails on any difference
+       or any open supply pin; the built tests check-2 (one rrsrc instance
+       missing from the given netlist), check-3 (two inputs swapped) and
+       check-4 (a supply pin disconnected in a copy of the database) must
+       fail it. signoff's routed check of ``signoff/rrsrc.toml`` finds
+       every rrsrc cell, buf_2 included, in the routed block.
+   * - R26
+     - conb_1 given a stated bench as a cell with no logic would leave
+       signoff's logic and arcs checks, so the tie cell that the flow uses
+       would never be compared with its Verilog model at 0.30 V.
+     - serious
+     - conb_1 has no ``bench`` or ``reason``. Its Liberty pins carry
+       ``function : "1"`` and ``"0"`` and its Verilog model assigns the
+       constants, so signoff's logic check judges it as a cell with constant
+       outputs. The ratio bench leaves it out, because neither output has an
+       off network to hold a ratio against.
+     - signoff's logic items rrsrc__conb_1 and rr12t__conb_1 at all four
+       corners (liberty and verilog for HI and LO), and the level samples
+       of ``make mc`` at 0.30 V, tt and ss.
+   * - R28
+     - The first retargeted buf_2 had a dogbone that reached down to
+       y = 0.04 um, so in rows that share a rail its diffusion came 0.08 um
+       from the mirrored copy's (difftap.3 asks 0.27 um). The dogbone search
+       held the side edges to half of difftap.3 but not the rail edges.
+     - serious
+     - ``retarget/contacts.tcl`` holds every widening half of the relaxed
+       difftap.3 from all four cell edges.
+     - signoff's abutment check of ``signoff/rr12t.toml``, which found it,
+       and the unit test retarget-edges-1 on every committed rr12t script.

@@ -4,7 +4,8 @@ namespace eval path {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable top chain
 
-    # Every stage inverts, so the output of stage k moves against its input.
+    # Each stage's output pin and whether it inverts come from its cell's
+    # function with the sides tied.
     variable stages {
         {cell rrsrc__inv_1   pin A  sides {}}
         {cell rrsrc__nand2_1 pin A  sides {B 1}}
@@ -14,12 +15,17 @@ namespace eval path {
         {cell rrsrc__oai21_1 pin A2 sides {A1 0 B1 1}}
         {cell rrsrc__nand2_1 pin B  sides {A 1}}
         {cell rrsrc__nor2_1  pin A  sides {B 0}}
+        {cell rrsrc__buf_2   pin A  sides {}}
+        {cell rrsrc__inv_2   pin A  sides {}}
     }
 
-    # Extra loads off the path, each on the output of the stage named.
+    # Extra loads off the path, each on the output of the stage named. Two
+    # sit on buf_2, so that a cell of drive 2 is timed into a fan-out.
     variable spares {
         {stage 2 cell rrsrc__inv_1   pin A sides {}}
         {stage 5 cell rrsrc__nand2_1 pin A sides {B 1}}
+        {stage 9 cell rrsrc__inv_2   pin A sides {}}
+        {stage 9 cell rrsrc__nor2_1  pin B sides {A 0}}
     }
 
     # Input slew in ns and output load in pF at each corner. The slews sit
@@ -59,12 +65,48 @@ proc path::instance {index} {
     return stage$index
 }
 
-proc path::out_rising {index in_rising} {
-    return [expr {$index % 2 ? !$in_rising : $in_rising}]
+# CELL FUNCTIONS
+proc path::output {name} {
+    set outputs [dict get [cells::get $name] outputs]
+    if {[llength $outputs] != 1} {
+        error "$name has the outputs {$outputs}, and a chain stage needs exactly one"
+    }
+    return [lindex $outputs 0]
 }
 
-# Checks that each stage passes its pin's edge and inverts it, and that each
-# spare load is a cell input on a stage output, from the cell functions.
+# 1 if the stage's output follows its pin, 0 if it inverts it.
+proc path::follows {stage} {
+    set name [dict get $stage cell]
+    set pin [dict get $stage pin]
+    set sides [dict get $stage sides]
+    set output [output $name]
+    set function [dict get [cells::get $name] function $output]
+    set low [logic::evaluate $function [dict merge $sides [list $pin 0]]]
+    set high [logic::evaluate $function [dict merge $sides [list $pin 1]]]
+    if {$low == $high} {
+        set tied [expr {[dict size $sides] ? " with [logic::when $sides]" : ""}]
+        error "$name$tied does not pass $pin to $output"
+    }
+    return $high
+}
+
+# Edge of the input and of each stage output, 1 for rising.
+proc path::edges {stages in_rising} {
+    set found [list $in_rising]
+    foreach stage $stages {
+        set rising [lindex $found end]
+        lappend found [expr {[follows $stage] ? $rising : !$rising}]
+    }
+    return $found
+}
+
+proc path::out_rising {index in_rising} {
+    variable stages
+    return [lindex [edges [lrange $stages 0 [expr {$index - 1}]] $in_rising] end]
+}
+
+# Checks that each stage passes its pin's edge to its one output and that
+# each spare load is a cell input on a stage output, from the cell functions.
 proc path::check_chain {stages spares} {
     if {![llength $stages]} {
         error "the chain has no stage"
@@ -84,11 +126,8 @@ proc path::check_chain {stages spares} {
         if {[lsort [dict keys $sides]] ne [lsort $others]} {
             error "$where: $name ties [lsort [dict keys $sides]] but has the other inputs [lsort $others]"
         }
-        set function [lindex [dict get $cell function] 1]
-        set low [logic::evaluate $function [dict merge $sides [list $pin 0]]]
-        set high [logic::evaluate $function [dict merge $sides [list $pin 1]]]
-        if {$low != 1 || $high != 0} {
-            error "$where: $name with [logic::when $sides] does not invert $pin"
+        if {[catch {follows $stage} message]} {
+            error "$where: $message"
         }
         if {[dict exists $stage stage] && ([dict get $stage stage] < 1 || [dict get $stage stage] >= [llength $stages])} {
             error "$where: the spare load must sit on the output of a stage before the last"
@@ -119,7 +158,7 @@ proc path::verilog {} {
         dict for {pin value} [dict get $stage sides] {
             lappend pins ".$pin\([tie $value])"
         }
-        lappend pins ".Y([net $index])"
+        lappend pins ".[output [dict get $stage cell]]([net $index])"
         lappend body "  [dict get $stage cell] [instance $index] ([join $pins {, }]);"
     }
     set number 0
@@ -130,7 +169,7 @@ proc path::verilog {} {
         dict for {pin value} [dict get $spare sides] {
             lappend pins ".$pin\([tie $value])"
         }
-        lappend pins ".Y(spare${number}_y)"
+        lappend pins ".[output [dict get $spare cell]](spare${number}_y)"
         lappend body "  [dict get $spare cell] spare$number ([join $pins {, }]);"
     }
     lappend lines "  wire [join $wires {, }];" {*}$body endmodule
@@ -168,7 +207,7 @@ proc path::instances {netlists} {
         incr index
         set cell [dict get $stage cell]
         set connections [dict merge [dict get $stage sides] \
-            [list [dict get $stage pin] [net [expr {$index - 1}]] Y [net $index]]]
+            [list [dict get $stage pin] [net [expr {$index - 1}]] [output $cell] [net $index]]]
         lappend lines [spice_line [instance $index] $cell [dict get $netlists $cell] $connections]
     }
     set number 0
@@ -176,7 +215,7 @@ proc path::instances {netlists} {
         incr number
         set cell [dict get $spare cell]
         set connections [dict merge [dict get $spare sides] \
-            [list [dict get $spare pin] [net [dict get $spare stage]] Y spare${number}_y]]
+            [list [dict get $spare pin] [net [dict get $spare stage]] [output $cell] spare${number}_y]]
         lappend lines [spice_line spare$number $cell [dict get $netlists $cell] $connections]
     }
     return [join $lines \n]

@@ -25,7 +25,8 @@ proc path::read_report {text in_rising} {
     set index 0
     foreach stage $stages {
         incr index
-        lappend expected [list [instance $index]/Y [dict get $stage cell] [edge_mark [out_rising $index $in_rising]]]
+        set cell [dict get $stage cell]
+        lappend expected [list [instance $index]/[output $cell] $cell [edge_mark [out_rising $index $in_rising]]]
     }
     lappend expected [list out out [edge_mark [out_rising $count $in_rising]]]
 

@@ -217,7 +217,7 @@ proc retarget::double_cuts {cell} {
         }
         set dogbone {}
         if {![llength $pair] && $kind eq "diff"} {
-            set dogbone [dogbone $object $layers $others $rule $bands [dict get $cell width]]
+            set dogbone [dogbone $object $layers $others $rule $bands [dict get $cell width] [dict get $cell height]]
             if {[lindex $dogbone 0] eq "ok"} {
                 lassign $dogbone - first second added patch
                 set strip [diff_piece_of $objects $box]
@@ -320,7 +320,7 @@ proc retarget::diff_piece_of {objects box} {
 # Returns ok with the first and second cut, the diffusion boxes added and
 # the li1 patch, or fail with the check that stopped the candidate that
 # came furthest.
-proc retarget::dogbone {object layers others rule bands width} {
+proc retarget::dogbone {object layers others rule bands width height} {
     set box [dict get $object box]
     # the implant names the diffusion: psdm over pdiff, nsdm over ndiff
     set implant [lindex [dict get $object over] 1]
@@ -356,7 +356,7 @@ proc retarget::dogbone {object layers others rule bands width} {
     set lw [expr {max(0, ([dict get $rule li.1] - $size + 1) / 2)}]
     set le [dict get $rule li.5]
     set setting [dict create layers $layers others $others rule $rule box $box strip $strip \
-        implant $implant half $half width $width nwell_y1 $nwell_y1 nwell_y2 $nwell_y2 \
+        implant $implant half $half width $width height $height nwell_y1 $nwell_y1 nwell_y2 $nwell_y2 \
         enclosure $enclosure implants $implants li1_parts $li1_parts own $own lw $lw le $le \
         poly4 $poly4 neck_width $neck_width]
 
@@ -409,7 +409,9 @@ proc retarget::dogbone_try {setting first second ex ey dir} {
     lassign $widening wx1 wy1 wx2 wy2
     set added [list $widening]
     set stage 0
-    if {$wx1 < $half || $wx2 > $width - $half} {
+    # The rails' edges count as the side edges do, because the mirrored
+    # row's diffusion may lie as near beyond them.
+    if {$wx1 < $half || $wx2 > $width - $half || $wy1 < $half || $wy2 > $height - $half} {
         return [list $stage "difftap.3 to the cell edge"]
     }
     incr stage

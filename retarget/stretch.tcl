@@ -20,6 +20,13 @@ proc retarget::y_map {cell} {
             lappend upper $y1 $y2
         }
     }
+    set top [expr {$height - $rail}]
+    set lift [expr {[template_steps $target height] - $height}]
+
+    # A filler has no diffusion, so only its rails move.
+    if {![llength $lower] && ![llength $upper]} {
+        return [list [list $rail $rail] [list $top [expr {$top + $lift}]]]
+    }
     if {![llength $lower] || ![llength $upper]} {
         error "[dict get $cell file]: the cell needs diffusion both below and inside the well to place its bands"
     }
@@ -27,11 +34,9 @@ proc retarget::y_map {cell} {
     set a1 [tcl::mathfunc::max {*}$lower]
     set b0 [tcl::mathfunc::min {*}$upper]
     set b1 [tcl::mathfunc::max {*}$upper]
-    set top [expr {$height - $rail}]
     if {!($rail < $a0 && $a1 < $b0 && $b1 < $top)} {
         error "[dict get $cell file]: the diffusion bands overlap each other or the rails"
     }
-    set lift [expr {[template_steps $target height] - $height}]
     set lower_shift [template_steps $target nfet_band_shift]
     set upper_shift [template_steps $target pfet_band_shift]
     return [list \
@@ -132,7 +137,8 @@ proc retarget::template_bands {cell} {
     }
     lappend bands [dict create layer nwell over {} role band type nwell \
         box [list 0 [template_steps $target nwell_bottom] $width [template_steps $target nwell_top]] fixed {1 1}]
-    if {[has_gates $cell]} {
+    # A filler carries the bands across the gap it fills; a tap has none.
+    if {[has_gates $cell] || [is_filler $cell]} {
         lappend bands [dict create layer lvtn over {} role band type lvtn \
             box [list 0 [template_steps $target lvtn_bottom] $width [template_steps $target lvtn_nfet_top]] fixed {1 1}]
         lappend bands [dict create layer lvtn over {} role band type lvtn \
@@ -148,4 +154,13 @@ proc retarget::has_gates {cell} {
         }
     }
     return 0
+}
+
+proc retarget::is_filler {cell} {
+    foreach object [dict get $cell objects] {
+        if {[dict get $object layer] in {diff tap poly}} {
+            return 0
+        }
+    }
+    return 1
 }

@@ -29,6 +29,13 @@ namespace eval sizing {
     variable folder build/sizing
 }
 
+# The cells the study sizes. inv_2 and buf_2 draw inv_1's devices, and
+# conb_1 has no off network to hold a ratio against.
+proc sizing::cells {} {
+    variable today
+    return [dict keys $today]
+}
+
 proc sizing::lengths {cell} {
     variable pmos_lengths
     variable longer
@@ -45,10 +52,7 @@ proc sizing::columns {} {
     variable finger_counts
     variable today
     set found {}
-    foreach cell [cells::names] {
-        if {![dict exists $today $cell]} {
-            error "no starting sizes for $cell"
-        }
+    foreach cell [cells] {
         foreach fingers $finger_counts {
             foreach nmos_l $nmos_lengths {
                 lappend found [dict create cell $cell nmos_l $nmos_l fingers $fingers pmos [lengths $cell]]

@@ -194,7 +194,7 @@ proc sizing::drawn_section {drawn cells rule} {
         "| Cell | pMOS L | nMOS L | Sites, estimate / drawn | Low tt | Low ss | High tt | High ss | Fails tt, ss | Margin (sigma) | All corners (mV) | Delay (ns) | Leakage (pW) | Meets | Final |" \
         "| --- | ---: | ---: | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     set finals {}
-    foreach cell [cells::names] {
+    foreach cell [sizing::cells] {
         set points [lmap candidate $drawn {expr {[dict get $candidate cell] eq $cell ? $candidate : [continue]}}]
         if {![llength $points]} {
             continue
@@ -290,7 +290,7 @@ proc sizing::report {out table paths} {
     set csv [list [csv_row $report_columns]]
     set notes {}
     set unmet {}
-    foreach cell [cells::names] {
+    foreach cell [sizing::cells] {
         set candidates [dict get $cells $cell]
         set chosen [choose $candidates $rule]
         set neighbours [expr {[llength $chosen] ? [neighbours $candidates $chosen] : {}}]
@@ -333,7 +333,7 @@ proc sizing::report {out table paths} {
         }
     }
     set drawing [drawing]
-    set two_fingers [lmap cell [cells::names] {
+    set two_fingers [lmap cell [sizing::cells] {
         expr {[drawable [dict create rows [dict create n [row $cell n 2]]]] ? $cell : [continue]}
     }]
     if {[llength $unmet]} {

@@ -77,6 +77,37 @@ proc mc::draw {session seed} {
     }
 }
 
+# A cell with no inputs leaks at the solver's floor, where the supply
+# current repeats from sample to sample, so its samples are told apart by
+# the thresholds of its transistors.
+proc mc::tie {cell} {
+    return [expr {![llength [dict get $cell inputs]]}]
+}
+
+proc mc::thresholds {session context} {
+    return [threshold_values [spice::command $session "op\nshow m : vth\ndestroy all"] $context]
+}
+
+# The vth rows of ngspice's show command, one value per transistor.
+proc mc::threshold_values {text context} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*vth\s+(.*)$} $line -> values]} {
+            continue
+        }
+        foreach value [regexp -all -inline {\S+} $values] {
+            if {![measure::finite $value]} {
+                error "$context: transistor threshold '$value' is not a number"
+            }
+            lappend found $value
+        }
+    }
+    if {![llength $found]} {
+        error "$context: ngspice gives no transistor threshold"
+    }
+    return $found
+}
+
 proc mc::sample {session cell corner seed} {
     draw $session $seed
     lassign [char::levels $session $cell $corner] levels faults
@@ -91,7 +122,11 @@ proc mc::sample {session cell corner seed} {
     foreach entry $levels {
         lappend leakage [dict get $entry leakage]
     }
-    return [dict create seed $seed failed $failed faults $faults worst $worst leakage $leakage]
+    set found [dict create seed $seed failed $failed faults $faults worst $worst leakage $leakage]
+    if {[tie $cell]} {
+        dict set found thresholds [thresholds $session "[dict get $cell name], seed $seed"]
+    }
+    return $found
 }
 
 # Mismatch coefficients of delvto in V um, as the kit states them.
@@ -148,6 +183,17 @@ proc mc::levels {cell corner netlist work samples base} {
     if {[dict get $again leakage] ne [dict get $first leakage]} {
         error "$name: seed $base drawn again gives leakage [dict get $again leakage] nW, first [dict get $first leakage] nW"
     }
+    set figures {}
+    if {[tie $cell]} {
+        if {[dict get $again thresholds] ne [dict get $first thresholds]} {
+            error "$name: seed $base drawn again gives transistor thresholds [dict get $again thresholds] V, first [dict get $first thresholds] V"
+        }
+        set distinct [llength [lsort -unique [lmap entry $drawn {dict get $entry thresholds}]]]
+        if {$distinct != $samples} {
+            error "$name: $samples samples give only $distinct sets of transistor thresholds, so the samples do not all differ"
+        }
+        dict set figures thresholds $distinct
+    }
     set spread {}
     set states [logic::states [dict get $cell inputs]]
     for {set position 0} {$position < [llength $states]} {incr position} {
@@ -156,7 +202,7 @@ proc mc::levels {cell corner netlist work samples base} {
             lappend values [lindex [dict get $entry leakage] $position]
         }
         set distinct [llength [lsort -unique -real $values]]
-        if {$samples > 1 && $distinct == 1} {
+        if {$samples > 1 && $distinct == 1 && ![tie $cell]} {
             error "$name: every sample gives the same leakage in state [logic::when [lindex $states $position]], so the samples do not differ"
         }
         lappend spread [dict create state [logic::when [lindex $states $position]] \
@@ -170,7 +216,7 @@ proc mc::levels {cell corner netlist work samples base} {
         }
     }
     set worst [worst [lmap entry $drawn {dict merge [dict get $entry worst] [list seed [dict get $entry seed]]}]]
-    return [dict create failures [expr {[llength $failing] / 2}] failing $failing worst $worst spread $spread]
+    return [dict merge $figures [dict create failures [expr {[llength $failing] / 2}] failing $failing worst $worst spread $spread]]
 }
 
 # RATIO SAMPLES
@@ -268,7 +314,9 @@ proc mc::run {name process netlist bench_path result samples base} {
     if {![file readable $netlist]} {
         error "$name: netlist $netlist cannot be read"
     }
-    set bench [sizing::bench $bench_path $name $supply]
+    if {![tie $cell]} {
+        set bench [sizing::bench $bench_path $name $supply]
+    }
     set section ${process}_mm
     set corner [dict create name ${section}_${temp}C_${supply}V process $section temp $temp vdd $supply]
     set work "[file rootname $result].work"
@@ -277,17 +325,21 @@ proc mc::run {name process netlist bench_path result samples base} {
     set started [clock milliseconds]
     set figures [levels $cell $corner $netlist $work $samples $base]
     set middle [clock milliseconds]
-    set figures [dict merge $figures [ratio_figures $name $section $netlist $bench $work $samples $base]]
-    set ended [clock milliseconds]
+    set level_text "$name at $section: [dict get $figures failures] of $samples samples fail the level check,\
+        [format %.1f [expr {($middle - $started) / 1000.0}]] s"
+    if {![tie $cell]} {
+        set figures [dict merge $figures [ratio_figures $name $section $netlist $bench $work $samples $base]]
+        dict set figures bench [shown $bench_path]
+        append level_text "; [dict get $figures below] are below the ratio rule,\
+            margin [format %.2f [dict get $figures margin sigma]] sigma,\
+            [format %.1f [expr {([clock milliseconds] - $middle) / 1000.0}]] s"
+    }
 
     lassign [provenance::of $root] commit dirty
     set figures [dict merge $figures [dict create cell $name library $library process $process section $section \
-        supply $supply temp $temp samples $samples seed $base netlist [shown $netlist] bench [shown $bench_path] \
+        supply $supply temp $temp samples $samples seed $base netlist [shown $netlist] \
         coefficients [coefficients] commit $commit dirty $dirty]]
-    puts "$name at $section: [dict get $figures failures] of $samples samples fail the level check,\
-        [format %.1f [expr {($middle - $started) / 1000.0}]] s;\
-        [dict get $figures below] are below the ratio rule, margin [format %.2f [dict get $figures margin sigma]] sigma,\
-        [format %.1f [expr {($ended - $middle) / 1000.0}]] s"
+    puts $level_text
     write $result "# Written by vddmin/mc.tcl.\n[list set figures $figures]\n"
 }
 
@@ -314,21 +366,34 @@ proc mc::load {path} {
     if {$status} {
         error "result $path cannot be read: $figures"
     }
-    foreach key {cell library process section supply temp samples seed netlist bench failures failing worst spread
-            rule below least margin nominal coefficients commit dirty} {
+    set name [field $figures $path cell]
+    if {[catch {sizing::prefix $name} parts] || [lindex $parts 0] ni $libraries || [catch {cells::get $name} cell]} {
+        error "result $path names an unknown cell '$name'"
+    }
+
+    # A cell with no inputs has levels only, and its thresholds told its samples apart.
+    set keys {library process section supply temp samples seed netlist failures failing worst spread coefficients commit dirty}
+    set paths {{worst state} {worst expected}}
+    set whole {samples seed failures}
+    set numbers {supply temp {worst level} {worst distance} {worst seed}}
+    if {[tie $cell]} {
+        lappend keys thresholds
+        lappend whole thresholds
+    } else {
+        lappend keys bench rule below least margin nominal
+        lappend paths {least state} {least level} {margin state} {margin level} {nominal low state} {nominal high state}
+        lappend whole below
+        lappend numbers rule {least ratio} {margin sigma} {margin deviation} {nominal low ratio} {nominal high ratio}
+    }
+    foreach key [concat $keys $paths] {
         field $figures $path $key
     }
-    foreach keys {{worst state} {worst expected} {least state} {least level} {margin state} {margin level}
-            {nominal low state} {nominal high state}} {
-        field $figures $path $keys
-    }
-    foreach key {samples seed failures below} {
+    foreach key $whole {
         if {![string is integer -strict [dict get $figures $key]]} {
             error "result $path has a $key '[dict get $figures $key]' that is not a whole number"
         }
     }
-    foreach keys {supply temp rule {worst level} {worst distance} {worst seed} {least ratio} {margin sigma}
-            {margin deviation} {nominal low ratio} {nominal high ratio}} {
+    foreach keys $numbers {
         set value [field $figures $path $keys]
         if {![measure::finite $value]} {
             error "result $path has a [join $keys .] '$value' that is not a number"
@@ -337,10 +402,6 @@ proc mc::load {path} {
     set process [dict get $figures process]
     if {$process ni $processes} {
         error "result $path has an unknown process '$process'"
-    }
-    set name [dict get $figures cell]
-    if {[catch {sizing::prefix $name} parts] || [lindex $parts 0] ni $libraries || [catch {cells::get $name}]} {
-        error "result $path names an unknown cell '$name'"
     }
     if {[dict get $figures library] ne [lindex $parts 0]} {
         error "result $path has library '[dict get $figures library]' for $name"
@@ -368,8 +429,13 @@ proc mc::coefficient_text {coefficients} {
     return [join $parts " and "]
 }
 
+# A level a hair below ground reads 0.00, not -0.00.
 proc mc::percent {share} {
-    return [format %.2f [expr {$share * 100.0}]]
+    set text [format %.2f [expr {$share * 100.0}]]
+    if {$text eq "-0.00"} {
+        return 0.00
+    }
+    return $text
 }
 
 proc mc::ratio_text {value} {
@@ -378,6 +444,10 @@ proc mc::ratio_text {value} {
 
 proc mc::level_word {expected} {
     return [expr {$expected ? "high" : "low"}]
+}
+
+proc mc::state_text {state} {
+    return [expr {$state eq "" ? "none" : $state}]
 }
 
 # Every cell of both libraries at every process, in the order of the
@@ -421,17 +491,35 @@ proc mc::text {out results} {
     }
     set results [arrange $results]
     set first [lindex $results 0]
-    measure::agree $results {supply temp samples seed rule coefficients}
+    measure::agree $results {supply temp samples seed coefficients}
+    set rated {}
+    set ties {}
+    foreach result $results {
+        set short [lindex [sizing::prefix [dict get $result cell]] 1]
+        if {[tie [cells::get [dict get $result cell]]]} {
+            if {$short ni $ties} {
+                lappend ties $short
+            }
+        } else {
+            lappend rated $result
+        }
+    }
+    if {![llength $rated]} {
+        error "no result with a ratio margin to report"
+    }
+    measure::agree $rated {rule}
     set samples [dict get $first samples]
     set base [dict get $first seed]
     set last [expr {$base + $samples - 1}]
     set supply [dict get $first supply]
-    set rule [dict get $first rule]
+    set rule [dict get [lindex $rated 0] rule]
     set benches {}
     set folders {}
     foreach result $results {
-        dict set benches [dict get $result library] [dict get $result bench] 1
         dict set folders [file dirname [dict get $result netlist]] 1
+    }
+    foreach result $rated {
+        dict set benches [dict get $result library] [dict get $result bench] 1
     }
     set sources [provenance::sources $results]
     set bench_text {}
@@ -452,12 +540,8 @@ proc mc::text {out results} {
         set place "[lindex [sizing::prefix $name] 1] | [dict get $result process] | [dict get $result library]"
         set worst [dict get $result worst]
         set level [expr {[dict get $worst level] / $supply}]
-        lappend levels "| $place | $samples | [dict get $result failures] | [dict get $worst state] |\
+        lappend levels "| $place | $samples | [dict get $result failures] | [state_text [dict get $worst state]] |\
             [level_word [dict get $worst expected]] | [percent $level] | [percent [dict get $worst distance]] | [dict get $worst seed] |"
-        set margin [dict get $result margin]
-        lappend margins "| $place | $samples | [dict get $result below] | [ratio_text [dict get $result least ratio]] |\
-            [ratio_text [dict get $result nominal low ratio]] | [ratio_text [dict get $result nominal high ratio]] |\
-            [format %.2f [dict get $margin sigma]] | [dict get $margin state] | [dict get $margin level] |"
         set shown 0
         foreach {seed fault} [dict get $result failing] {
             if {[incr shown] > $listed} {
@@ -467,13 +551,20 @@ proc mc::text {out results} {
             lappend notes "- $name at [dict get $result process], seed $seed: $fault"
         }
     }
+    foreach result $rated {
+        set place "[lindex [sizing::prefix [dict get $result cell]] 1] | [dict get $result process] | [dict get $result library]"
+        set margin [dict get $result margin]
+        lappend margins "| $place | $samples | [dict get $result below] | [ratio_text [dict get $result least ratio]] |\
+            [ratio_text [dict get $result nominal low ratio]] | [ratio_text [dict get $result nominal high ratio]] |\
+            [format %.2f [dict get $margin sigma]] | [dict get $margin state] | [dict get $margin level] |"
+    }
 
     # Source and target of each state in adjacent rows
     foreach {source target} $results {
         foreach one [dict get $source spread] other [dict get $target spread] {
             foreach result [list $source $target] entry [list $one $other] {
                 set row [list [lindex [sizing::prefix [dict get $result cell]] 1] [dict get $result process] \
-                    [dict get $result library] [dict get $entry state]]
+                    [dict get $result library] [state_text [dict get $entry state]]]
                 foreach key {least median most} {
                     lappend row [format %.3g [expr {[dict get $entry $key] * 1000.0}]]
                 }
@@ -499,14 +590,20 @@ proc mc::text {out results} {
         "- The worst level is the static output furthest from its right rail over every state and sample, given as a share of the supply in the failing direction." \
         "- The ratios come from the ratio bench of the sizing study ([join $bench_text {, }]), read and run by sizing/bench.tcl. The bench holds two copies of the cell per input state, with the output held at the supply and at ground, at an operating point with `.option gmin=1e-15`. The low-level ratio of a state is Ion,n / Ioff,p and the high-level ratio Ion,p / Ioff,n. The other cells of the bench are stood in by two 1 GOhm resistors each. The bench has its own copy of the cell for each state and output level, so a ratio sample is a set of independently drawn cells rather than one cell in every state." \
         "- The margin of a state and output level is (mean of log10 ratio - log10 $rule) / standard deviation of log10 ratio over the samples, with the standard deviation taken over n - 1. The table gives the smallest over the states and levels of the cell, with its state. It is the figure of the sizing study (sizing::spread). A sample is below the rule when either ratio of any state is below $rule, and a ratio of exactly $rule meets it. The ratios with no mismatch are the smallest of each level over the states, from the same session with MC_MM_SWITCH set to 0." \
+    ]
+    if {[llength $ties]} {
+        set named [join $ties " and "]
+        set verb [expr {[llength $ties] > 1 ? "have" : "has"}]
+        lappend text "- $named $verb no inputs and no ratio margin. Neither output has an off network against it, since the only other device on each output is the gate of the transistor that drives the other one, so Ion/Ioff is undefined. The ratio bench leaves such a cell out, and we check its static levels only: both outputs must lie within 10% of their rails in every sample. Its worst level is in the table of static levels, and it has no row among the ratios."
+    }
+    lappend text \
         "" \
         "## Results" \
         "" \
         "Static levels, with the source and the target of each cell in adjacent rows:" \
         "" \
         [join $levels \n] \
-        "" \
-    ]
+        ""
     if {[llength $notes]} {
         lappend text "The failing samples and their first fault:" "" {*}$notes ""
     }
@@ -517,7 +614,11 @@ proc mc::text {out results} {
         "" \
         "## Samples differ" \
         "" \
-        "Every run checks that the samples are distinct circuits and that a seed gives the same circuit again. After the last sample the first seed is drawn once more, and its leakage must match the first sample in every state, or the run stops. The run also stops when a state has the same leakage in every sample. The ratio samples are checked the same way. The first seed drawn again must give the ratios of the first sample, no sample may give the ratios of the circuit with no mismatch, and the run stops when a ratio is the same in every sample. Leakage per state over the level samples:" \
+        "Every run checks that the samples are distinct circuits and that a seed gives the same circuit again. After the last sample the first seed is drawn once more, and its leakage must match the first sample in every state, or the run stops. The run also stops when a state has the same leakage in every sample. The ratio samples are checked the same way. The first seed drawn again must give the ratios of the first sample, no sample may give the ratios of the circuit with no mismatch, and the run stops when a ratio is the same in every sample."
+    if {[llength $ties]} {
+        lappend text "" "A cell with no inputs ([join $ties { and }]) draws a supply current at the solver's floor, which repeats from sample to sample, so for it the run checks the thresholds of its transistors instead, as ngspice gives them after the operating point (`show m : vth`). Every sample must give a set of thresholds of its own, and the first seed drawn again must give those of the first sample."
+    }
+    lappend text "" "Leakage per state over the level samples:" \
         "" \
         [join $spreads \n]
     return [join $text \n]\n

@@ -5,7 +5,10 @@ export DESIGN_NAME = src_block
 export DESIGN_NICKNAME = src_block
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT)/block/src_block/src_block.v
+# STRUCTURAL NETLIST
+# Given as the synthesised netlist, so Yosys never runs on it.
+export SYNTH_NETLIST_FILES = $(PROJECT)/block/src_block/src_block.v
+export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(PROJECT)/block/src_block/constraint.sdc
 
 # RRSRC CELLS
@@ -13,10 +16,32 @@ export ADDITIONAL_LEFS = $(wildcard $(PROJECT)/build/lef/rrsrc/rrsrc__*.lef)
 export ADDITIONAL_GDS = $(wildcard $(PROJECT)/build/gds/rrsrc/rrsrc__*.gds)
 export ADDITIONAL_LIBS = $(PROJECT)/build/lib/rrsrc__tt_025C_1v80.lib
 
-# The kit's gates of the same functions stay out, so rrsrc cells are the only
-# inverters, NAND2, NOR2, AOI21 and OAI21 that synthesis and the resizer can pick.
+# The kit's cells of the same functions stay out, so any inverter, NAND2,
+# NOR2, AOI21, OAI21, buffer or tie that the resizer could pick is an rrsrc cell.
 export DONT_USE_CELLS += sky130_fd_sc_hd__inv_* sky130_fd_sc_hd__clkinv_* sky130_fd_sc_hd__clkinvlp_* \
-    sky130_fd_sc_hd__nand2_* sky130_fd_sc_hd__nor2_* sky130_fd_sc_hd__a21oi_* sky130_fd_sc_hd__o21ai_*
+    sky130_fd_sc_hd__nand2_* sky130_fd_sc_hd__nor2_* sky130_fd_sc_hd__a21oi_* sky130_fd_sc_hd__o21ai_* \
+    sky130_fd_sc_hd__buf_* sky130_fd_sc_hd__conb_1
+
+# ROW CELLS AND TIES
+# The platform sets the tap and tie cells with plain assignments after this
+# file is read, so ours override them.
+override export TAP_CELL_NAME = rrsrc__tap_1
+override export TIEHI_CELL_AND_PORT = rrsrc__conb_1 HI
+override export TIELO_CELL_AND_PORT = rrsrc__conb_1 LO
+export FILL_CELLS = rrsrc__fill_1
+
+# NETLIST KEPT AS GIVEN
+# The flow removes buffers, and instances whose outputs reach no port, from a
+# netlist it may edit. Every instance and net is dont_touch before floorplan,
+# and released only while the power grid step connects the supply pins. Clock
+# tree synthesis leaves clk alone, since it would otherwise rewire the
+# dont_touch flip-flops and stop with ODB-0370.
+export PRE_FLOORPLAN_TCL = $(PROJECT)/block/src_block/keep_netlist.tcl
+export PRE_PDN_TCL = $(PROJECT)/block/src_block/pdn_release.tcl
+export POST_PDN_TCL = $(PROJECT)/block/src_block/pdn_keep.tcl
+export PRE_CTS_TCL = $(PROJECT)/block/src_block/keep_clock.tcl
+export GPL_TIMING_DRIVEN = 0
+export DONT_BUFFER_PORTS = 1
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

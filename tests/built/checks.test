@@ -54,7 +54,7 @@ proc checks_built::planted {name cell patch} {
 }
 
 # EVERY CELL
-test checks-built-1 {every rr12t cell matches its rrsrc source, and tap_1 is compared by port layers} -body {
+test checks-built-1 {every rr12t cell matches its rrsrc source, and tap_1 and fill_1 are compared by port layers} -body {
     set targets [file join $checks_built::work mag]
     foreach cell [checks_built::cells] {
         checks_built::build [file join $root cells rr12t $cell.tcl] $targets
@@ -63,7 +63,7 @@ test checks-built-1 {every rr12t cell matches its rrsrc source, and tap_1 is com
     set unmatched {}
     foreach line [lrange $lines 0 end-1] {
         if {![string match "*: match: netgen: Circuits match uniquely. *" $line]
-                && ![string match "tap_1: ports only: *" $line]} {
+                && ![regexp {^(tap_1|fill_1): ports only: no devices, netgen not run; port layers same in both: } $line]} {
             lappend unmatched $line
         }
     }

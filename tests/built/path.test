@@ -84,7 +84,7 @@ proc path_test::bilinear {table slew load} {
 proc path_test::first_by_hand {corner in_rising} {
     set library [libparse::load [liberty $corner]]
     set stage [lindex $path::stages 0]
-    set output [libparse::pin [libparse::cell $library [dict get $stage cell]] Y]
+    set output [libparse::pin [libparse::cell $library [dict get $stage cell]] [path::output [dict get $stage cell]]]
     set kind [expr {[path::out_rising 1 $in_rising] ? "cell_rise" : "cell_fall"}]
     foreach {related timing} [libparse::timings $output] {
         if {$related eq [dict get $stage pin]} {

@@ -1,4 +1,4 @@
-* Port lines of the five logic cells as signoff extract writes them.
+* Port lines of the chain's cells as signoff extract writes them.
 .subckt rrsrc__inv_1 A VGND VNB VPB VPWR Y
 .ends rrsrc__inv_1
 .subckt rrsrc__nand2_1 A B VGND VNB VPB VPWR Y
@@ -9,3 +9,7 @@
 .ends rrsrc__aoi21_1
 .subckt rrsrc__oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y
 .ends rrsrc__oai21_1
+.subckt rrsrc__inv_2 A VGND VNB VPB VPWR Y
+.ends rrsrc__inv_2
+.subckt rrsrc__buf_2 A VGND VNB VPB VPWR X
+.ends rrsrc__buf_2

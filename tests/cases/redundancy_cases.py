@@ -8,6 +8,8 @@
 #   doubled_right   the same, mirrored
 #   square_licon    a licon shape of 0.17 x 0.34 um, not one cut
 #   no_mcon         nothing on mcon
+#   filler          a one-site rail with one mcon cut, no device layer
+#   poly_no_licon   the rail and a poly strip, nothing on licon or diffusion
 
 import sys
 
@@ -83,6 +85,13 @@ elif case == "square_licon":
     rect("licon", 0.42, 0.80, 0.59, 1.14)
 elif case == "no_mcon":
     nfet_row(0.80, 0.305, [0.06], [0.075])
+elif case == "filler":
+    rect("li1", 0, -0.095, 0.46, 0.095)
+    rect("met1", 0, -0.24, 0.46, 0.24)
+    cut("mcon", 0.145, -0.085)
+elif case == "poly_no_licon":
+    rail(1.6)
+    rect("poly", 0.5, 0.425, 1.0, 1.51)
 else:
     print("redundancy_cases: unknown case %s" % case)
     sys.exit(2)

@@ -170,3 +170,46 @@ test char-floored-2 {a netlist without a resistor under 1 ohm is used as it is} 
 test char-floored-3 {a missing netlist cannot be read} -body {
     char::floored [file join $::root tests cases no_such.spice]
 } -returnCodes error -match glob -result {*no_such.spice*}
+
+# CELL WITH NO INPUTS
+# The case is a tie cell drawn by hand from the two devices, not the
+# library's conb_1. Its one state needs one operating point and no transient.
+test char-tie-1 {a tie cell gets its static levels and leakage, and no arcs or pin capacitance} -setup {
+    set folder [file join $::root build test char_tie]
+    file delete -force $folder
+    file mkdir $folder
+} -body {
+    set result [file join $folder rrsrc__conb_1.tcl]
+    exec [info nameofexecutable] [file join $::root char characterise.tcl] rrsrc__conb_1 tt_025C_0v30 \
+        [file join $::root tests cases char_conb.spice] $result 2>@1
+    source $result
+    set levels [dict get $figures levels]
+    list [dict get $figures functional] [llength $levels] [dict get [lindex $levels 0] state] \
+        [measure::finite [dict get [lindex $levels 0] leakage]] [dict get $figures arcs] [dict get $figures capacitance]
+} -result {1 1 {} 1 {} {}}
+
+# Faults of the level check on the resistor tie cell at 0.30 V, with HI and
+# LO at the given shares of the supply. No models are loaded.
+proc char_tie_faults {high low} {
+    set folder [file join $::root build test char_tie]
+    file mkdir $folder
+    set netlist [file join $folder divider.spice]
+    char::write_file $netlist [char::fill [read_case char_conb_divider.spice] [list \
+        @HI_UP@ [expr {1e6 * (1 - $high)}] @HI_DOWN@ [expr {1e6 * $high}] \
+        @LO_UP@ [expr {1e6 * (1 - $low)}] @LO_DOWN@ [expr {1e6 * $low}]]]
+    set cell [dict merge [cells::get rrsrc__conb_1] {name rrsrc__conb_1}]
+    set corner [corners::get [file join $::root signoff rrsrc.limits.toml] tt_025C_0v30]
+    set deck [file join $folder divider.sp]
+    char::write_file $deck [regsub -line {^\.lib .*$} [char::deck $cell $corner $netlist] "* no models"]
+    set session [spice::start $deck [file join $folder divider.log]]
+    set status [catch {char::levels $session $cell $corner} found]
+    spice::stop $session
+    if {$status} {
+        error $found
+    }
+    return [lindex $found 1]
+}
+
+test char-tie-2 {a tie cell output just past 10% of the supply from its rail is a fault, and just within is not} -body {
+    list [char_tie_faults 0.899 0.05] [char_tie_faults 0.95 0.101] [char_tie_faults 0.901 0.099]
+} -result {{{HI = 0.2697 V in state , expected 0.3 V}} {{LO = 0.0303 V in state , expected 0.0 V}} {}}

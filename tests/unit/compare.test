@@ -143,3 +143,41 @@ test compare-ratio-1 {the ratio is project over kit} -body {
     list [compare::ratio_text {functional 1 area 5.0048} {functional 1 area 3.7536} area] \
         [compare::ratio_text {functional 1 area 3.7536} {functional 1 area 5.0048} area]
 } -result {1.33 0.75}
+
+# BUFFER AND AREA-ONLY CELLS
+test compare-arc-1 {a buffer is read from A to X, and the other cells to Y} -body {
+    lmap name {rrsrc__buf_2 rr12t__buf_2 sky130_fd_sc_hd__buf_2 rrsrc__inv_2 sky130_fd_sc_hd__inv_2 rrsrc__aoi21_1} {
+        compare::label [lindex [dict get $compare::quantities rise] 0] $name
+    }
+} -result {{Delay A to X, output rise} {Delay A to X, output rise} {Delay A to X, output rise} {Delay A to Y, output rise} {Delay A to Y, output rise} {Delay A1 to Y, output rise}}
+
+# Hand figures at 1500 ns and 0.006 pF, a grid point of the case: energy
+# (0.000270114 + 0.000576381) / 2.
+test compare-buf-1 {figures of a buffer from its Liberty tables} -body {
+    set library [compare::load_liberty [compare_test::case verilog_views.lib]]
+    set found [compare::liberty_figures $library verilog_views.lib rrsrc__buf_2 1500 0.006]
+    list [dict get $found rise] [dict get $found fall] [format %.10f [dict get $found energy]] \
+        [dict get $found leakage] [dict get $found grid]
+} -result {3989.53 2537.79 0.0004232475 0.00117493 1}
+
+test compare-tie-1 {a tie cell has no arc to compare, which fails rather than reads as zero} -body {
+    set library [compare::load_liberty [compare_test::case verilog_views.lib]]
+    compare_test::failure {compare::liberty_figures $library verilog_views.lib rrsrc__conb_1 1500 0.006}
+} -result {verilog_views.lib: cell rrsrc__conb_1 has no pin Y}
+
+test compare-area-3 {the tie, fill and tap cells have area rows beside their kit cells} -body {
+    set areas {}
+    foreach {ours theirs} [concat $compare::pairs $compare::area_only] {
+        dict set areas $ours 2.5
+        dict set areas $theirs 1.25
+    }
+    lrange [split [compare::area_table $areas] \n] end-2 end
+} -result {{| rrsrc__conb_1 | sky130_fd_sc_hd__conb_1 | 2.5 | 1.25 | 2 |} {| rrsrc__fill_1 | sky130_fd_sc_hd__fill_1 | 2.5 | 1.25 | 2 |} {| rrsrc__tap_1 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 2.5 | 1.25 | 2 |}}
+
+# The kit's LEF gives 1.38, 0.46, 1.38 and 1.84 um by 2.72 um.
+test compare-area-4 {the kit's tie, fill, inv_2 and buf_2 areas come from its LEF} -body {
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
+    lmap name {sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__inv_2 sky130_fd_sc_hd__buf_2} {
+        format %.4f [compare::lef_area $path $name]
+    }
+} -result {3.7536 1.2512 3.7536 5.0048}

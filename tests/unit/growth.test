@@ -241,3 +241,45 @@ test growth-supply-4 {wire resistance resolved at both supplies and at neither} 
     list [growth::supply_text [dict create tt_025C_1v80 $growth_test::resolved_high tt_025C_0v30 $growth_test::resolved_low]] \
         [growth::supply_text [dict create tt_025C_1v80 $growth_test::unresolved_high tt_025C_0v30 $growth_test::unresolved_low]]
 } -result {{Wire resistance matters at 1.80 V and 0.30 V, as at 1.80 V it adds up to 10% to the delay of rrsrc and 7% to that of rr12t and so takes 50% off the growth of the output rise, and at 0.30 V it adds up to 1% to the delay of rrsrc and 3.8% to that of rr12t and so brings 30% of the growth of the output rise.} {We resolve no delay growth from wire resistance at 1.80 V or 0.30 V, so at these supplies it does not matter.}}
+
+# BUFFER AND CELLS WITH NO ARCS
+test growth-tie-1 {the tie, fill and tap cells have area rows after the logic cells} -body {
+    set pairs {}
+    foreach cell [concat $growth::cells $growth::area_only] {
+        lappend pairs $cell {1.2512 1.8768}
+    }
+    lrange [split [growth::area_table [growth_test::areas $pairs]] \n] end-2 end
+} -result {{| conb_1 | 1.251 | 1.877 | 1.5 |} {| fill_1 | 1.251 | 1.877 | 1.5 |} {| tap_1 | 1.251 | 1.877 | 1.5 |}}
+
+test growth-tie-2 {a cell with no arcs among the compared cells is refused with its name} -body {
+    set paths [dict create tt_025C_0v30 [dict create rrsrc [growth_test::case verilog_views.lib] \
+        rr12t [growth_test::case growth_rr12t.lib]]]
+    growth_test::failure {growth::collect $paths {conb_1} tt_025C_0v30}
+} -result {tests/cases/verilog_views.lib: cell rrsrc__conb_1 has no pin Y}
+
+test growth-buf-1 {buf_2 rows name the arc from A to X} -setup {
+    set saved $growth::cells
+    set growth::cells buf_2
+} -body {
+    set data {}
+    foreach library {rrsrc rr12t} scale {1.0 1.1} {
+        dict set data figures tt_025C_0v30 buf_2 $library [dict create functional 1 rise [expr {100 * $scale}] \
+            fall [expr {200 * $scale}] energy 0.001 leakage 0.002 capacitance 0.003]
+    }
+    lmap line [lrange [split [growth::corner_table $data tt_025C_0v30] \n] 2 end] {lindex [split $line |] 2}
+} -cleanup {
+    set growth::cells $saved
+} -result {{ Delay A to X, output rise } { Delay A to X, output fall } { Switching energy } { Leakage } { Input capacitance of A }}
+
+test growth-tie-3 {a cell with no arcs is held to the area bound only, just past it and at it} -setup {
+    set saved $growth::cells
+    set growth::cells inv_1
+} -body {
+    set data [growth_test::delays {inv_1 {100 110} {100 110}}]
+    set areas [growth_test::areas {inv_1 {1 1} conb_1 {5.0 9.5} fill_1 {1.2512 1.8768}}]
+    set over [growth::over_bounds $data $areas {conb_1 fill_1}]
+    list $over [lrange [split [growth::bound_table $data $areas $over {conb_1 fill_1}] \n] end-1 end] \
+        [growth::over_bounds $data [growth_test::areas {inv_1 {1 1} conb_1 {1.2512 1.8768}}] {conb_1}]
+} -cleanup {
+    set growth::cells $saved
+} -result {{conb_1 area} {{| conb_1 | 1.9 | no arc | no arc | area |} {| fill_1 | 1.5 | no arc | no arc | none |}} {}}

@@ -27,10 +27,12 @@ proc mc_test::drawn {ratios} {
     return $drawn
 }
 
-# Every cell of both libraries at both processes from one result, less
-# those named in skip as CELL PROCESS pairs.
+# Every cell of both libraries at both processes from one result, or the
+# tie cell's for a cell with no inputs, less those named in skip as CELL
+# PROCESS pairs.
 proc mc_test::results {{skip {}}} {
     set result [mc::load [case mc_rrsrc__inv_1.tcl]]
+    set tie [mc::load [case mc_rrsrc__conb_1.tcl]]
     set found {}
     foreach library $mc::libraries {
         foreach name [cells::names $library] {
@@ -38,11 +40,40 @@ proc mc_test::results {{skip {}}} {
                 if {[list $name $process] in $skip} {
                     continue
                 }
-                lappend found [dict merge $result [list cell $name library $library process $process section ${process}_mm]]
+                set base [expr {[mc::tie [cells::get $name]] ? $tie : $result}]
+                lappend found [dict merge $base [list cell $name library $library process $process section ${process}_mm]]
             }
         }
     }
     return $found
+}
+
+# A session on the resistor tie cell with HI and LO at the given shares of
+# the supply, and no models to load.
+proc mc_test::divider {high low} {
+    set work [file join $::root build test mc_tie]
+    file mkdir $work
+    set netlist [file join $work divider.spice]
+    mc::write $netlist [char::fill [char::read_file [case char_conb_divider.spice]] [list \
+        @HI_UP@ [expr {1e6 * (1 - $high)}] @HI_DOWN@ [expr {1e6 * $high}] \
+        @LO_UP@ [expr {1e6 * (1 - $low)}] @LO_DOWN@ [expr {1e6 * $low}]]]
+    set cell [dict merge [cells::get rrsrc__conb_1] {name rrsrc__conb_1}]
+    set corner {name tt_mm_25C_0.30V process tt_mm temp 25 vdd 0.30}
+    set deck [file join $work deck.sp]
+    mc::write $deck [regsub -line {^\.lib .*$} [char::deck $cell $corner $netlist] "* no models"]
+    return [list [spice::start $deck [file join $work ngspice.log]] $cell $corner]
+}
+
+# Failed, worst output and its distance in percent for one sample.
+proc mc_test::tie_sample {high low} {
+    lassign [divider $high $low] session cell corner
+    set status [catch {mc::sample $session $cell $corner 1} found]
+    spice::stop $session
+    if {$status} {
+        error $found
+    }
+    set worst [dict get $found worst]
+    return [list [dict get $found failed] [dict get $worst output] [format %.1f [expr {100.0 * [dict get $worst distance]}]]]
 }
 
 # MARGIN
@@ -110,7 +141,64 @@ test mc-bench-3 {the deck of a target cell stands in the other target cells} -bo
     set deck [sizing::bench_deck rr12t__inv_1 tt_mm [file join $::root tests cases growth_c.spice] $bench 25]
     list [regexp -all -line {^\.subckt rr12t__\w+ } $deck] [string match *rrsrc__* $deck] \
         [string match "*\nxinv_1_a0_hi 0 0 0 vdd vdd y_inv_1_a0_hi rr12t__inv_1\nvinv_1_a0_hi y_inv_1_a0_hi 0 0.30\n*" $deck]
-} -result {4 0 1}
+} -result {7 0 1}
+
+# CELL WITH NO INPUTS
+test mc-tie-1 {a tie cell's output just past 10% of the supply from its rail fails the sample, and just within passes} -body {
+    list [mc_test::tie_sample 0.899 0.05] [mc_test::tie_sample 0.95 0.101] [mc_test::tie_sample 0.901 0.099]
+} -result {{1 HI 10.1} {1 LO 10.1} {0 HI 9.9}}
+
+test mc-tie-2 {the worst output of a tie cell is the one further from its rail, in either order} -body {
+    list [mc_test::tie_sample 0.92 0.05] [mc_test::tie_sample 0.95 0.08]
+} -result {{0 HI 8.0} {0 LO 8.0}}
+
+test mc-tie-3 {thresholds come from every vth row of show, in order} -body {
+    mc::threshold_values [join {
+        " BSIM4v5: Berkeley Short Channel IGFET Model-4"
+        "     device m.xdut.x1.msky130_fd_ m.xdut.x0.msky130_fd_"
+        "        vth              0.522018              0.403935"
+        "     device m.xdut.x2.msky130_fd_"
+        "        vth              0.51"
+    } \n] "rrsrc__conb_1, seed 1"
+} -result {0.522018 0.403935 0.51}
+
+test mc-tie-4 {a garbled or missing threshold fails} -body {
+    list [mc_test::failure {mc::threshold_values "        vth   0.52 nan" "rrsrc__conb_1, seed 2"}] \
+        [mc_test::failure {mc::threshold_values "ngspice 10 -> show m : vth\n" "rrsrc__conb_1, seed 3"}]
+} -result {{rrsrc__conb_1, seed 2: transistor threshold 'nan' is not a number} {rrsrc__conb_1, seed 3: ngspice gives no transistor threshold}}
+
+# The netlist holds no tie cell, so a run that gets past the bench stops
+# at the level deck, before ngspice starts.
+test mc-tie-5 {a tie cell's run does not read the ratio bench, and a logic cell's does} -body {
+    set netlist [mc_test::case growth_c.spice]
+    set result [file join $::root build test mc_tie run.tcl]
+    list [mc_test::failure {mc::run rrsrc__conb_1 tt $netlist missing.sp $result 5 1}] \
+        [mc_test::failure {mc::run rrsrc__inv_2 tt $netlist missing.sp $result 5 1}]
+} -match glob -result {{*growth_c.spice has no subcircuit rrsrc__conb_1} {ratio bench missing.sp cannot be read}}
+
+test mc-tie-6 {a tie cell's result loads without ratio figures} -body {
+    set result [mc::load [mc_test::case mc_rrsrc__conb_1.tcl]]
+    list [dict get $result cell] [dict get $result thresholds] [dict exists $result margin]
+} -result {rrsrc__conb_1 5 0}
+
+test mc-tie-7 {a tie cell's result with a garbled level or no thresholds fails} -body {
+    set garbled [mc_test::case mc_conb_garbled.tcl]
+    set bare [mc_test::case mc_conb_no_thresholds.tcl]
+    list [string equal [mc_test::failure {mc::load $garbled}] "result $garbled has a worst.level '5.7.8e-11' that is not a number"] \
+        [string equal [mc_test::failure {mc::load $bare}] "result $bare has no thresholds"]
+} -result {1 1}
+
+test mc-tie-8 {a logic cell's result without ratio figures fails} -body {
+    set path [mc_test::case mc_rrsrc__conb_1.tcl]
+    set reader [interp create -safe]
+    $reader eval [char::read_file $path]
+    set figures [dict replace [$reader eval {set figures}] cell rrsrc__inv_2]
+    interp delete $reader
+    set copy [file join $::root build test mc_tie inv_2.tcl]
+    file mkdir [file dirname $copy]
+    mc::write $copy [list set figures $figures]\n
+    string equal [mc_test::failure {mc::load $copy}] "result $copy has no bench"
+} -result 1
 
 # RUN
 test mc-run-1 {a process other than tt and ss fails before ngspice starts} -body {
@@ -173,8 +261,37 @@ test mc-report-4 {two results of one cell and process fail} -body {
     mc_test::failure {mc::text doc/mc_report.md [concat $results [lrange $results 0 0]]}
 } -result {two results for rrsrc__inv_1 at tt}
 
+test mc-report-tie-1 {a tie cell has level rows, no ratio row, and the reason in the text} -body {
+    set text [mc::text doc/mc_report.md [mc_test::results]]
+    set tables {}
+    foreach block [split [string map [list \n\n \x01] $text] \x01] {
+        if {[string match "| Cell | *" $block]} {
+            lappend tables [llength [lsearch -all -glob [split $block \n] "| conb_1 | *"]]
+        }
+    }
+    list [lsearch -all -inline -glob [split $text \n] "| conb_1 | tt | * | 5 | *"] $tables \
+        [string match "*- conb_1 has no inputs and no ratio margin.*" $text] [string match "*transistors instead*" $text]
+} -result {{{| conb_1 | tt | rrsrc | 5 | 0 | none | low | 0.00 | 0.00 | 1 |} {| conb_1 | tt | rr12t | 5 | 0 | none | low | 0.00 | 0.00 | 1 |}} {4 0 4} 1 1}
+
+test mc-report-tie-2 {a tie cell with a level just past 10% of the supply is reported as a failure} -body {
+    set results {}
+    foreach result [mc_test::results] {
+        if {[dict get $result cell] eq "rr12t__conb_1" && [dict get $result process] eq "ss"} {
+            set result [dict replace $result failures 1 failing {3 {HI = 0.2697 V in state , expected 0.3 V}} \
+                worst {state {} output HI expected 1 level 0.2697 distance 0.101 seed 3}]
+        }
+        lappend results $result
+    }
+    set lines [split [mc::text doc/mc_report.md $results] \n]
+    list [lsearch -inline -glob $lines "| conb_1 | ss | rr12t | *"] [lsearch -inline -glob $lines "- rr12t__conb_1 *"]
+} -result {{| conb_1 | ss | rr12t | 5 | 1 | none | high | 89.90 | 10.10 | 3 |} {- rr12t__conb_1 at ss, seed 3: HI = 0.2697 V in state , expected 0.3 V}}
+
 test mc-report-5 {results of other sample counts fail} -body {
     set results [mc_test::results]
     lset results end [dict replace [lindex $results end] samples 100]
     mc_test::failure {mc::text doc/mc_report.md $results}
 } -result {results differ in samples: 5 and 100}
+
+test mc-percent-1 {a level a hair below ground reads as zero, and other shares keep their sign} -body {
+    list [mc::percent -5.8e-11] [mc::percent 0.0026] [mc::percent -0.0026]
+} -result {0.00 0.26 -0.26}

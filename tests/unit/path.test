@@ -38,7 +38,7 @@ proc path_test::arrivals {delays} {
     return $found
 }
 
-# Stage delays of OpenSTA and ngspice, one list of eight each.
+# Stage delays of OpenSTA and ngspice, one list of ten each.
 proc path_test::comparison {timed simulated} {
     return [path::compare [arrivals $timed] [arrivals $simulated]]
 }
@@ -68,15 +68,21 @@ proc path_test::formatted {pattern values} {
 test path-chain-1 {the chain passes its pins' edges according to the cell functions} -body {
     path::check_chain $path::stages $path::spares
     llength $path::stages
-} -result 8
+} -result 10
 
-test path-chain-2 {every logic cell is on the path} -body {
+test path-chain-2 {every logic cell with an input is on the path, as a tie cell has none to enter} -body {
     set found {}
     foreach stage $path::stages {
         lappend found [dict get $stage cell]
     }
-    expr {[lsort -unique $found] eq [lsort [cells::names]] ? [lsort -unique $found] : "missing from [lsort [cells::names]]"}
-} -result {rrsrc__aoi21_1 rrsrc__inv_1 rrsrc__nand2_1 rrsrc__nor2_1 rrsrc__oai21_1}
+    set logic {}
+    foreach name [cells::names] {
+        if {[llength [dict get [cells::get $name] inputs]]} {
+            lappend logic $name
+        }
+    }
+    expr {[lsort -unique $found] eq [lsort $logic] ? [lsort -unique $found] : "missing from [lsort $logic]"}
+} -result {rrsrc__aoi21_1 rrsrc__buf_2 rrsrc__inv_1 rrsrc__inv_2 rrsrc__nand2_1 rrsrc__nor2_1 rrsrc__oai21_1}
 
 test path-chain-3 {nand2_1 and nor2_1 are entered at both inputs} -body {
     set found {}
@@ -86,7 +92,7 @@ test path-chain-3 {nand2_1 and nor2_1 are entered at both inputs} -body {
     list [lsort [dict get $found rrsrc__nand2_1]] [lsort [dict get $found rrsrc__nor2_1]]
 } -result {{A B} {A B}}
 
-test path-chain-4 {two nets of the path drive a second cell input} -body {
+test path-chain-4 {three nets of the path drive more than one cell input} -body {
     set text [path::verilog]
     set found {}
     for {set index 1} {$index < [llength $path::stages]} {incr index} {
@@ -96,36 +102,75 @@ test path-chain-4 {two nets of the path drive a second cell input} -body {
         }
     }
     set found
-} -result {n2 2 n5 2}
+} -result {n2 2 n5 2 n9 3}
 
 test path-chain-5 {a side input at its controlling level fails} -body {
     path_test::failure {path::check_chain {{cell rrsrc__nand2_1 pin A sides {B 0}}} {}}
-} -result {stage 1: rrsrc__nand2_1 with !B does not invert A}
+} -result {stage 1: rrsrc__nand2_1 with !B does not pass A to Y}
 
 test path-chain-6 {a side input left open fails} -body {
     path_test::failure {path::check_chain {{cell rrsrc__aoi21_1 pin A1 sides {A2 1}}} {}}
 } -result {stage 1: rrsrc__aoi21_1 ties A2 but has the other inputs A2 B1}
 
 test path-chain-7 {a spare load on the last stage's output fails} -body {
-    path_test::failure {path::check_chain $path::stages {{stage 8 cell rrsrc__inv_1 pin A sides {}}}}
-} -result {spare load on stage 8: the spare load must sit on the output of a stage before the last}
+    path_test::failure {path::check_chain $path::stages {{stage 10 cell rrsrc__inv_1 pin A sides {}}}}
+} -result {spare load on stage 10: the spare load must sit on the output of a stage before the last}
 
-test path-chain-8 {stage outputs move against the input on odd stages only} -body {
-    list [path::out_rising 1 1] [path::out_rising 2 1] [path::out_rising 8 0] [path::out_rising 7 0]
-} -result {0 1 0 1}
+test path-chain-8 {stage outputs follow the input after an even count of inverting stages} -body {
+    list [path::out_rising 1 1] [path::out_rising 2 1] [path::out_rising 8 0] [path::out_rising 7 0] \
+        [path::out_rising 9 1] [path::out_rising 10 1] [path::out_rising 0 0]
+} -result {0 1 0 1 1 0 0}
 
 test path-chain-9 {a corner without settings fails} -body {
     path_test::failure {path::setting nokit_025C_0v30 slew}
 } -result {the path test has no settings for corner 'nokit_025C_0v30'}
+
+test path-chain-10 {a non-inverting stage passes its input's edge on, an inverting one turns it} -body {
+    set stages {{cell rrsrc__buf_2 pin A sides {}} {cell rrsrc__inv_2 pin A sides {}} {cell rrsrc__buf_2 pin A sides {}}}
+    list [path::edges $stages 1] [path::edges $stages 0]
+} -result {{1 1 0 0} {0 0 1 1}}
+
+test path-chain-11 {the sense of each stage comes from its function and sides} -body {
+    set found {}
+    foreach stage $path::stages {
+        lappend found [path::follows $stage]
+    }
+    set found
+} -result {0 0 0 0 0 0 0 0 1 0}
+
+test path-chain-12 {an aoi21_1 stage with A2 at its controlling level fails} -body {
+    path_test::failure {path::check_chain {{cell rrsrc__aoi21_1 pin A1 sides {A2 0 B1 0}}} {}}
+} -result {stage 1: rrsrc__aoi21_1 with !A2&!B1 does not pass A1 to Y}
+
+test path-chain-13 {a spare load that does not pass its pin fails} -body {
+    path_test::failure {path::check_chain $path::stages {{stage 9 cell rrsrc__nor2_1 pin B sides {A 1}}}}
+} -result {spare load on stage 9: rrsrc__nor2_1 with A does not pass B to Y}
+
+test path-chain-14 {the output pin is taken from the cell table} -body {
+    list [path::output rrsrc__buf_2] [path::output rrsrc__inv_2] [path::output rrsrc__aoi21_1]
+} -result {X Y Y}
+
+test path-chain-15 {a cell with two outputs is no stage} -body {
+    path_test::failure {path::output rrsrc__conb_1}
+} -result {rrsrc__conb_1 has the outputs {HI LO}, and a chain stage needs exactly one}
+
+test path-chain-16 {a tie cell has no input to enter} -body {
+    path_test::failure {path::check_chain {{cell rrsrc__conb_1 pin HI sides {}}} {}}
+} -result {stage 1: rrsrc__conb_1 has no input HI}
 
 # NETLISTS
 test path-verilog-1 {aoi21_1 is entered at A1 with A2 high and B1 low} -body {
     lsearch -inline -all [split [path::verilog] \n] *stage5*
 } -result {{  rrsrc__aoi21_1 stage5 (.A1(n4), .A2(1'b1), .B1(1'b0), .Y(n5));}}
 
-test path-verilog-2 {the spare loads hang on n2 and n5} -body {
+test path-verilog-2 {the spare loads hang on n2, n5 and n9} -body {
     lsearch -inline -all [split [path::verilog] \n] *spare?\ (*
-} -result {{  rrsrc__inv_1 spare1 (.A(n2), .Y(spare1_y));} {  rrsrc__nand2_1 spare2 (.A(n5), .B(1'b1), .Y(spare2_y));}}
+} -result {{  rrsrc__inv_1 spare1 (.A(n2), .Y(spare1_y));} {  rrsrc__nand2_1 spare2 (.A(n5), .B(1'b1), .Y(spare2_y));}\
+    {  rrsrc__inv_2 spare3 (.A(n9), .Y(spare3_y));} {  rrsrc__nor2_1 spare4 (.B(n9), .A(1'b0), .Y(spare4_y));}}
+
+test path-verilog-3 {buf_2 drives n9 from its X pin and inv_2 drives out} -body {
+    lsearch -inline -all -regexp [split [path::verilog] \n] {stage(9|10) }
+} -result {{  rrsrc__buf_2 stage9 (.A(n8), .X(n9));} {  rrsrc__inv_2 stage10 (.A(n9), .Y(out));}}
 
 test path-spice-1 {instances follow the port order of each subcircuit} -body {
     lrange [split [path::instances [path_test::netlists]] \n] 4 5
@@ -145,6 +190,10 @@ test path-spice-4 {a subcircuit with an input the chain does not know fails} -bo
     set netlist [path_test::netlist extra_input.spice ".subckt rrsrc__inv_1 A C VGND VNB VPB VPWR Y\n.ends\n"]
     path_test::failure {path::spice_line stage1 rrsrc__inv_1 $netlist {A in Y n1}}
 } -match glob -result {rrsrc__inv_1 in */extra_input.spice has a port C that the chain does not connect}
+
+test path-spice-5 {buf_2 is connected at its X port} -body {
+    lrange [split [path::instances [path_test::netlists]] \n] 8 9
+} -result {{xstage9 n8 0 0 vdd vdd n9 rrsrc__buf_2} {xstage10 n9 0 0 vdd vdd out rrsrc__inv_2}}
 
 test path-deck-1 {the chain deck loads the models as the characteriser's deck does} -body {
     set corner [corners::get $path_test::limits ss_025C_0v30]
@@ -199,16 +248,17 @@ test path-wave-2 {an edge that does not swing fails} -body {
 test path-report-1 {the report gives the arrival at every stage output} -body {
     set found [path::read_report [read_case path_sta_rise.txt] 1]
     list [path_test::formatted %.4f [dict get $found arrivals]] [path_test::formatted %.1f [dict get $found slews]]
-} -result {{0.0000 1679.4863 2610.1521 4233.3896 5060.7339 7042.8799 8285.4434 9837.2812 11010.4463} {1000.0 1067.3 476.1 1344.5 402.2 1946.2 664.0 1146.9 704.7}}
+} -result {{0.0000 1680.8794 2613.5876 4240.8159 5084.4985 7113.5073 8365.2393 9931.3525 10940.3906 14736.8789 16228.8242}\
+    {1000.0 1069.0 476.9 1346.0 408.0 1986.1 672.9 1148.8 540.0 840.7 959.8}}
 
 test path-report-2 {an empty report fails} -body {
     path_test::failure {path::read_report "" 1}
 } -result {OpenSTA report has no complete path}
 
 test path-report-3 {a row that does not parse fails} -body {
-    set text [string map {" 402.1906  827.3442 5060.7339" " 402.1906  827.34425060.7339"} [read_case path_sta_rise.txt]]
+    set text [string map {" 407.9997  843.6823 5084.4985" " 407.9997  843.68235084.4985"} [read_case path_sta_rise.txt]]
     path_test::failure {path::read_report $text 1}
-} -result {OpenSTA report has an unparsed line: '402.1906  827.34425060.7339 ^ stage4/Y (rrsrc__inv_1)'}
+} -result {OpenSTA report has an unparsed line: '407.9997  843.68235084.4985 ^ stage4/Y (rrsrc__inv_1)'}
 
 test path-report-4 {a warning fails} -body {
     set text "Warning: chain.v line 3, module rrsrc__nokit_1 not found.\n[read_case path_sta_rise.txt]"
@@ -226,11 +276,11 @@ test path-report-6 {a report in other time units fails} -body {
 test path-report-7 {a report with a stage missing fails} -body {
     set text [regsub -line {^.*stage3/Y.*\n} [read_case path_sta_rise.txt] ""]
     path_test::failure {path::read_report $text 1}
-} -result {OpenSTA report has 9 path rows, expected 10}
+} -result {OpenSTA report has 11 path rows, expected 12}
 
 test path-report-8 {a report cut short fails} -body {
     set text [read_case path_sta_rise.txt]
-    set text [string range $text 0 [string first "1946.2073" $text]-1]
+    set text [string range $text 0 [string first "1986.0636" $text]-1]
     path_test::failure {path::read_report $text 1}
 } -result {OpenSTA report has no complete path}
 
@@ -239,11 +289,21 @@ test path-report-9 {a stage row on the wrong edge fails} -body {
     path_test::failure {path::read_report $text 1}
 } -result {OpenSTA report has 'v stage2/Y (rrsrc__nand2_1)' where '^ stage2/Y (rrsrc__nand2_1)' was expected}
 
+test path-report-10 {a buf_2 row that turns the edge fails} -body {
+    set text [string map {"^ stage9/X" "v stage9/X"} [read_case path_sta_rise.txt]]
+    path_test::failure {path::read_report $text 1}
+} -result {OpenSTA report has 'v stage9/X (rrsrc__buf_2)' where '^ stage9/X (rrsrc__buf_2)' was expected}
+
+test path-report-11 {a buf_2 row at a pin other than X fails} -body {
+    set text [string map {"stage9/X" "stage9/Y"} [read_case path_sta_rise.txt]]
+    path_test::failure {path::read_report $text 1}
+} -result {OpenSTA report has '^ stage9/Y (rrsrc__buf_2)' where '^ stage9/X (rrsrc__buf_2)' was expected}
+
 # NGSPICE RECORD
 test path-record-1 {the record gives the arrivals from the input's 50% time} -body {
     set found [path::read_record [read_case path_spice_rise.txt] 0.30 1 "path at tt_025C_0v30, input rise"]
     list [dict get $found settled] [path_test::formatted %.2f [dict get $found arrivals]]
-} -result {1 {0.00 1629.12 2559.94 4284.81 5112.02 7046.49 8355.14 9913.14 11135.48}}
+} -result {1 {0.00 1629.35 2561.93 4291.82 5140.79 7124.37 8446.22 10013.54 11007.64 14828.40 16407.58}}
 
 test path-record-2 {a failed measurement is an error and never a zero} -body {
     path_test::failure {path::read_record [read_case path_spice_no_measure.txt] 0.30 1 "path at tt_025C_0v30, input rise"}
@@ -255,7 +315,7 @@ test path-record-3 {an output without a record fails} -body {
 
 test path-record-4 {a run too short to settle names the first node still moving} -body {
     path::read_record [read_case path_spice_short.txt] 0.30 1 "path at tt_025C_0v30, input rise"
-} -result {settled 0 node n3 level 0.171912}
+} -result {settled 0 node n3 level 0.172756}
 
 test path-record-5 {the falling record of the rising case is not settled at the input} -body {
     dict get [path::read_record [read_case path_spice_rise.txt] 0.30 0 "path at tt_025C_0v30, input fall"] node
@@ -287,19 +347,19 @@ test path-worst-6 {a garbled error fails} -body {
 } -result {stage error 'nan' is not a number}
 
 test path-compare-1 {the worst stage is found whichever comes first} -body {
-    set early [path_test::comparison {1080 1000 1000 1000 1000 1000 910 1000} [path_test::repeat 1000]]
-    set late [path_test::comparison {1090 1000 1000 1000 1000 1000 920 1000} [path_test::repeat 1000]]
+    set early [path_test::comparison {1080 1000 1000 1000 1000 1000 910 1000 1000 1000} [path_test::repeat 1000]]
+    set late [path_test::comparison {1090 1000 1000 1000 1000 1000 920 1000 1000 1000} [path_test::repeat 1000]]
     list [dict get $early worst] [dict get $late worst]
 } -result {7 1}
 
 test path-compare-2 {stage and path errors are taken against ngspice} -body {
     set found [path_test::comparison [path_test::with_stage 3 1200 1000] [path_test::repeat 1000]]
     list [format %.2f [dict get [lindex [dict get $found stages] 2] error]] [format %.2f [dict get $found path error]] [dict get $found worst]
-} -result {20.00 2.50 3}
+} -result {20.00 2.00 3}
 
 test path-compare-3 {arrivals of another chain length fail} -body {
     path_test::failure {path::compare {0 1 2} [path_test::arrivals [path_test::repeat 1000]]}
-} -result {OpenSTA gives 3 arrivals for a chain of 8 stages}
+} -result {OpenSTA gives 3 arrivals for a chain of 10 stages}
 
 test path-compare-4 {an ngspice stage delay that is not positive fails} -body {
     path_test::failure {path_test::comparison [path_test::repeat 1000] [path_test::with_stage 4 0 1000]}
@@ -363,13 +423,13 @@ test path-misses-4 {a miss listed twice fails} -body {
 } -result {misses line 2: ss_025C_0v30 rise stage 3 is listed twice}
 
 test path-misses-5 {a stage past the chain fails} -body {
-    path_test::failure {path::read_misses "ss_025C_0v30 rise 9 rrsrc__nor2_1 -16.24%"}
-} -result {misses line 1: the chain has no stage 9}
+    path_test::failure {path::read_misses "ss_025C_0v30 rise 11 rrsrc__inv_2 -16.24%"}
+} -result {misses line 1: the chain has no stage 11}
 
 test path-misses-6 {a corner the test does not run fails} -body {
     path_test::failure {path::read_misses "nokit_025C_0v30 rise 3 rrsrc__nor2_1 -16.24%"}
 } -result {misses line 1: the path test has no corner nokit_025C_0v30}
 
 test path-table-1 {the table names the worst stage} -body {
-    lindex [split [path::table tt_025C_0v30 rise [path_test::comparison {1080 1000 1000 1000 1000 1000 910 1000} [path_test::repeat 1000]]] \n] end
+    lindex [split [path::table tt_025C_0v30 rise [path_test::comparison {1080 1000 1000 1000 1000 1000 910 1000 1000 1000} [path_test::repeat 1000]]] \n] end
 } -result {worst stage 7, rrsrc__nand2_1 -9.00%}

@@ -73,3 +73,13 @@ test redundancy-9 {a top cell the GDS does not hold cannot be checked} -body {
     exec $::env(PYTHON_EXE) [file join $::root tests cases redundancy_cases.py] wide_single [file join $folder top.gds]
     lindex [redundancy_run [file join $folder top.gds] nokit] 0
 } -result 2
+
+# FILLER
+test redundancy-10 {a cell with no device layer counts only its rail contacts} -body {
+    lassign [redundancy_case filler] status lines
+    list $status [llength [lsearch -all $lines "single redundancy_filler li1 *"]] [lindex $lines end]
+} -result {0 1 {redundancy: 1 singles, 0 unconfirmed}}
+
+test redundancy-11 {poly with nothing on licon or diffusion is not a filler and cannot be checked} -body {
+    redundancy_case poly_no_licon
+} -result {2 {{redundancy: redundancy_poly_no_licon: no shapes on licon, diff or tap} {redundancy: not run}}}

@@ -286,3 +286,42 @@ test retarget-joint-2 {a diagonal overlap is judged by its diagonal, in both ord
     list [retarget::joint_ok {0 0 50 100} {20 76 100 200} 38] [retarget::joint_ok {20 76 100 200} {0 0 50 100} 38] \
         [retarget::joint_ok {0 0 50 100} {20 80 100 200} 38] [retarget::joint_ok {20 80 100 200} {0 0 50 100} 38]
 } -result {1 1 0 0}
+
+# FILLER
+# A filler has no diffusion, so its rails alone set the y map, and it carries
+# the LVTN bands of its neighbours across the site it fills.
+test retarget-filler-1 {a cell with no diffusion keeps one site and gets the rails and LVTN bands} -body {
+    set script [dict get [retarget::run [case_path retarget_rrsrc__fill_1.mag]] script]
+    list [regexp {paint::begin fill_1 1 target} $script] [regexp {paint::lvtn_bands \{\{-0.190 1.595\} \{2.035 4.270\}\}} $script] \
+        [regexp {paint::rect (ndiff|pdiff|poly)} $script] [regexp {paint::finish \{VGND VNB VPB VPWR\} \{CORE SPACER\}} $script]
+} -result {1 1 0 1}
+
+test retarget-filler-2 {diffusion below the well alone is still refused} -body {
+    set cell [dict create file half.mag height 544 objects [list \
+        [dict create layer diff over {nsdm} role piece type ndiff box {27 74 65 178}]]]
+    retarget::y_map $cell
+} -returnCodes error -result {half.mag: the cell needs diffusion both below and inside the well to place its bands}
+
+test retarget-filler-3 {the tap has diffusion, so it gets no LVTN band} -body {
+    retarget::is_filler [dict create objects [list [dict create layer tap over {} role piece type psubdiff box {27 66 65 166}]]]
+} -result 0
+
+# The committed target scripts keep every diffusion half of the relaxed
+# difftap.3 from the rails' edges too, where the mirrored row's may lie as
+# near. An early buf_2 dogbone reached down to y 0.04 um.
+test retarget-edges-1 {no diffusion of a committed rr12t script lies within difftap.3 / 2 of the top or bottom edge} -body {
+    set half [expr {([retarget::relaxed_steps difftap.3] + 1) / 2 * 0.005}]
+    set near {}
+    foreach path [lsort [glob [file join $root cells rr12t *.tcl]]] {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        foreach box [concat [painted $text ndiff] [painted $text pdiff] [painted $text psubdiff] [painted $text nsubdiff]] {
+            lassign $box x1 y1 x2 y2
+            if {$y1 < $half - 1e-9 || $y2 > 4.08 - $half + 1e-9} {
+                lappend near "[file tail $path] $box"
+            }
+        }
+    }
+    set near
+} -result {}

@@ -163,7 +163,7 @@ test sizing-spread-2 {samples that do not differ fail} -body {
 
 # ROWS
 test sizing-rows-1 {today's sizes give today's widths in sites} -body {
-    lmap cell [cells::names] {
+    lmap cell [sizing::cells] {
         set start [dict get $sizing::today $cell]
         dict get [sizing::width $cell [dict get $start pmos_l] [dict get $start nmos_l] [dict get $start fingers]] sites
     }
@@ -175,7 +175,7 @@ test sizing-rows-2 {the row edge rule is the end contact with its diffusion marg
 
 test sizing-rows-3 {every row pair gives the cell's function in every state} -body {
     set wrong {}
-    foreach cell [cells::names] {
+    foreach cell [sizing::cells] {
         set spec [cells::get $cell]
         foreach fingers {1 2} {
             foreach state [logic::states [dict get $spec inputs]] {

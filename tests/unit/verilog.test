@@ -32,16 +32,21 @@ proc verilog_test::lines {path} {
     return [split $text \n]
 }
 
+# The tap as char/liberty.tcl writes it, with the supplies of its LEF.
 proc verilog_test::tap_model {} {
     set library [libparse::parse {library (x) {
     cell (rrsrc__tap_1) {
         pg_pin (VGND) { pg_type : primary_ground; }
-        pg_pin (VNB) { pg_type : pwell; }
-        pg_pin (VPB) { pg_type : nwell; }
         pg_pin (VPWR) { pg_type : primary_power; }
     }
 }}]
     return [verilog::model $library [libparse::cell $library rrsrc__tap_1] case.lib]
+}
+
+# Lines of a model from module to endmodule.
+proc verilog_test::module_lines {path} {
+    set lines [lines $path]
+    return [lrange $lines [lsearch $lines "module *"] [lsearch $lines endmodule]]
 }
 
 # Each specify path against the table entry that its comment names.
@@ -235,7 +240,7 @@ test model-4 {a table too small for the fixed entry fails} -body {
         "c pin Y, arc from A, has a cell_rise table smaller than 3 by 3"
 } -result ok
 
-test model-5 {a cell without signal pins keeps its primary supplies} -body {
+test model-5 {a cell without signal pins keeps the supplies of its Liberty cell} -body {
     set text [verilog_test::tap_model]
     set written [verilog_test::lines [file join $root verilog rrsrc rrsrc__tap_1.v]]
     expr {[lrange [split $text \n] 1 end] eq [lrange $written 1 end-1]}
@@ -272,3 +277,45 @@ test model-7 {every committed rrsrc model's specify delays are the committed Lib
     }
     set found
 } -result {rrsrc__inv_1 {{A Y 2 2 1 2 2 1}} rrsrc__nand2_1 {{A Y 2 2 1 2 2 1} {B Y 2 2 1 2 2 1}} rrsrc__nor2_1 {{A Y 2 2 1 2 2 1} {B Y 2 2 1 2 2 1}}}
+
+# CELLS WITHOUT INPUTS
+test model-8 {a fill cell keeps all four supplies of its Liberty cell, in the order of the other models} -body {
+    set out [verilog_test::generate verilog_views.lib views]
+    lrange [verilog_test::module_lines [file join $out rrsrc__fill_1.v]] 0 end
+} -result {{module rrsrc__fill_1 (} {`ifdef USE_POWER_PINS} {    input  VPWR,} {    input  VGND,} {    input  VPB,} {    input  VNB} `endif {);} {} endmodule}
+
+test model-9 {a tie cell's outputs are constant assignments with no specify block} -body {
+    set out [verilog_test::generate verilog_views.lib views]
+    set lines [verilog_test::module_lines [file join $out rrsrc__conb_1.v]]
+    list [lrange $lines 0 2] [lsearch -all -inline -glob $lines "*assign*"] [llength [lsearch -all -glob $lines "*specify*"]]
+} -result {{{module rrsrc__conb_1 (} {    output HI,} {    output LO}} {{    assign HI = 1'b1;} {    assign LO = 1'b0;}} 0}
+
+test model-10 {a buffer is a buf primitive whose specify delays are the table entries its comment names} -body {
+    set out [verilog_test::generate verilog_views.lib views]
+    set library [libparse::load [file join $verilog_test::cases verilog_views.lib]]
+    list [lsearch -inline -glob [verilog_test::lines [file join $out rrsrc__buf_2.v]] "*buf0*"] \
+        [verilog_test::check_paths [file join $out rrsrc__buf_2.v] $library rrsrc__buf_2] [lsort [glob -tails -directory $out *]]
+} -result {{    buf buf0 (X, A);} {{A X 2 2 1 2 2 1}} {rrsrc__buf_2.v rrsrc__conb_1.v rrsrc__fill_1.v rrsrc__tap_1.v}}
+
+test model-11 {the tie, fill and buffer models compile in Icarus and read in Yosys with and without power pins} -body {
+    foreach tool {iverilog yosys} {
+        if {[auto_execok $tool] eq ""} {
+            error "$tool is not installed"
+        }
+    }
+    set out [verilog_test::generate verilog_views.lib views]
+    set found {}
+    foreach file [lsort [glob -directory $out *.v]] {
+        foreach define {{} USE_POWER_PINS} {
+            set flag [expr {$define eq "" ? {} : "-D$define"}]
+            if {[catch {exec iverilog {*}$flag -o /dev/null $file 2>@1} message]} {
+                lappend found "[file tail $file] iverilog $flag: $message"
+            }
+            set read [expr {$define eq "" ? "read_verilog $file" : "read_verilog -D$define $file"}]
+            if {[catch {exec yosys -p $read 2>@1} message] || [regexp -nocase {warning} $message]} {
+                lappend found "[file tail $file] yosys $flag: [lindex [regexp -all -inline -nocase -line {^.*(?:warning|error).*$} $message] 0]"
+            }
+        }
+    }
+    set found
+} -result {}

@@ -1,0 +1,3 @@
+# KEEP THE GIVEN NETLIST
+set_dont_touch [get_cells *]
+set_dont_touch [get_nets *]

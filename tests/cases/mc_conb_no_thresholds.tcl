@@ -1,0 +1,2 @@
+# A tie cell result in the form that vddmin/mc.tcl writes, with figures chosen for the tests.
+set figures {failures 0 failing {} worst {state {} output LO expected 0 level 5.78e-11 distance 1.93e-10 seed 1} spread {{state {} least 1.3e-9 median 1.3e-9 most 1.56e-9 distinct 2}} cell rrsrc__conb_1 library rrsrc process tt section tt_mm supply 0.30 temp 25 samples 5 seed 1 netlist build/extracted/rrsrc__conb_1.spice coefficients {nfet_01v8_lvt 5.456e-03 pfet_01v8_lvt 1.089e-02} commit 0000000 dirty 0}

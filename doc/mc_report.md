@@ -3,7 +3,7 @@
 
 We draw local mismatch samples of each logic cell of the source library rrsrc and of the target library rr12t at 0.30 V and 25 C, at the tt and ss processes. Each cell runs 100 samples at each process, with the seeds 1 to 100. We count the samples that are not functional, and we give the margin of the Ion/Ioff ratio to the rule of 50 in standard deviations. A sample fails when the static output of any input state is more than 10% of the supply away from its right rail, which is the level check of the characteriser (char::levels) on the extracted netlist.
 
-The make target mc runs `tclsh vddmin/mc.tcl run CELL PROCESS NETLIST BENCH RESULT SAMPLES SEED` once per cell and process and then `tclsh vddmin/mc.tcl report doc/mc_report.md RESULT...`. The results were computed at commit 3f506db, from a clean working tree.
+The make target mc runs `tclsh vddmin/mc.tcl run CELL PROCESS NETLIST BENCH RESULT SAMPLES SEED` once per cell and process and then `tclsh vddmin/mc.tcl report doc/mc_report.md RESULT...`. The results were computed at commit 079d971, from a working tree with uncommitted changes.
 
 ## Method
 
@@ -14,6 +14,7 @@ The make target mc runs `tclsh vddmin/mc.tcl run CELL PROCESS NETLIST BENCH RESU
 - The worst level is the static output furthest from its right rail over every state and sample, given as a share of the supply in the failing direction.
 - The ratios come from the ratio bench of the sizing study (build/benches/ratio.sp for rrsrc, build/benches/ratio_rr12t.sp for rr12t), read and run by sizing/bench.tcl. The bench holds two copies of the cell per input state, with the output held at the supply and at ground, at an operating point with `.option gmin=1e-15`. The low-level ratio of a state is Ion,n / Ioff,p and the high-level ratio Ion,p / Ioff,n. The other cells of the bench are stood in by two 1 GOhm resistors each. The bench has its own copy of the cell for each state and output level, so a ratio sample is a set of independently drawn cells rather than one cell in every state.
 - The margin of a state and output level is (mean of log10 ratio - log10 50) / standard deviation of log10 ratio over the samples, with the standard deviation taken over n - 1. The table gives the smallest over the states and levels of the cell, with its state. It is the figure of the sizing study (sizing::spread). A sample is below the rule when either ratio of any state is below 50, and a ratio of exactly 50 meets it. The ratios with no mismatch are the smallest of each level over the states, from the same session with MC_MM_SWITCH set to 0.
+- conb_1 has no inputs and no ratio margin. Neither output has an off network against it, since the only other device on each output is the gate of the transistor that drives the other one, so Ion/Ioff is undefined. The ratio bench leaves such a cell out, and we check its static levels only: both outputs must lie within 10% of their rails in every sample. Its worst level is in the table of static levels, and it has no row among the ratios.
 
 ## Results
 
@@ -41,13 +42,25 @@ Static levels, with the source and the target of each cell in adjacent rows:
 | oai21_1 | tt | rr12t | 100 | 0 | !A1&A2&B1 | low | 0.20 | 0.20 | 31 |
 | oai21_1 | ss | rrsrc | 100 | 0 | !A1&!A2&B1 | high | 99.97 | 0.03 | 12 |
 | oai21_1 | ss | rr12t | 100 | 0 | !A1&!A2&B1 | high | 99.95 | 0.05 | 98 |
+| inv_2 | tt | rrsrc | 100 | 0 | A | low | 0.12 | 0.12 | 15 |
+| inv_2 | tt | rr12t | 100 | 0 | A | low | 0.13 | 0.13 | 80 |
+| inv_2 | ss | rrsrc | 100 | 0 | A | low | 0.01 | 0.01 | 15 |
+| inv_2 | ss | rr12t | 100 | 0 | A | low | 0.01 | 0.01 | 80 |
+| buf_2 | tt | rrsrc | 100 | 0 | !A | low | 0.09 | 0.09 | 43 |
+| buf_2 | tt | rr12t | 100 | 0 | !A | low | 0.11 | 0.11 | 15 |
+| buf_2 | ss | rrsrc | 100 | 0 | !A | low | 0.01 | 0.01 | 43 |
+| buf_2 | ss | rr12t | 100 | 0 | !A | low | 0.01 | 0.01 | 15 |
+| conb_1 | tt | rrsrc | 100 | 0 | none | low | 0.00 | 0.00 | 28 |
+| conb_1 | tt | rr12t | 100 | 0 | none | low | 0.00 | 0.00 | 28 |
+| conb_1 | ss | rrsrc | 100 | 0 | none | low | 0.00 | 0.00 | 13 |
+| conb_1 | ss | rr12t | 100 | 0 | none | low | 0.00 | 0.00 | 13 |
 
 Ion/Ioff ratios against the rule of 50. The least ratio is the smallest over every state, output level and sample:
 
 | Cell | Process | Library | Samples | Samples below 50 | Least ratio | Low ratio, no mismatch | High ratio, no mismatch | Margin (sigma) | Margin state | Output should be |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
 | inv_1 | tt | rrsrc | 100 | 0 | 71.5 | 246 | 41748 | 3.07 | A | low |
-| inv_1 | tt | rr12t | 100 | 0 | 78.3 | 246 | 41576 | 3.10 | A | low |
+| inv_1 | tt | rr12t | 100 | 0 | 78.3 | 246 | 41575 | 3.10 | A | low |
 | inv_1 | ss | rrsrc | 100 | 0 | 672 | 2369 | 9228 | 7.53 | A | low |
 | inv_1 | ss | rr12t | 100 | 0 | 736 | 2367 | 9103 | 7.39 | A | low |
 | nand2_1 | tt | rrsrc | 100 | 0 | 53.5 | 140 | 19530 | 2.67 | A&B | low |
@@ -55,7 +68,7 @@ Ion/Ioff ratios against the rule of 50. The least ratio is the smallest over eve
 | nand2_1 | ss | rrsrc | 100 | 0 | 543 | 1463 | 4077 | 8.20 | A&!B | high |
 | nand2_1 | ss | rr12t | 100 | 0 | 574 | 1463 | 4031 | 8.33 | !A&B | high |
 | nor2_1 | tt | rrsrc | 100 | 0 | 75.8 | 247 | 9691 | 3.09 | !A&B | low |
-| nor2_1 | tt | rr12t | 100 | 0 | 66.8 | 247 | 9681 | 3.15 | !A&B | low |
+| nor2_1 | tt | rr12t | 100 | 0 | 66.8 | 247 | 9678 | 3.15 | !A&B | low |
 | nor2_1 | ss | rrsrc | 100 | 0 | 627 | 2371 | 2046 | 7.45 | !A&B | low |
 | nor2_1 | ss | rr12t | 100 | 0 | 623 | 2369 | 2040 | 7.51 | !A&B | low |
 | aoi21_1 | tt | rrsrc | 100 | 0 | 62.8 | 191 | 3599 | 3.54 | A1&A2&!B1 | low |
@@ -66,10 +79,22 @@ Ion/Ioff ratios against the rule of 50. The least ratio is the smallest over eve
 | oai21_1 | tt | rr12t | 100 | 3 | 41.7 | 140 | 4659 | 2.50 | !A1&A2&B1 | low |
 | oai21_1 | ss | rrsrc | 100 | 0 | 322 | 1464 | 922 | 8.22 | A1&!A2&!B1 | high |
 | oai21_1 | ss | rr12t | 100 | 0 | 343 | 1464 | 910 | 7.72 | A1&A2&!B1 | high |
+| inv_2 | tt | rrsrc | 100 | 0 | 108 | 246 | 41898 | 4.52 | A | low |
+| inv_2 | tt | rr12t | 100 | 0 | 69.1 | 246 | 41884 | 3.81 | A | low |
+| inv_2 | ss | rrsrc | 100 | 0 | 1019 | 2371 | 9338 | 10.76 | A | low |
+| inv_2 | ss | rr12t | 100 | 0 | 644 | 2371 | 9326 | 9.18 | A | low |
+| buf_2 | tt | rrsrc | 100 | 0 | 87 | 246 | 41636 | 4.16 | !A | low |
+| buf_2 | tt | rr12t | 100 | 0 | 95.7 | 246 | 41621 | 4.00 | !A | low |
+| buf_2 | ss | rrsrc | 100 | 0 | 815 | 2370 | 9331 | 9.78 | !A | low |
+| buf_2 | ss | rr12t | 100 | 0 | 904 | 2370 | 9319 | 9.45 | !A | low |
 
 ## Samples differ
 
-Every run checks that the samples are distinct circuits and that a seed gives the same circuit again. After the last sample the first seed is drawn once more, and its leakage must match the first sample in every state, or the run stops. The run also stops when a state has the same leakage in every sample. The ratio samples are checked the same way. The first seed drawn again must give the ratios of the first sample, no sample may give the ratios of the circuit with no mismatch, and the run stops when a ratio is the same in every sample. Leakage per state over the level samples:
+Every run checks that the samples are distinct circuits and that a seed gives the same circuit again. After the last sample the first seed is drawn once more, and its leakage must match the first sample in every state, or the run stops. The run also stops when a state has the same leakage in every sample. The ratio samples are checked the same way. The first seed drawn again must give the ratios of the first sample, no sample may give the ratios of the circuit with no mismatch, and the run stops when a ratio is the same in every sample.
+
+A cell with no inputs (conb_1) draws a supply current at the solver's floor, which repeats from sample to sample, so for it the run checks the thresholds of its transistors instead, as ngspice gives them after the operating point (`show m : vth`). Every sample must give a set of thresholds of its own, and the first seed drawn again must give those of the first sample.
+
+Leakage per state over the level samples:
 
 | Cell | Process | Library | State | Least (pW) | Median (pW) | Most (pW) | Distinct values |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: |
@@ -177,3 +202,23 @@ Every run checks that the samples are distinct circuits and that a seed gives th
 | oai21_1 | ss | rr12t | A1&A2&!B1 | 0.0105 | 0.02 | 0.0448 | 99 |
 | oai21_1 | ss | rrsrc | A1&A2&B1 | 0.0192 | 0.0376 | 0.124 | 99 |
 | oai21_1 | ss | rr12t | A1&A2&B1 | 0.0161 | 0.0376 | 0.0829 | 100 |
+| inv_2 | tt | rrsrc | !A | 0.0376 | 0.0575 | 0.108 | 99 |
+| inv_2 | tt | rr12t | !A | 0.0391 | 0.0557 | 0.107 | 97 |
+| inv_2 | tt | rrsrc | A | 0.83 | 1.59 | 3.7 | 100 |
+| inv_2 | tt | rr12t | A | 0.813 | 1.53 | 3.55 | 100 |
+| inv_2 | ss | rrsrc | !A | 0.0114 | 0.0174 | 0.0328 | 94 |
+| inv_2 | ss | rr12t | !A | 0.0119 | 0.0169 | 0.0323 | 96 |
+| inv_2 | ss | rrsrc | A | 0.029 | 0.0556 | 0.133 | 98 |
+| inv_2 | ss | rr12t | A | 0.0283 | 0.0534 | 0.126 | 98 |
+| buf_2 | tt | rrsrc | !A | 0.526 | 1.55 | 2.69 | 100 |
+| buf_2 | tt | rr12t | !A | 0.532 | 1.59 | 3.74 | 100 |
+| buf_2 | tt | rrsrc | A | 0.218 | 0.833 | 2.6 | 100 |
+| buf_2 | tt | rr12t | A | 0.331 | 0.796 | 1.84 | 100 |
+| buf_2 | ss | rrsrc | !A | 0.0278 | 0.0623 | 0.104 | 99 |
+| buf_2 | ss | rr12t | !A | 0.0232 | 0.0631 | 0.141 | 98 |
+| buf_2 | ss | rrsrc | A | 0.0223 | 0.0438 | 0.109 | 97 |
+| buf_2 | ss | rr12t | A | 0.0232 | 0.0439 | 0.0796 | 99 |
+| conb_1 | tt | rrsrc | none | 1.63e-06 | 1.66e-06 | 1.76e-06 | 7 |
+| conb_1 | tt | rr12t | none | 6.51e-07 | 6.83e-07 | 7.81e-07 | 5 |
+| conb_1 | ss | rrsrc | none | 5.04e-07 | 1.66e-06 | 1.71e-06 | 8 |
+| conb_1 | ss | rr12t | none | 6.18e-07 | 6.51e-07 | 9.76e-07 | 6 |

@@ -11,6 +11,28 @@ build/gds/rr12t/rr12t__inv_1.gds: 1 singles, 0 unconfirmed.
 |---|---|---|---|---|
 | pin landing | poly | 0.635 0.425 1.665 3.220 | 0.705 1.840 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.295 um, two cuts need 0.360 um |
 
+## rr12t__inv_2
+
+build/gds/rr12t/rr12t__inv_2.gds: 2 singles, 0 unconfirmed.
+
+| reason | layer | piece (um) | cut (um) | geometry |
+|---|---|---|---|---|
+| strip too narrow | pdiff | 1.650 2.580 1.970 3.000 | 1.725 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.130 um, two cuts need 0.360 um |
+| strip too narrow | ndiff | 1.680 0.710 2.000 1.230 | 1.755 0.895 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.230 um, two cuts need 0.360 um |
+
+## rr12t__buf_2
+
+build/gds/rr12t/rr12t__buf_2.gds: 6 singles, 0 unconfirmed.
+
+| reason | layer | piece (um) | cut (um) | geometry |
+|---|---|---|---|---|
+| strip too narrow | ndiff | 1.635 0.710 1.940 1.230 | 1.710 0.890 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
+| strip too narrow | ndiff | 2.230 0.710 2.535 1.230 | 2.290 0.875 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.160 x 0.230 um, two cuts need 0.360 um |
+| strip too narrow | pdiff | 3.535 2.580 3.855 3.000 | 3.610 2.705 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.130 um, two cuts need 0.360 um |
+| strip too narrow | ndiff | 3.565 0.710 3.885 1.230 | 3.640 0.895 | diff strip with licon.5a 0.060 and licon.5c 0.080: room for centres 0.320 x 0.230 um, two cuts need 0.360 um |
+| li1 strip too narrow | poly | 2.535 0.425 4.915 3.245 | 2.605 1.890 | li1 strip with li.5 0.100: room for centres 0.000 x 0.295 um, two cuts need 0.360 um |
+| pin landing | poly | 0.605 0.425 1.635 3.220 | 0.675 1.840 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.295 um, two cuts need 0.360 um |
+
 ## rr12t__nand2_1
 
 build/gds/rr12t/rr12t__nand2_1.gds: 1 singles, 0 unconfirmed.
@@ -51,6 +73,15 @@ build/gds/rr12t/rr12t__oai21_1.gds: 5 singles, 0 unconfirmed.
 | pin landing | poly | 1.700 0.425 2.700 3.220 | 1.770 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
 | pin landing | poly | 3.020 0.425 4.020 3.220 | 3.090 1.720 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.000 um, two cuts need 0.360 um |
 
+## rr12t__conb_1
+
+build/gds/rr12t/rr12t__conb_1.gds: 2 singles, 0 unconfirmed.
+
+| reason | layer | piece (um) | cut (um) | geometry |
+|---|---|---|---|---|
+| no room beside diffusion | poly | 1.165 1.665 1.665 3.220 | 1.405 1.850 | space to diffusion at licon.14 0.210: room for centres 0.020 x 0.120 um, two cuts need 0.360 um |
+| pin landing | poly | 0.635 0.405 1.135 2.075 | 0.705 1.705 | a pin landing: li1 strip with li.5 0.100: room for centres 0.000 x 0.140 um, two cuts need 0.360 um |
+
 ## rr12t__tap_1
 
 build/gds/rr12t/rr12t__tap_1.gds: 3 singles, 0 unconfirmed.
@@ -61,4 +92,13 @@ build/gds/rr12t/rr12t__tap_1.gds: 3 singles, 0 unconfirmed.
 | met1 strip too narrow | li1 | 0.000 -0.095 0.460 1.135 | 0.145 -0.085 | met1 strip with m1.4 0.060 and m1.5 0.090: room for centres 0.170 x 0.105 um, two cuts need 0.380 um |
 | met1 strip too narrow | li1 | 0.000 2.595 0.460 4.175 | 0.145 3.995 | met1 strip with m1.4 0.060 and m1.5 0.090: room for centres 0.170 x 0.105 um, two cuts need 0.380 um |
 
-Total: 16 singles, 0 unconfirmed.
+## rr12t__fill_1
+
+build/gds/rr12t/rr12t__fill_1.gds: 2 singles, 0 unconfirmed.
+
+| reason | layer | piece (um) | cut (um) | geometry |
+|---|---|---|---|---|
+| strip too narrow | li1 | 0.000 -0.095 0.460 0.095 | 0.145 -0.085 | li1 strip: room for centres 0.290 x 0.020 um, two cuts need 0.380 um |
+| strip too narrow | li1 | 0.000 3.985 0.460 4.175 | 0.145 3.995 | li1 strip: room for centres 0.290 x 0.020 um, two cuts need 0.380 um |
+
+Total: 28 singles, 0 unconfirmed.

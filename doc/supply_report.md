@@ -3,7 +3,7 @@
 
 We find the lowest supply at which each rrsrc logic cell still gives correct static levels, at the five process corners (tt, ss, ff, sf, fs) and 25 C. A cell functions at a supply when the output of every input state settles within 10% of the right rail, which is the static level check of the characteriser (char::levels) on the extracted netlist with the kit's combined models and `.option gmin=1e-15`.
 
-The make target supply runs `tclsh vddmin/supply.tcl run CELL PROCESS NETLIST RESULT` once per cell and corner and then `tclsh vddmin/supply.tcl report doc/supply_report.md RESULT...`. The results were computed at commit 05229a5, from a clean working tree and at commit 3f506db, from a clean working tree.
+The make target supply runs `tclsh vddmin/supply.tcl run CELL PROCESS NETLIST RESULT` once per cell and corner and then `tclsh vddmin/supply.tcl report doc/supply_report.md RESULT...`. The results were computed at commit 079d971, from a working tree with uncommitted changes.
 
 ## Method
 
@@ -19,7 +19,10 @@ Lowest functional supply in mV at 25 C:
 | Cell | tt | ss | ff | sf | fs | All five corners |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: |
 | rrsrc__aoi21_1 | 150 | 100 | 215 | 230 | 345 | 345 (fs) |
+| rrsrc__buf_2 | 140 | 80 | 205 | 160 | 345 | 345 (fs) |
+| rrsrc__conb_1 | 50 | 50 | 50 | 50 | 50 | 50 (ff, fs, sf, ss, tt) |
 | rrsrc__inv_1 | 140 | 80 | 205 | 160 | 345 | 345 (fs) |
+| rrsrc__inv_2 | 140 | 80 | 205 | 160 | 345 | 345 (fs) |
 | rrsrc__nand2_1 | 160 | 95 | 225 | 180 | 360 | 360 (fs) |
 | rrsrc__nor2_1 | 140 | 75 | 205 | 205 | 345 | 345 (fs) |
 | rrsrc__oai21_1 | 160 | 95 | 225 | 225 | 360 | 360 (fs) |
@@ -29,7 +32,14 @@ The check that fails one step below the row figure shows what limits each cell:
 | Cell | Corner | Supply (mV) | Check that fails |
 | --- | --- | ---: | --- |
 | rrsrc__aoi21_1 | fs | 340 | Y = 0.04498 V in state A1&A2&!B1, expected 0.0 V |
+| rrsrc__buf_2 | fs | 340 | X = 0.03973 V in state !A, expected 0.0 V |
+| rrsrc__conb_1 | ff | - | none, it functions at the lowest supply searched |
+| rrsrc__conb_1 | fs | - | none, it functions at the lowest supply searched |
+| rrsrc__conb_1 | sf | - | none, it functions at the lowest supply searched |
+| rrsrc__conb_1 | ss | - | none, it functions at the lowest supply searched |
+| rrsrc__conb_1 | tt | - | none, it functions at the lowest supply searched |
 | rrsrc__inv_1 | fs | 340 | Y = 0.03973 V in state A, expected 0.0 V |
+| rrsrc__inv_2 | fs | 340 | Y = 0.03973 V in state A, expected 0.0 V |
 | rrsrc__nand2_1 | fs | 355 | Y = 0.03951 V in state A&B, expected 0.0 V |
 | rrsrc__nor2_1 | fs | 340 | Y = 0.03926 V in state !A&B, expected 0.0 V; Y = 0.0373 V in state A&!B, expected 0.0 V |
 | rrsrc__oai21_1 | fs | 355 | Y = 0.0393 V in state !A1&A2&B1, expected 0.0 V; Y = 0.03826 V in state A1&!A2&B1, expected 0.0 V |
