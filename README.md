@@ -21,7 +21,7 @@ Each source cell is a Magic Tcl paint script in `cells/rrsrc/`, built on the hel
 | rrsrc__tap_1 | ties the well to VPWR and the substrate to VGND | none | 1 | 1.251 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1.251 |
 | rrsrc__fill_1 | filler: rails, well, implant bands and HVTP strip across one site | none | 1 | 1.251 | sky130_fd_sc_hd__fill_1 | 1.251 |
 
-The areas are the figures of `signoff run signoff/rrsrc.toml` on the files of commit 9e252f6, and for inv_2, buf_2, conb_1 and fill_1 of the same command on the working tree that became commit PENDING. The kit areas are the sizes in the kit's LEF.
+The areas are the figures of `signoff run signoff/rrsrc.toml` on the files of commit 9e252f6, and for inv_2, buf_2, conb_1 and fill_1 of the same command on the working tree committed as 26d882c. The kit areas are the sizes in the kit's LEF.
 
 inv_2 and buf_2 draw inv_1's devices, so their ratios at 0.30 V are inv_1's (246 and 41,900 at tt, 2,370 and 9,340 at ss on the ratio bench), and the sizing study was not run again for them. buf_2's two stages keep separate diffusion 0.27 um apart, because the inner node of the first drives the second; that takes 11 sites against the 4 of the kit's buf_2. conb_1 is a tie built from devices, since the retargeter carries no resistor layer: each output holds the gate of the device that drives the other. From a start with HI low and LO high it comes right through leakage alone, which takes microseconds at 0.30 V (a one-off transient of its extracted netlist, whose deck was not kept). fill_1 has no device and keeps the rails, the well, the full-width implant bands and the HVTP strip continuous; the source template grows LVTN from devices, so a filler has none. Delay, energy and leakage beside the kit are in `doc/kit_compare.md`.
 
@@ -82,7 +82,7 @@ signoff compares each Liberty table point with ngspice, and the built test `test
 | ss_025C_0v30, rise | 83319 | 87552 | -4.8% | inv_2 (stage 10), -17.7% |
 | ss_025C_0v30, fall | 89511 | 93243 | -4.0% | oai21_1 (stage 6), -13.2%, and inv_1 (stage 4), -13.0% |
 
-These come from `make paths` at commit PENDING. The six stages past 10% are the listed misses:
+These come from the two runs of `paths/run.tcl` that `make paths` makes, on the working tree committed as 26d882c, and `tests/built/path.test` gave the same figures there. The six stages past 10% are the listed misses:
 
 - oai21_1 (stage 6) at tt fall, -10.1%, which came with the redrawn oai21_1 and was -8.7% before
 - inv_2 (stage 10) at tt fall, -14.0%
@@ -94,7 +94,7 @@ Stages 1 to 7 see the same loads as in the eight-stage chain, and the errors of 
 
 The inv_2 misses have two causes. We ran inv_2 alone with the characteriser's ramp at OpenSTA's input slew and 0.005 pF (a scratch run, not kept). At ss rise it took 7150 ns against OpenSTA's 7110 ns, so the -17.7% comes from the shape of the buf_2 output edge rather than from the table, as for the older misses. That edge in the chain is 6240 ns from 20 to 80%, faster than OpenSTA's 6720 ns, so a wrong slew does not explain it. At tt fall it took 1196 ns against OpenSTA's 1075 ns, so the table alone is 10.1% fast there. The input slew of 2610 ns falls between the 1500 and 5000 ns rows, where the inv_2 rise delay bends too much for the table's linear interpolation.
 
-The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI. At the 0.30 V point (1500 ns, 0.006 pF, tt) from the run on the working tree that became commit PENDING:
+The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI. At the 0.30 V point (1500 ns, 0.006 pF, tt) from the run on the working tree committed as 26d882c:
 
 | cell | area over kit | rise / fall delay (ns) | kit (ns) | energy (fJ) | kit (fJ) | leakage (pW) | kit (pW) |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +107,7 @@ The kit's conb_1 ties its outputs through resistors and is compared on area only
 
 ## Minimum supply
 
-The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.4 mV (L = 1.2 um; 142.3 mV at L = 1.0 um), so the low supply of 0.30 V has a margin of 157.6 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the logic cells need 345 to 360 mV, with fs as the limit (inv_2 and buf_2 345 mV, as inv_1), and the tie conb_1 holds its levels down to 50 mV, the lowest supply searched. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (each report names its run: the sweeps at commit 9e252f6; the supply and the Monte Carlo on the working tree that became commit PENDING, where the supply search gave the first five cells the figures it gave at 05229a5 and 3f506db). The sweeps hold every device size that the cells draw.
+The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cells' drawn sizes over five process corners and three temperatures, extracts the subthreshold slope and gives Vdd,min by the equation of the reference paper (section 2) and by a direct solve of the same sweeps. At tt, 25 C the pfet_01v8_lvt sets the derived Vdd,min at 142.4 mV (L = 1.2 um; 142.3 mV at L = 1.0 um), so the low supply of 0.30 V has a margin of 157.6 mV. Every cell functions at 0.30 V at tt and ss. At all five corners the logic cells need 345 to 360 mV, with fs as the limit (inv_2 and buf_2 345 mV, as inv_1), and the tie conb_1 holds its levels down to 50 mV, the lowest supply searched. The study is `doc/vddmin.md`, with its figures in `doc/vddmin_report.md`, `doc/supply_report.md` and `doc/mc_report.md` (each report names its run: the sweeps at commit 9e252f6; the supply and the Monte Carlo on the working tree committed as 26d882c, where the supply search gave the first five cells the figures it gave at 05229a5 and 3f506db). The sweeps hold every device size that the cells draw.
 
 `make mc` draws 100 local-mismatch samples (seeds 1 to 100) of every logic cell of both libraries at 0.30 V, 25 C, at tt and at ss. No sample of any cell fails the static level check; the worst level is 0.26% of the supply off its rail (rrsrc nand2_1 at tt). Beside that count, each cell's margin is the mean over the standard deviation of log10 of its worst-state Ion/Ioff ratio, measured from the ratio rule of 50:
 
@@ -121,7 +121,7 @@ The Vdd,min tool in `vddmin/` sweeps nfet_01v8_lvt and pfet_01v8_lvt at the cell
 | inv_2 | 4.52 | 3.81 | 10.76 | 9.18 |
 | buf_2 | 4.16 | 4.00 | 9.78 | 9.45 |
 
-The margins are in sigma, from `doc/mc_report.md` at commit 3f506db for the first five cells, and for inv_2 and buf_2 from `make mc` on the working tree that became commit PENDING, which gave the first five the same margins. W and L do not change in retargeting, but a seed draws other offsets in the two netlists, so the two libraries differ by up to 0.7 sigma (inv_2 at tt), about the spread of a margin estimated from 100 samples. inv_2 and buf_2 hold the design review's rule of 3 sigma at tt and ss in both libraries; buf_2 is measured at X, so the figure is that of its second stage. conb_1 has no ratio margin, since neither output has an off network against it; its outputs stay at their rails in every sample (0.00% of the supply off, tt and ss, both libraries). oai21_1 at tt has 1 (rrsrc) and 3 (rr12t) of 100 samples below the rule, which the sizing study's 50 samples did not show; the pending row `riserows:mc:oai21_1_ratio` holds it open.
+The margins are in sigma, from `doc/mc_report.md` at commit 3f506db for the first five cells, and for inv_2 and buf_2 from `make mc` on the working tree committed as 26d882c, which gave the first five the same margins. W and L do not change in retargeting, but a seed draws other offsets in the two netlists, so the two libraries differ by up to 0.7 sigma (inv_2 at tt), about the spread of a margin estimated from 100 samples. inv_2 and buf_2 hold the design review's rule of 3 sigma at tt and ss in both libraries; buf_2 is measured at X, so the figure is that of its second stage. conb_1 has no ratio margin, since neither output has an off network against it; its outputs stay at their rails in every sample (0.00% of the supply off, tt and ss, both libraries). oai21_1 at tt has 1 (rrsrc) and 3 (rr12t) of 100 samples below the rule, which the sizing study's 50 samples did not show; the pending row `riserows:mc:oai21_1_ratio` holds it open.
 
 ## Target library
 
@@ -140,7 +140,7 @@ The margins are in sigma, from `doc/mc_report.md` at commit 3f506db for the firs
 | tap_1 | 1, 1.251 | 1, 1.877 | 1.50 | none |
 | fill_1 | 1, 1.251 | 1, 1.877 | 1.50 | none |
 
-The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8, and for inv_2, buf_2, conb_1 and fill_1 on the working tree that became commit PENDING; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). fill_1 has no diffusion, so the retargeter moves only its rails and gives it the template's full-width LVTN bands, which carry its neighbours' bands across the site it fills. The tap has no LVTN band, as before. The retargeter's time is given under Contact redundancy.
+The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8, and for inv_2, buf_2, conb_1 and fill_1 on the working tree committed as 26d882c; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). fill_1 has no diffusion, so the retargeter moves only its rails and gives it the template's full-width LVTN bands, which carry its neighbours' bands across the site it fills. The tap has no LVTN band, as before. The retargeter's time is given under Contact redundancy.
 
 `checks/source_target.tcl` extracts each source and target cell with Magic, without parasitics, and compares them in netgen with the kit's setup file. It reads netgen's report file and passes only on its line "Final result: Circuits match uniquely." with nothing after it but netgen's closing line, since netgen exits 0 on a mismatch and adds "Property errors were found." after that line when a size differs. Every cell matches. The tap has no devices, so for it the check compares the layers that each port's node carries in the two extractions. Two planted faults of `signoff/rr12t.toml` must fail it: A1 and B1 of rr12t__aoi21_1 swapped, and both cuts of inv_1's outer nFET source removed.
 
@@ -158,7 +158,7 @@ The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr
 | aoi21_1 | 1.64 | 1.05 | 1.05 | 1.00 | 1.23 |
 | oai21_1 | 1.50 | 1.07 | 1.10 | 1.00 | 1.41 |
 
-inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above), and so do inv_2 (1.71, poly.2), buf_2 (1.64, licon.5a) and conb_1 (1.87, licon.5a); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.15 (buf_2 rise at ss_025C_0v30; 1.14 for oai21_1 there). The rows of inv_2 and buf_2 and the areas of conb_1 and fill_1 come from `make growth` on the working tree that became commit PENDING; the other figures did not move. The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance, the larger source and drain areas included; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At tt_025C_1v80 (0.2 ns, 0.006 pF) the growth is 18.9 ps rise and 5.8 ps fall, capacitance brings 21.9 and 6.9 ps of it, and wire resistance takes 3.0 and 1.1 ps off it: resistance adds 2.7% to the delay of the source cell and only 1.9% to that of the target, whose li1 is wider and whose contacts are doubled. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
+inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above), and so do inv_2 (1.71, poly.2), buf_2 (1.64, licon.5a) and conb_1 (1.87, licon.5a); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.15 (buf_2 rise at ss_025C_0v30; 1.14 for oai21_1 there). The rows of inv_2 and buf_2 and the areas of conb_1 and fill_1 come from `make growth` on the working tree committed as 26d882c; the other figures did not move. The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance, the larger source and drain areas included; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At tt_025C_1v80 (0.2 ns, 0.006 pF) the growth is 18.9 ps rise and 5.8 ps fall, capacitance brings 21.9 and 6.9 ps of it, and wire resistance takes 3.0 and 1.1 ps off it: resistance adds 2.7% to the delay of the source cell and only 1.9% to that of the target, whose li1 is wider and whose contacts are doubled. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
 
 ### Contact redundancy
 
@@ -177,7 +177,7 @@ The retargeter's contacts step (`retarget/contacts.tcl`) writes a second cut whe
 | tap_1 | 0 | 0 | 1: the tap strip |
 | fill_1 | 0 | 0 | 0: it has no contact of its own |
 
-The rows of inv_2, buf_2, conb_1 and fill_1 are the log of `make retarget` on the working tree that became commit PENDING. No cell grew a site for a dogbone. `checks/redundancy.py` reads each target GDS, splits diffusion at the gates into terminals, counts the cuts of every terminal, tap, poly piece and li1 piece that reaches met1, and fails on a single cut whose strips would hold two. `doc/redundancy_report.md`, written by `make redundancy` on the working tree that became commit PENDING, lists every single with the reason the geometry gives: 28 in all (16 for the first six cells, as at commit 13d1c58, where there were 37 before the dogbones), 0 unconfirmed. It counts the met1 rail contacts of the tap and of fill_1 too, which the retargeter does not move; fill_1 has no device layer, so only those two are counted there. The no_doubling fault of `signoff/rr12t.toml` stops the doubling in a copy of the retargeter and must fail this check, and a built test removes one cut of a doubled contact and finds that source against target still matches. The dogbones cost the retargeter time: the first six cells took about 22 s in one tclsh process (`tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, measured once, with other jobs on the machine), and the ten cells of today took 60 s in `make retarget`, measured once the same way, mostly in the full search of the cuts that stay single.
+The rows of inv_2, buf_2, conb_1 and fill_1 are the log of `make retarget` on the working tree committed as 26d882c. No cell grew a site for a dogbone. `checks/redundancy.py` reads each target GDS, splits diffusion at the gates into terminals, counts the cuts of every terminal, tap, poly piece and li1 piece that reaches met1, and fails on a single cut whose strips would hold two. `doc/redundancy_report.md`, written by `make redundancy` on the working tree committed as 26d882c, lists every single with the reason the geometry gives: 28 in all (16 for the first six cells, as at commit 13d1c58, where there were 37 before the dogbones), 0 unconfirmed. It counts the met1 rail contacts of the tap and of fill_1 too, which the retargeter does not move; fill_1 has no device layer, so only those two are counted there. The no_doubling fault of `signoff/rr12t.toml` stops the doubling in a copy of the retargeter and must fail this check, and a built test removes one cut of a doubled contact and finds that source against target still matches. The dogbones cost the retargeter time: the first six cells took about 22 s in one tclsh process (`tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, measured once, with other jobs on the machine), and the ten cells of today took 60 s in `make retarget`, measured once the same way, mostly in the full search of the cuts that stay single.
 
 ### Relaxed rules
 
@@ -196,7 +196,7 @@ The rows of inv_2, buf_2, conb_1 and fill_1 are the log of `make retarget` on th
 | conb_1 | 55 | li.1 10, lvtn.4b 8, li.5 6, lvtn.1a 5 |
 | fill_1 | 3 | li.1 2, nwell.1 1 |
 
-The counts come from `tests/built/relaxed.test` on the files of commit 563ab3d, and for inv_2, buf_2, conb_1 and fill_1 on the working tree that became commit PENDING (the first six counts unchanged); the test prints them in every CI run. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`.
+The counts come from `tests/built/relaxed.test` on the files of commit 563ab3d, and for inv_2, buf_2, conb_1 and fill_1 on the working tree committed as 26d882c (the first six counts unchanged); the test prints them in every CI run. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`.
 
 ## Routed block
 
@@ -223,7 +223,7 @@ After the flow, `block/check_block.tcl` reads the final database and fails the b
 | rrsrc cells that share an edge with a kit cell | 27 of 1029 |
 | rrsrc logic cells (not tap or fill) that share an edge with a kit cell | 7 of 43 |
 
-The figures come from `make block` at commit PENDING, read from `build/block/cell_report.txt` and the flow's final report (`6_report.json`). The block has no kit tap, fill or decap cell, so the former count beside kit logic cells equals the first count and is left out.
+The figures come from `make block` on the working tree committed as 26d882c, read from `build/block/cell_report.txt` and the flow's final report (`6_report.json`). The block has no kit tap, fill or decap cell, so the former count beside kit logic cells equals the first count and is left out.
 
 ## Commands
 
@@ -262,15 +262,15 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 ## CI stage times
 
-| stage | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
-|---|---|---|---|
-| unit tests | 21 s | 8 s | 1 min |
-| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed src_block | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
-| cross-check tests (ngspice benches, the block's testbench, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check) | 353 s | 225 s | 3 min for own checks |
-| signoff runs of both libraries | 122 s | 119 s | 25 min |
-| whole `make test` | 1040 s | 802 s | 60 min |
+| stage | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
+|---|---|---|---|---|
+| unit tests | 32 s | 21 s | 8 s | 1 min |
+| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed src_block | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
+| cross-check tests (ngspice benches, the block's testbench and netlist check, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check) | 445 s | 353 s | 225 s | 3 min for own checks |
+| signoff runs of both libraries | 161 s | 122 s | 119 s | 25 min |
+| whole `make test` | 1413 s | 1040 s | 802 s | 60 min |
 
-The abf43c6 column was measured by `taskset -c 0,1 make test` in a clean clone of commit abf43c6, while other jobs ran on the machine's other cores. Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run.
+The 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit, while other jobs ran on the machine's other cores (at 26d882c, `.ci/run` of the same commit on the other six). The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run, and for inv_2, buf_2 and conb_1 those of the 26d882c run.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
 |---|---|---|---|---|
@@ -284,8 +284,14 @@ The abf43c6 column was measured by `taskset -c 0,1 make test` in a clean clone o
 | rr12t__nor2_1 | 16.6 s | 14.7 s | 17.8 s | 13.3 s |
 | rr12t__aoi21_1 | 21.0 s | 23.3 s | 18.1 s | 21.8 s |
 | rr12t__oai21_1 | 22.6 s | 25.7 s | 17.0 s | 18.8 s |
+| rrsrc__inv_2 | 15.8 s | 15.7 s | 14.6 s | 14.2 s |
+| rrsrc__buf_2 | 19.4 s | 19.5 s | 18.0 s | 18.2 s |
+| rrsrc__conb_1 | 8.4 s | 8.6 s | 9.1 s | 7.8 s |
+| rr12t__inv_2 | 14.1 s | 13.9 s | 14.3 s | 14.0 s |
+| rr12t__buf_2 | 18.3 s | 16.4 s | 17.2 s | 17.0 s |
+| rr12t__conb_1 | 9.6 s | 10.0 s | 9.7 s | 7.0 s |
 
-Each characterisation time is one ngspice process, of which loading the models takes several seconds; the forty run two at a time. They were measured by `taskset -c 0,1 make test` in a clean clone of commit e068ffa. The whole run stays inside its hour. On 8 cores the stages of `.ci/run` at abf43c6 took 20 s, 210 s, 389 s and 49 s, with other jobs on the machine.
+Each characterisation time is one ngspice process, of which loading the models takes several seconds; the 64 of today run two at a time. The whole run stays inside its hour. On 8 cores the stages of `.ci/run` at abf43c6 took 20 s, 210 s, 389 s and 49 s, with other jobs on the machine; at 26d882c, on six cores (`taskset -c 2-7`) beside the 2-core run, they took 34 s, 330 s, 459 s and 69 s.
 
 ## Repository
 
