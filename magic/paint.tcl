@@ -107,6 +107,51 @@ proc paint::diff {layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
 }
 
+# TWO INVERTER BRANCHES
+# Two stacks of two nFETs and two pFETs share the output contacts at x
+# MIDDLE and keep their own supply contacts at the outer ends; one poly band
+# joins all six gates. Returns the x of the contacts: output, left and right
+# ground, left and right power.
+proc paint::inverter_pair {middle nl pl} {
+    set n1 [um [expr {$middle - 0.14 - 2 * $nl - 0.21}]]
+    set n2 [um [expr {$n1 + $nl}]]
+    set n3 [um [expr {$n2 + 0.21}]]
+    set n4 [um [expr {$n3 + $nl}]]
+    set n5 [um [expr {$middle + 0.14}]]
+    set n6 [um [expr {$n5 + $nl}]]
+    set n7 [um [expr {$n6 + 0.21}]]
+    set n8 [um [expr {$n7 + $nl}]]
+    set p1 [um [expr {$middle - 0.14 - $pl}]]
+    set p2 [um [expr {$middle - 0.14}]]
+    set p3 [um [expr {$middle + 0.14}]]
+    set p4 [um [expr {$p3 + $pl}]]
+    set gl [um [expr {$n1 - 0.225}]]
+    set gr [um [expr {$n8 + 0.055}]]
+    set vl [um [expr {$p1 - 0.225}]]
+    set vr [um [expr {$p4 + 0.055}]]
+    set out [um [expr {$middle - 0.085}]]
+
+    diff ndiff [um [expr {$gl - 0.04}]] 0.37 [um [expr {$gr + 0.21}]] 0.89
+    foreach {x1 x2} [list $n1 $n2 $n3 $n4 $n5 $n6 $n7 $n8] {
+        rect poly $x1 0.24 $x2 1.10
+        nfet $x1 0.37 $x2 0.89
+    }
+    cut ndiffc $gl 0.545
+    cut ndiffc $out 0.545
+    cut ndiffc $gr 0.545
+
+    diff pdiff [um [expr {$vl - 0.04}]] 1.56 [um [expr {$vr + 0.21}]] 1.98
+    rect poly $p1 1.02 $p2 2.11
+    rect poly $p3 1.02 $p4 2.11
+    pfet $p1 1.56 $p2 1.98
+    pfet $p3 1.56 $p4 1.98
+    cut pdiffc $vl 1.685
+    cut pdiffc $out 1.685
+    cut pdiffc $vr 1.685
+    rect poly [um [expr {min($n1, $p1)}]] 0.965 [um [expr {max($n8, $p4)}]] 1.115
+    return [dict create out $out ground_left $gl ground_right $gr power_left $vl power_right $vr]
+}
+
 # RAILS, WELLS AND IMPLANTS
 proc paint::rails {} {
     variable template

@@ -42,45 +42,11 @@ paint::cut pdiffc 0.175 1.685
 paint::cut pdiffc $an 1.685
 
 # SECOND STAGE, TWO STACKED BRANCHES AND TWO PARALLEL PFETS
-set n1 [paint::um [expr {$middle - 0.14 - 2 * $nl - 0.21}]]
-set n2 [paint::um [expr {$n1 + $nl}]]
-set n3 [paint::um [expr {$n2 + 0.21}]]
-set n4 [paint::um [expr {$n3 + $nl}]]
-set n5 [paint::um [expr {$middle + 0.14}]]
-set n6 [paint::um [expr {$n5 + $nl}]]
-set n7 [paint::um [expr {$n6 + 0.21}]]
-set n8 [paint::um [expr {$n7 + $nl}]]
-set p1 [paint::um [expr {$middle - 0.14 - $pl}]]
-set p2 [paint::um [expr {$middle - 0.14}]]
-set p3 [paint::um [expr {$middle + 0.14}]]
-set p4 [paint::um [expr {$p3 + $pl}]]
-set gl [paint::um [expr {$n1 - 0.225}]]
-set gr [paint::um [expr {$n8 + 0.055}]]
-set vl [paint::um [expr {$p1 - 0.225}]]
-set vr [paint::um [expr {$p4 + 0.055}]]
-set xc [paint::um [expr {$middle - 0.085}]]
-if {min($gl, $vl) - 0.04 - $an_end < 0.27 - 1e-9} {
+if {$middle - 0.14 - max(2 * $nl + 0.21, $pl) - 0.225 - 0.04 - $an_end < 0.27 - 1e-9} {
     error "the stages of buf_2 are closer than difftap.3"
 }
-
-paint::diff ndiff [paint::um [expr {$gl - 0.04}]] 0.37 [paint::um [expr {$gr + 0.21}]] 0.89
-foreach {x1 x2} [list $n1 $n2 $n3 $n4 $n5 $n6 $n7 $n8] {
-    paint::rect poly $x1 0.24 $x2 1.10
-    paint::nfet $x1 0.37 $x2 0.89
-}
-paint::cut ndiffc $gl 0.545
-paint::cut ndiffc $xc 0.545
-paint::cut ndiffc $gr 0.545
-
-paint::diff pdiff [paint::um [expr {$vl - 0.04}]] 1.56 [paint::um [expr {$vr + 0.21}]] 1.98
-paint::rect poly $p1 1.02 $p2 2.11
-paint::rect poly $p3 1.02 $p4 2.11
-paint::pfet $p1 1.56 $p2 1.98
-paint::pfet $p3 1.56 $p4 1.98
-paint::cut pdiffc $vl 1.685
-paint::cut pdiffc $xc 1.685
-paint::cut pdiffc $vr 1.685
-paint::rect poly [paint::um [expr {min($n1, $p1)}]] 0.965 [paint::um [expr {max($n8, $p4)}]] 1.115
+set contacts [paint::inverter_pair $middle $nl $pl]
+dict with contacts {}
 
 # INPUT
 set pad_a [paint::um [expr {min(1.02, $an - 0.17)}]]
@@ -96,15 +62,15 @@ paint::rect locali $an 0.465 [paint::um [expr {$an + 0.17}]] 1.935
 paint::rect locali $an 1.07 $inner 1.40
 
 # WIRING
-set xr [paint::um [expr {$xc + 0.17}]]
-paint::rect locali 0.175 -0.085 0.345 0.795
-paint::rect locali 0.175 1.605 0.345 2.805
-paint::rect locali $gl -0.085 [paint::um [expr {$gl + 0.17}]] 0.795
-paint::rect locali $gr -0.085 [paint::um [expr {$gr + 0.17}]] 0.795
-paint::rect locali $vl 1.605 [paint::um [expr {$vl + 0.17}]] 2.805
-paint::rect locali $vr 1.605 [paint::um [expr {$vr + 0.17}]] 2.805
-paint::rect locali $xc 0.465 $xr 1.935
+set xr [paint::um [expr {$out + 0.17}]]
+foreach x [list 0.175 $ground_left $ground_right] {
+    paint::rect locali $x -0.085 [paint::um [expr {$x + 0.17}]] 0.795
+}
+foreach x [list 0.175 $power_left $power_right] {
+    paint::rect locali $x 1.605 [paint::um [expr {$x + 0.17}]] 2.805
+}
+paint::rect locali $out 0.465 $xr 1.935
 
 paint::pin A 0.44 1.07 $pad_a 1.40 input
-paint::pin X $xc 1.07 $xr 1.40 output
+paint::pin X $out 1.07 $xr 1.40 output
 paint::finish {A VGND VNB VPB VPWR X}
