@@ -25,7 +25,7 @@ CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logi
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 RETARGETER := $(wildcard retarget/*.tcl) tech/rules.tcl tech/templates.tcl magic/limits.tcl
 
-.PHONY: all cells lef gds liberty verilog benches block unit built rebuild signoff pending test clean kit_compare vddmin supply mc paths sizing source_target retarget relaxed redundancy growth
+.PHONY: all cells lef gds liberty verilog benches block counter_cmp unit built rebuild signoff pending test clean kit_compare vddmin supply mc paths sizing source_target retarget relaxed redundancy growth
 
 all: cells lef gds liberty verilog benches retarget block
 
@@ -125,7 +125,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BLOCK_NETLIST := block/src_block/src_block.v
 BLOCK_SOURCES := $(wildcard block/src_block/*.v block/src_block/*.sdc block/src_block/*.tcl) block/src_block/config.mk
 
-block: build/block/cell_report.txt build/block/gatesim.txt
+block: build/block/cell_report.txt build/block/gatesim.txt counter_cmp
 
 $(BLOCK_RESULTS)/6_final.odb: $(SOURCE_LEF) $(SOURCE_GDS) build/lib/rrsrc__tt_025C_1v80.lib $(BLOCK_SOURCES)
 	@mkdir -p build/log
@@ -136,16 +136,62 @@ $(BLOCK_RESULTS)/6_final.odb: $(SOURCE_LEF) $(SOURCE_GDS) build/lib/rrsrc__tt_02
 	@test -f $@
 
 build/block/cell_report.txt: $(BLOCK_RESULTS)/6_final.odb $(BLOCK_NETLIST) block/check_block.tcl block/cells_used.tcl block/netlist.tcl
-	ODB=$< REPORT=$@.part REQUIRED="$(SOURCE_CELLS:%=rrsrc__%)" NETLIST=$(BLOCK_NETLIST) openroad -exit -no_init block/check_block.tcl
+	ODB=$< REPORT=$@.part LIBRARY=rrsrc REQUIRED="$(SOURCE_CELLS:%=rrsrc__%)" NETLIST=$(BLOCK_NETLIST) openroad -exit -no_init block/check_block.tcl
 	mv $@.part $@
 
-build/block/gatesim.txt: $(BLOCK_RESULTS)/6_final.odb $(VERILOG) block/src_block/tb_src_block.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/block/gatesim.vvp -s tb_src_block \
+build/block/gatesim.txt: $(BLOCK_RESULTS)/6_final.odb $(VERILOG) block/tb_counter.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o build/block/gatesim.vvp -s tb_counter \
 		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v $(VERILOG) \
-		$(BLOCK_RESULTS)/6_final.v block/src_block/tb_src_block.v
+		$(BLOCK_RESULTS)/6_final.v block/tb_counter.v
 	vvp -n build/block/gatesim.vvp >build/block/gatesim.log
 	tail -n 2 build/block/gatesim.log
 	mv build/block/gatesim.log $@
+
+# COUNTER_CMP
+# The rr12t block runs on its own platform folder, written from the installed
+# sky130hd platform with the rr12t views and nothing else.
+COUNTER_HOME := build/counter_cmp
+COUNTER_PLATFORM := $(COUNTER_HOME)/platform
+COUNTER_RESULTS := $(COUNTER_HOME)/results/rr12t/counter_cmp/base
+COUNTER_NETLIST := block/counter_cmp/counter_cmp.v
+COUNTER_SOURCES := $(COUNTER_NETLIST) block/counter_cmp/constraint.sdc block/counter_cmp/config.mk \
+	block/src_block/keep_netlist.tcl block/src_block/pdn_release.tcl block/src_block/pdn_keep.tcl
+COUNTER_CORNERS := tt_025C_0v30 ss_025C_0v30
+TARGET_LEF := $(SOURCE_CELLS:%=build/lef/rr12t/rr12t__%.lef)
+TARGET_GDS := $(SOURCE_CELLS:%=build/gds/rr12t/rr12t__%.gds)
+TARGET_VERILOG := $(SOURCE_CELLS:%=build/verilog/rr12t/rr12t__%.v)
+
+counter_cmp: $(COUNTER_HOME)/cell_report.txt $(COUNTER_HOME)/gatesim.txt $(COUNTER_CORNERS:%=$(COUNTER_HOME)/sta_%.txt)
+
+$(COUNTER_PLATFORM)/config.mk: block/platform.tcl lef/rr12t/rr12t_site.lef $(TARGET_LEF) $(TARGET_GDS) build/lib/rr12t__tt_025C_0v30.lib
+	tclsh block/platform.tcl -flow $(FLOW_HOME) -out $(COUNTER_PLATFORM) -site lef/rr12t/rr12t_site.lef \
+		-lef build/lef/rr12t -gds build/gds/rr12t -lib build/lib/rr12t__tt_025C_0v30.lib -cells "$(SOURCE_CELLS)"
+
+$(COUNTER_RESULTS)/6_final.odb: $(COUNTER_PLATFORM)/config.mk $(COUNTER_SOURCES)
+	@mkdir -p build/log
+	rm -rf $(COUNTER_HOME)/results $(COUNTER_HOME)/logs $(COUNTER_HOME)/objects $(COUNTER_HOME)/reports
+	env -u OMP_NUM_THREADS -u MAKEFLAGS $(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/counter_cmp/config.mk \
+		PLATFORM_DIR=$(abspath $(COUNTER_PLATFORM)) WORK_HOME=$(COUNTER_HOME) NUM_CORES=$(JOBS) finish >build/log/counter_cmp.log 2>&1 \
+		|| { tail -20 build/log/counter_cmp.log; exit 1; }
+	@test -f $@
+
+$(COUNTER_HOME)/cell_report.txt: $(COUNTER_RESULTS)/6_final.odb $(COUNTER_NETLIST) block/check_block.tcl block/cells_used.tcl block/netlist.tcl
+	ODB=$< REPORT=$@.part LIBRARY=rr12t MASTERS='rr12t__*' REQUIRED="$(SOURCE_CELLS:%=rr12t__%)" NETLIST=$(COUNTER_NETLIST) \
+		openroad -exit -no_init block/check_block.tcl
+	mv $@.part $@
+
+$(COUNTER_HOME)/gatesim.txt: $(COUNTER_RESULTS)/6_final.odb $(TARGET_VERILOG) block/tb_counter.v
+	iverilog -g2012 -DDUT=counter_cmp -DHALF_PERIOD=100 -o $(COUNTER_HOME)/gatesim.vvp -s tb_counter $(TARGET_VERILOG) \
+		$(COUNTER_RESULTS)/6_final.v block/tb_counter.v
+	vvp -n $(COUNTER_HOME)/gatesim.vvp >$(COUNTER_HOME)/gatesim.log
+	tail -n 2 $(COUNTER_HOME)/gatesim.log
+	mv $(COUNTER_HOME)/gatesim.log $@
+
+$(COUNTER_HOME)/sta_%.txt: $(COUNTER_RESULTS)/6_final.odb build/lib/rr12t__%.lib block/counter_cmp/sta.tcl block/counter_cmp/constraint.sdc
+	ODB=$< LIB=build/lib/rr12t__$*.lib SDC=block/counter_cmp/constraint.sdc RULES=$(COUNTER_PLATFORM)/rcx_patterns.rules \
+		REPORT=$(COUNTER_HOME)/sta_$*.part openroad -exit -no_init block/counter_cmp/sta.tcl >build/log/sta_$*.log 2>&1 \
+		|| { tail -5 build/log/sta_$*.log; exit 1; }
+	mv $(COUNTER_HOME)/sta_$*.part $@
 
 # KIT COMPARISON
 # Outside CI: make -j6 kit_compare rewrites doc/kit_compare.md.
@@ -300,7 +346,7 @@ built:
 	tclsh tests/run.tcl tests/built build/test/built.counts
 
 rebuild:
-	rm -rf build/mag build/lef build/gds build/extracted build/char build/lib build/verilog build/benches build/block build/rebuilt
+	rm -rf build/mag build/lef build/gds build/extracted build/char build/lib build/verilog build/benches build/block build/counter_cmp build/rebuilt
 	$(MAKE) -j$(JOBS) all
 
 signoff:

@@ -1,19 +1,25 @@
 # Usage: openroad -exit -no_init block/check_block.tcl with ODB, REPORT,
-# REQUIRED (row cells that must be placed) and NETLIST (the netlist the flow
-# was given) in the environment.
+# LIBRARY (rrsrc or rr12t), REQUIRED (row cells that must be placed) and
+# NETLIST (the netlist the flow was given) in the environment. MASTERS, when
+# set, is the one glob pattern that every master must match.
 set folder [file dirname [file normalize [info script]]]
 source [file join $folder cells_used.tcl]
 source [file join $folder netlist.tcl]
 
-# Row cells that the flow places without a signal pin
-set physical {rrsrc__tap_1 rrsrc__fill_1 sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_* sky130_fd_sc_hd__decap_*}
-
-foreach name {ODB REPORT REQUIRED NETLIST} {
+foreach name {ODB REPORT LIBRARY REQUIRED NETLIST} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         puts stderr "check_block: $name is not set"
         exit 1
     }
 }
+set library $::env(LIBRARY)
+if {$library ni {rrsrc rr12t}} {
+    puts stderr "check_block: LIBRARY is '$library', not rrsrc or rr12t"
+    exit 1
+}
+
+# Row cells that the flow places without a signal pin
+set physical [list ${library}__tap_1 ${library}__fill_1 sky130_fd_sc_hd__tapvpwrvgnd_1 sky130_fd_sc_hd__fill_* sky130_fd_sc_hd__decap_*]
 if {![file readable $::env(ODB)]} {
     puts stderr "check_block: $::env(ODB) cannot be read"
     exit 1
@@ -79,9 +85,17 @@ foreach y [lsort -integer [dict keys $placed]] {
 }
 
 set absent [cells_used::missing $::env(REQUIRED) $counts]
-lassign [cells_used::abutting $rows rrsrc sky130_fd_sc_hd__*] beside_kit rrsrc_total
-lassign [cells_used::abutting $rows rrsrc sky130_fd_sc_hd__* {__(tap|fill|decap)}] beside_logic
-lassign [cells_used::abutting $rows rrsrc sky130_fd_sc_hd__* {^$} {__(tap|fill)_}] logic_beside_kit rrsrc_logic
+set foreign {}
+if {[info exists ::env(MASTERS)] && $::env(MASTERS) ne ""} {
+    foreach master [lsort [dict keys $counts]] {
+        if {![string match $::env(MASTERS) $master]} {
+            lappend foreign "$master ([dict get $counts $master])"
+        }
+    }
+}
+lassign [cells_used::abutting $rows $library sky130_fd_sc_hd__*] beside_kit library_total
+lassign [cells_used::abutting $rows $library sky130_fd_sc_hd__* {__(tap|fill|decap)}] beside_logic
+lassign [cells_used::abutting $rows $library sky130_fd_sc_hd__* {^$} {__(tap|fill)_}] logic_beside_kit library_logic
 set area [$block getCoreArea]
 set core_area [expr {[$area dx] / 1000.0 * [$area dy] / 1000.0}]
 
@@ -92,11 +106,12 @@ puts $channel "core_area_um2 [format %.1f $core_area]"
 foreach master [lsort [dict keys $counts]] {
     puts $channel "master $master [dict get $counts $master]"
 }
-puts $channel "rrsrc_instances $rrsrc_total"
-puts $channel "rrsrc_beside_kit_cell $beside_kit"
-puts $channel "rrsrc_beside_kit_logic_cell $beside_logic"
-puts $channel "rrsrc_logic_instances $rrsrc_logic"
-puts $channel "rrsrc_logic_beside_kit_cell $logic_beside_kit"
+puts $channel "${library}_instances $library_total"
+puts $channel "${library}_beside_kit_cell $beside_kit"
+puts $channel "${library}_beside_kit_logic_cell $beside_logic"
+puts $channel "${library}_logic_instances $library_logic"
+puts $channel "${library}_logic_beside_kit_cell $logic_beside_kit"
+puts $channel "masters_outside [llength $foreign]"
 puts $channel "given_instances [dict size [dict get $given instances]]"
 dict for {master count} [dict get $comparison physical] {
     puts $channel "physical_only $master $count"
@@ -113,6 +128,10 @@ if {[llength $absent]} {
     puts stderr "check_block: the routed block does not use [join $absent {, }]"
     set failed 1
 }
+if {[llength $foreign]} {
+    puts stderr "check_block: masters outside $::env(MASTERS): [join $foreign {, }]"
+    set failed 1
+}
 foreach line $differences {
     puts stderr "check_block: $line"
 }
@@ -124,4 +143,4 @@ if {$failed} {
     exit 1
 }
 puts "check_block: every required cell is placed and the final block matches [file tail $::env(NETLIST)];\
-    $beside_kit of $rrsrc_total rrsrc cells abut a kit cell"
+    $beside_kit of $library_total $library cells abut a kit cell"

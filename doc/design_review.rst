@@ -9,7 +9,8 @@ of mixed cells placed as a new user would, and changed the source template
 again. R16 to R20 are the second round of *Design review of the
 architecture*, for the target library, and R24 to R26 are from its third
 round, for the cells that a routed block needs. R28 was found by signoff's
-abutment check on the first retargeted buf_2. The first release holds
+abutment check on the first retargeted buf_2, and R31 by the Monte Carlo at
+fresh seeds after the drive, tie and fill cells. The first release holds
 rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1, rrsrc__aoi21_1, rrsrc__oai21_1
 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
@@ -234,10 +235,19 @@ e15d008, before the change, and in every CI run after it.
        the clk port: OpenROAD 26Q2 ends clock tree synthesis with signal 11
        whenever the clock reaches no flip-flop clock pin.
      - serious
-     - counter_cmp's SDC is to use a virtual clock and input delays on
-       every port, with function proven by gate-level simulation.
-     - Not built: counter_cmp does not exist yet, so rr12t's routed check
-       stays open (pending row rr12t:routed).
+     - ``block/counter_cmp/constraint.sdc`` creates a virtual clock of
+       250 us and sets input and output delays on every port, so clk is
+       timed as a data input and clock tree synthesis finds no clock net
+       (CTS-0083) and builds nothing. The two latch phases come from a
+       cross-coupled NOR pair inside the block.
+     - The routed counter_cmp in CI: the flow runs through ``finish``,
+       ``tests/built/counter_cmp.test`` simulates the final netlist in
+       Icarus through reset, a full wrap, a hold and four matches, and
+       ``tests/built/counter_spice.test`` runs the extracted block in
+       ngspice at 0.30 V, tt. signoff's routed check of
+       ``signoff/rr12t.toml`` passes on it. OpenSTA breaks the latch loops
+       at arcs of its own choice, which the README lists, so the setup
+       slack it reports leaves some paths untimed.
    * - R17
      - A rule table with one layer per row cannot tell licon.2, licon.11
        and licon.14 apart, never checks poly.4 and checks one-direction
@@ -313,9 +323,13 @@ e15d008, before the change, and in every CI run after it.
      - ``signoff run`` of both configurations on the four cells (drc,
        abutment in every flip, lvs, lef, logic, liberty, arcs, rebuilt), the
        row-edge test on the rrsrc cells, and the routed src_block, which
-       uses all four. The counter_cmp platform that names rr12t__buf_2 and
-       rr12t__conb_1 is not built (pending rows rr12t:routed and
-       riserows:block:counter_cmp).
+       uses all four. ``block/platform.tcl`` writes the counter_cmp
+       platform from the installed sky130hd one with rr12t__buf_2 as the
+       buffer, rr12t__conb_1 as the tie cells, rr12t__fill_1 as the only
+       filler and only rr12t views; the flow runs through ``finish`` on it
+       in CI, and ``block/check_block.tcl`` fails on any master outside
+       rr12t (built test counter-check-5 swaps one instance to a kit
+       inverter in a copy of the database).
    * - R25
      - The flow edits a netlist it thinks it may edit: ``remove_buffers``
        in global placement deleted both buf_2 of a probe, one driving an
@@ -335,7 +349,12 @@ e15d008, before the change, and in every CI run after it.
        missing from the given netlist), check-3 (two inputs swapped) and
        check-4 (a supply pin disconnected in a copy of the database) must
        fail it. signoff's routed check of ``signoff/rrsrc.toml`` finds
-       every rrsrc cell, buf_2 included, in the routed block.
+       every rrsrc cell, buf_2 included, in the routed block. counter_cmp
+       takes the same settings and hooks, and the built tests
+       counter-check-2 to -4 (an instance of the netlist missing from the
+       final block, one added to it, two inputs of one gate swapped) must
+       fail the same check on it; signoff's routed check of
+       ``signoff/rr12t.toml`` finds every rr12t cell there.
    * - R26
      - conb_1 given a stated bench as a cell with no logic would leave
        signoff's logic and arcs checks, so the tie cell that the flow uses
@@ -359,3 +378,15 @@ e15d008, before the change, and in every CI run after it.
        difftap.3 from all four cell edges.
      - signoff's abutment check of ``signoff/rr12t.toml``, which found it,
        and the unit test retarget-edges-1 on every committed rr12t script.
+   * - R31
+     - The Monte Carlo at seeds 41001 to 41100 (``make mc MC_SEED=41001``
+       on a clean clone of aed5299) puts 3 of 100 rr12t nand2_1 samples at
+       tt, 0.30 V under the ratio rule (least 38.4, margin 2.20 sigma), and
+       1 of 100 oai21_1 samples in both libraries (2.57 sigma). The
+       figures are those of the fourth round of *Design review of the
+       architecture*; we have not run these seeds again.
+     - serious
+     - nand2_1 and oai21_1 are to be re-sized by the rule of 3 sigma at tt
+       and ss (R27). Not done yet.
+     - The pending rows riserows:mc:nand2_1_ratio and
+       riserows:mc:oai21_1_ratio, which CI prints, until the re-sizing.

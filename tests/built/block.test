@@ -8,9 +8,9 @@ file mkdir $work
 proc gatesim {netlist} {
     global kit work root
     set models [lsort [glob [file join $root build verilog rrsrc *.v]]]
-    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $work tb.vvp] -s tb_src_block \
+    exec iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o [file join $work tb.vvp] -s tb_counter \
         [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v] {*}$models \
-        $netlist [file join $root block src_block tb_src_block.v]
+        $netlist [file join $root block tb_counter.v]
     set status [catch {exec vvp -n [file join $work tb.vvp]} output]
     return [list $status $output]
 }
@@ -47,7 +47,7 @@ proc check_block {netlist name} {
     global results work root required
     set report [file join $work $name.txt]
     file delete $report
-    set status [catch {exec env ODB=[file join $results 6_final.odb] REPORT=$report REQUIRED=$required NETLIST=$netlist \
+    set status [catch {exec env ODB=[file join $results 6_final.odb] REPORT=$report LIBRARY=rrsrc REQUIRED=$required NETLIST=$netlist \
         openroad -exit -no_init [file join $root block check_block.tcl] 2>@1} output]
     return [list $status $output [read_text $report]]
 }
@@ -99,7 +99,7 @@ test check-4 {a final database with one supply pin disconnected fails} -body {
     exec openroad -exit -no_init $script 2>@1
     set report [file join $work open_supply.txt]
     file delete $report
-    set status [catch {exec env ODB=$copy REPORT=$report REQUIRED=$required \
+    set status [catch {exec env ODB=$copy REPORT=$report LIBRARY=rrsrc REQUIRED=$required \
         NETLIST=[file join $root block src_block src_block.v] \
         openroad -exit -no_init [file join $root block check_block.tcl] 2>@1} output]
     list $status [regexp {supply pin reset_buffer/VPWR is open} $output]

@@ -1,8 +1,16 @@
-// Gate-level testbench of src_block: a full counter wrap with the compare checked every cycle.
+// Gate-level testbench of the counter blocks: reset, a full wrap and the compare, checked every cycle.
 `timescale 1ns/1ps
 `default_nettype none
 
-module tb_src_block;
+// DUT names the block (src_block or counter_cmp), HALF_PERIOD its half clock period in ns.
+`ifndef DUT
+`define DUT src_block
+`endif
+`ifndef HALF_PERIOD
+`define HALF_PERIOD 10
+`endif
+
+module tb_counter;
 
     reg        clk = 1'b0;
     reg        rst_n = 1'b0;
@@ -17,11 +25,11 @@ module tb_src_block;
     integer    failed = 0;
     integer    match_cycles = 0;
 
-    src_block dut (
+    `DUT dut (
         .clk(clk), .rst_n(rst_n), .en(en), .target(target), .count(count), .match(match)
     );
 
-    always #10 clk = ~clk;
+    always #(`HALF_PERIOD) clk = ~clk;
 
     // CHECK HALF A PERIOD AFTER EACH EDGE
     task check;
@@ -39,8 +47,9 @@ module tb_src_block;
         end
     endtask
 
+    // Latches of gates power up unknown, so the reset cycles are not checked.
     initial begin
-        repeat (2) @(negedge clk);
+        repeat (3) @(negedge clk);
         rst_n = 1'b1;
         en = 1'b1;
         for (cycle = 0; cycle < 300; cycle = cycle + 1) begin
@@ -51,20 +60,27 @@ module tb_src_block;
             if (cycle == 200)
                 target = 8'h00;
             if (cycle == 270)
-                target = 8'h1d;
+                target = 8'h03;
             // Hold the count for a few cycles
             if (cycle == 150)
                 en = 1'b0;
             if (cycle == 154)
                 en = 1'b1;
+            // A synchronous reset in mid-count
+            if (cycle == 280)
+                rst_n = 1'b0;
+            if (cycle == 282)
+                rst_n = 1'b1;
             @(posedge clk);
-            if (en)
+            if (!rst_n)
+                expected = 8'd0;
+            else if (en)
                 expected = expected + 8'd1;
             @(negedge clk);
         end
-        if (match_cycles < 3) begin
+        if (match_cycles < 4) begin
             failed = failed + 1;
-            $display("only %0d cycles had a match, expected at least 3", match_cycles);
+            $display("only %0d cycles had a match, expected at least 4", match_cycles);
         end
         $display("%0d passed, %0d failed", passed, failed);
         if (failed)
