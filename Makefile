@@ -25,7 +25,7 @@ CHARACTERISER := char/characterise.tcl char/corners.tcl char/cells.tcl char/logi
 	char/measure.tcl char/spice.tcl char/templates/cell.sp char/templates/point.sp
 RETARGETER := $(wildcard retarget/*.tcl) tech/rules.tcl tech/templates.tcl magic/limits.tcl
 
-.PHONY: all cells lef gds liberty verilog benches block counter_cmp unit built rebuild signoff pending test clean kit_compare vddmin supply mc paths sizing source_target retarget relaxed redundancy growth
+.PHONY: all cells lef gds liberty verilog benches block counter_cmp counter_cmp_spice counter_cmp_spice_ss unit built rebuild signoff pending test clean kit_compare vddmin supply mc paths sizing source_target retarget relaxed redundancy growth
 
 all: cells lef gds liberty verilog benches retarget block
 
@@ -192,6 +192,24 @@ $(COUNTER_HOME)/sta_%.txt: $(COUNTER_RESULTS)/6_final.odb build/lib/rr12t__%.lib
 		REPORT=$(COUNTER_HOME)/sta_$*.part openroad -exit -no_init block/counter_cmp/sta.tcl >build/log/sta_$*.log 2>&1 \
 		|| { tail -5 build/log/sta_$*.log; exit 1; }
 	mv $(COUNTER_HOME)/sta_$*.part $@
+
+# EXTRACTED COUNTER_CMP IN NGSPICE
+# tests/built/counter_spice.test runs the tt bench in CI; make
+# counter_cmp_spice runs it alone and make counter_cmp_spice_ss runs the ss
+# bench, which CI leaves out (about 150 s on one core).
+COUNTER_SPICE := $(COUNTER_HOME)/spice
+
+$(COUNTER_SPICE)/counter_cmp.spice: $(COUNTER_RESULTS)/6_final.odb block/counter_cmp/extract.tcl
+	@mkdir -p $(COUNTER_SPICE) build/log
+	$(MAGIC) block/counter_cmp/extract.tcl $(COUNTER_RESULTS)/6_final.gds $(COUNTER_SPICE) </dev/null \
+		>build/log/counter_cmp_extract.log 2>&1 || { tail -5 build/log/counter_cmp_extract.log; exit 1; }
+	@tail -1 build/log/counter_cmp_extract.log
+
+counter_cmp_spice: $(COUNTER_SPICE)/counter_cmp.spice block/counter_cmp/bench.tcl
+	tclsh block/counter_cmp/bench.tcl run tt_025C_0v30 $< $(COUNTER_SPICE)
+
+counter_cmp_spice_ss: $(COUNTER_SPICE)/counter_cmp.spice block/counter_cmp/bench.tcl
+	tclsh block/counter_cmp/bench.tcl run ss_025C_0v30 $< $(COUNTER_SPICE)
 
 # KIT COMPARISON
 # Outside CI: make -j6 kit_compare rewrites doc/kit_compare.md.

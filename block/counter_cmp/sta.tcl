@@ -24,6 +24,20 @@ puts $channel "# Written by block/counter_cmp/sta.tcl from [file tail $::env(ODB
 puts $channel "worst_setup_slack_ns [format %.1f [worst_slack -max]]"
 puts $channel "worst_hold_slack_ns [format %.1f [worst_slack -min]]"
 
+# CLOCK TO COUNT
+# The rising clock to a rising count[0], from the port, for the comparison
+# with the extracted block in ngspice. No path of a falling count is timed,
+# because OpenSTA cuts the arc of the slave's falling output.
+set path [lindex [find_timing_paths -rise_from [get_ports clk] -rise_to [get_ports {count[0]}]] 0]
+if {$path eq ""} {
+    puts stderr "sta: no path from a rising clk to a rising count\[0\]"
+    exit 1
+}
+set points [get_property $path points]
+set delay [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
+puts $channel "clock_to_count0_rise_ns [format %.1f $delay]"
+puts $channel "clock_to_count_fall_paths [llength [find_timing_paths -rise_from [get_ports clk] -fall_to [get_ports {count[*]}]]]"
+
 # ARCS THAT OPENSTA CUT TO BREAK LOOPS
 # Instance names end in the bit, so the arcs are counted per gate kind.
 set disabled [file rootname $::env(REPORT)].disabled

@@ -198,7 +198,9 @@ The rows of inv_2, buf_2, conb_1 and fill_1 are the log of `make retarget` on th
 
 The counts come from `tests/built/relaxed.test` on the files of commit 563ab3d, and for inv_2, buf_2, conb_1 and fill_1 on the working tree committed as 26d882c (the first six counts unchanged); the test prints them in every CI run. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`.
 
-## Routed block
+## Routed blocks
+
+### src_block
 
 `block/src_block/src_block.v` is a structural netlist of an eight-bit counter with an equality compare against an input value. The count is held in eight of the kit's dfbbp_1 flip-flops, whose set inputs are tied high by rrsrc__conb_1 and whose reset comes through rrsrc__buf_2 (a fan-out of eight). The increment is a ripple carry of rrsrc__nand2_1 and rrsrc__inv_2, with the kit's xor2_1 for each sum bit because no rrsrc cell gives an XOR. The compare is written with the first five rrsrc logic cells (an AOI21 with a NOR2 gives the difference of each low bit, an OAI21 with a NAND2 and an inverter that of each high bit, and a NOR2 and NAND2 tree gives the match), so rrsrc cells sit beside kit cells in routed rows.
 
@@ -210,7 +212,7 @@ The flow removes buffers, and instances whose outputs reach no port, from a netl
 - Clock tree synthesis skips clk (`keep_clock.tcl`), so the flip-flops are clocked straight from the port. CTS would otherwise rewire the dont_touch flip-flops and stop with ODB-0370.
 - The power grid step releases the instances and marks them again afterwards (`pdn_release.tcl`, `pdn_keep.tcl`), because `global_connect` skips dont_touch instances (ODB-0383) and would leave their supply pins open.
 
-After the flow, `block/check_block.tcl` reads the final database and fails the build unless every rrsrc row cell is placed, every supply pin is on a supply net of its own kind, and the final instances, masters and pin connections are those of the given netlist. Instances are matched by name and nets by the set of pins and ports they join, since the flow may rename a net. Tap and fill cells that the flow adds are listed apart, and any other added, missing or changed instance or connection fails. An Icarus simulation of the final netlist with the cells' Verilog models then counts through a full wrap and checks the count and the compare output at every cycle.
+After the flow, `block/check_block.tcl` reads the final database and fails the build unless every rrsrc row cell is placed, every supply pin is on a supply net of its own kind, and the final instances, masters and pin connections are those of the given netlist. Instances are matched by name and nets by the set of pins and ports they join, since the flow may rename a net. Tap and fill cells that the flow adds are listed apart, and any other added, missing or changed instance or connection fails. An Icarus simulation of the final netlist with the cells' Verilog models (`block/tb_counter.v`, shared with counter_cmp) then counts through a full wrap, a hold of four cycles and a reset in mid-count, and checks the count and the compare output at every cycle.
 
 | figure | value |
 |---|---|
@@ -225,13 +227,87 @@ After the flow, `block/check_block.tcl` reads the final database and fails the b
 
 The figures come from `make block` on the working tree committed as 26d882c, read from `build/block/cell_report.txt` and the flow's final report (`6_report.json`). The block has no kit tap, fill or decap cell, so the former count beside kit logic cells equals the first count and is left out.
 
+### counter_cmp
+
+counter_cmp is the routed block of the target library, and it is built from rr12t cells only. It is an eight-bit synchronous counter with enable and synchronous reset, and an equality compare of the count with an eight-bit input. `block/counter_cmp/make_netlist.tcl` writes its structural netlist `block/counter_cmp/counter_cmp.v`, and a unit test holds the committed file to the generator's output.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | the count advances on its rising edge |
+| rst_n | input | synchronous reset, active low |
+| en | input | count enable, active high |
+| target[7:0] | input | the value that the count is compared with |
+| count[7:0] | output | the count, through a buf_2 each |
+| match | output | high while count equals target, through an inv_2 |
+
+The library has no flip-flop, so each bit is a master-slave pair of latches, each latch four rr12t__nand2_1 (a gated set-reset latch). The master is open while clk is low and the slave while clk is high. A cross-coupled pair of NOR2 makes the two phases, and each NOR waits for the other phase to fall at the far end of its buf_2 drivers, so the two latches of a bit are never open at once. The next state of a bit is the XOR of the count bit and its carry (a NOR2 and an AOI21), gated by rst_n in a NAND2 whose inverse is the master's second input. The carry is a ripple of NAND2 and inverter pairs. The compare is an OAI21 over the NAND2 of each bit pair, then a tree of NAND2, NOR2 and NAND2 and a final inv_2. A conb_1 ties the inputs of a spare NAND2 and a spare NOR2, which are left for a metal-only fix.
+
+| cell | instances |
+|---|---|
+| rr12t__nand2_1 | 93 |
+| rr12t__inv_1 | 16 |
+| rr12t__nor2_1 | 13 |
+| rr12t__buf_2 | 12 |
+| rr12t__aoi21_1 | 8 |
+| rr12t__oai21_1 | 8 |
+| rr12t__inv_2 | 1 |
+| rr12t__conb_1 | 1 |
+| rr12t__tap_1, placed by the flow | 50 |
+| rr12t__fill_1, placed by the flow | 1860 |
+
+`block/platform.tcl` writes the flow's platform folder into `build/counter_cmp/platform` from the installed sky130hd platform, and nothing under `$FLOW_HOME` changes. The folder holds the kit's technology LEF with the rr12t site added, one LEF of the rr12t cells, their GDS and the tt_025C_0v30 Liberty, and no kit cell. Its tracks put li1 and met1 on the rr12t grid (horizontal at 0.34 um from 0.17 um, vertical at 0.46 um from 0.23 um) and keep the kit's tracks on met2 to met5. The power grid is the kit's, with 0.48 um met1 follow-pins on the rails and met4 and met5 straps. rr12t__tap_1 is placed every 14 um, rr12t__fill_1 is the only filler, rr12t__buf_2 is the buffer and rr12t__conb_1 the tie cell. The script stops, naming what is missing, when `$FLOW_HOME` has no sky130hd platform or a named rr12t view is missing.
+
+The flow takes the netlist as given, with the hooks and settings of src_block (dont_touch before floorplan, `GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`, the power grid hooks). `OR_SEED` is fixed and `NUM_CORES` comes from `nproc`. After the flow, `block/check_block.tcl` compares the final instances and connections with the netlist as it does for src_block, and refuses any master outside rr12t. The Icarus testbench then runs the final netlist with the rr12t Verilog models.
+
+`block/counter_cmp/constraint.sdc` sets a virtual clock of 500 us, because the latches have no clock pin and OpenROAD's clock tree step crashes on a clock that reaches no flip-flop (design review R16). Every port has an input or output delay of 20% of the period, inputs ramp over 0.6% of the period from 20 to 80% and outputs carry 5 fF, as in the ngspice bench below. A false path through the slave's data inputs says that the slave takes the master's outputs only while the master is closed. A path delay of one period from clk to the master's inputs times the next state, which OpenSTA accepts although it warns that these pins are not endpoints (STA-1551). `block/counter_cmp/sta.tcl` extracts the routed wires with OpenRCX and times the block with the rr12t Liberty of each corner.
+
+OpenSTA breaks the loops of the latches and of the phase generator by disabling arcs of its own choice. `report_disabled_edges` lists these, the same at both corners:
+
+| arc disabled for a loop | instances |
+|---|---|
+| master_hold_n_* B to Y (the master's inverted output from its true output) | 8 |
+| slave_hold_* B to Y (the count bit falling through the slave's inverted output) | 8 |
+| sum_gate_1 to sum_gate_7 A1 to Y and B1 to Y (the count bit and its XOR into the sum) | 7 each |
+| reset_gate_0 A to Y (the sum of bit 0 into its reset gate) | 1 |
+| phase_slave_gate B to Y (the slave phase rising after the master phase falls) | 1 |
+
+These arcs are in real paths, so the slack below is not a full timing of the block. No path to a falling count bit is timed, and the clock to the slave phase is timed through clk_n instead of through the master phase. OpenSTA also times the closing edge of each latch through to its output, which does not change it, so some timed paths are pessimistic. The ngspice run of the extracted block is therefore the timing proof at this period. At ss_025C_0v30 the next state of bit 7 takes 256 us from clk by OpenSTA; at a period of 250 us the extracted block failed 4 of 26 cycles at ss in ngspice, and it passes every cycle at 500 us.
+
+| figure | value |
+|---|---|
+| instances, with taps and fill | 2062 (152 of the given netlist) |
+| core area, die area | 5776.8 um2, 6583.7 um2 |
+| cell area without fill, and utilisation | 2285.9 um2, 39.6% |
+| wire length after detailed routing | 1978 um, 0 violations |
+| worst setup slack at 500 us, tt_025C_0v30 | +272.3 us |
+| worst setup slack at 500 us, ss_025C_0v30 | +143.6 us (the next state of bit 7) |
+| flow run time, all stages | @FLOW@ |
+
+The figures come from `make counter_cmp` on the working tree committed as @COMMIT@, read from `build/counter_cmp/cell_report.txt`, the flow's final report, `build/counter_cmp/sta_tt_025C_0v30.txt` and `build/counter_cmp/sta_ss_025C_0v30.txt`.
+
+#### After extraction at 0.30 V
+
+`block/counter_cmp/extract.tcl` flattens the routed GDS in Magic and extracts it with capacitance and coupling (710 devices, 22 ports). Wire resistance is left out, because the growth report finds no delay from it at 0.30 V and its nodes would slow a transient of milliseconds. `block/counter_cmp/bench.tcl` runs the netlist in ngspice with one thread at 0.30 V with ideal supplies and ramped inputs, and 5 fF on every output. It runs 28 cycles of 500 us (two reset cycles first, since the latches power up unknown, then 26 checked cycles), with three cycles of en low, a reset in mid-count, ten matches and four targets one bit off the count. Late in each cycle (at 90% of the period) every count bit and match is sampled, and a level below 10% of the supply reads 0, above 90% reads 1, and anything between fails. The run is bounded by 20,000 time points (`stop after`), and a run that stops short, a missing sample or a garbled line fails.
+
+| corner | command | cycles checked, failed | time points | wall time on one core |
+|---|---|---|---|---|
+| tt_025C_0v30 | `make counter_cmp_spice` (and in CI, `tests/built/counter_spice.test`) | 26, 0 | 5149 | 405 s |
+| ss_025C_0v30 | `make counter_cmp_spice_ss` (outside CI) | 26, 0 | 3577 | 161 s |
+
+These runs were made on the working tree committed as @COMMIT@, with other jobs on the machine. The count reaches 0x11 only, so count bits 5 to 7 are checked at 0 and never change in the extracted run, and the long carry into them is timed only by OpenSTA. A full wrap would take about 260 cycles, some 65 minutes at tt, and is left to the Icarus run. The built test also plants a fault: a copy of the netlist with count[1] and count[2] swapped must fail the bench.
+
+The bench also measures the rising clk to the rising count[0] of cycle 3 (from half the supply to half the supply), and `tests/built/counter_spice.test` sets it beside OpenSTA's figure for the same edges. They do not agree: in short runs of the bench on the working tree committed as @COMMIT@, ngspice gave 32.5 us at tt and 180.2 us at ss, where OpenSTA gives 17.5 and 100.7 us, 46% and 44% short. OpenSTA times this path through clk_n, because it cut the arc through which the slave phase really rises after the master phase falls. That accounts for part of the gap; the rest has not been traced. The figure stays a listed miss (`tests/cases/counter_sta_misses.txt`, pending row `riserows:block:counter_cmp_sta`), and the test fails if it comes back within 20%.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | paints every cell into `build/mag/`, writes its LEF and GDS, characterises it, writes Liberty and Verilog into `build/` and routes src_block |
-| `make test` | runs the unit tests, rebuilds everything from source and routes src_block, runs the cross-check tests, runs `signoff run` whole on `signoff/rrsrc.toml` and `signoff/rr12t.toml` and prints the pending list |
-| `make block` | routes src_block and runs its cell check and gate-level simulation |
+| `make` | paints every cell into `build/mag/`, writes its LEF and GDS, characterises it, writes Liberty and Verilog into `build/` and routes src_block and counter_cmp |
+| `make test` | runs the unit tests, rebuilds everything from source and routes both blocks, runs the cross-check tests, runs `signoff run` whole on `signoff/rrsrc.toml` and `signoff/rr12t.toml` and prints the pending list |
+| `make block` | routes src_block and counter_cmp and runs their cell checks and gate-level simulations, and OpenSTA on counter_cmp |
+| `make counter_cmp` | routes counter_cmp alone, with its cell check, gate-level simulation and OpenSTA at tt_025C_0v30 and ss_025C_0v30 |
+| `make counter_cmp_spice` | extracts the routed counter_cmp and runs it in ngspice at tt_025C_0v30 |
+| `make counter_cmp_spice_ss` | the same at ss_025C_0v30, outside CI |
 | `make kit_compare` | characterises the kit cells and rewrites `doc/kit_compare.md` |
 | `make vddmin` | runs the device sweeps and rewrites `doc/vddmin_report.md` |
 | `make supply` | finds the lowest functional supply of each cell and corner and rewrites `doc/supply_report.md` |
@@ -250,7 +326,7 @@ The figures come from `make block` on the working tree committed as 26d882c, rea
 
 The project needs the `signoff` command, which is installed on the machine with Magic, Netgen, ngspice and KLayout, and the sky130A kit under `PDK_ROOT`. It is configured by `signoff/rrsrc.toml`, which includes the locked limits `signoff/rrsrc.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-`signoff/rr12t.toml` configures the target library the same way, with the locked `signoff/rr12t.limits.toml`. Its run ends in SIGNOFF OPEN: every check passes, the faults check catches all four planted faults (two for the source against target check, one for the relaxed deck and one for the redundancy check), and only the routed item stays open (`rr12t:routed` in the pending list) until the counter_cmp block of rr12t cells exists.
+`signoff/rr12t.toml` configures the target library the same way, with the locked `signoff/rr12t.limits.toml`, and names the routed counter_cmp in `[routed]`. Its run ends in SIGNOFF PASS: every check passes, the routed check finds every rr12t cell in counter_cmp with no DRC violation in Magic or the kit's KLayout deck and 710 devices matched in LVS, and the faults check catches all four planted faults (two for the source against target check, one for the relaxed deck and one for the redundancy check).
 
 The rrsrc run signs off the ten rrsrc cells: the drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, routed, spec, lock and rebuilt checks pass, and goals and faults have nothing to judge yet. The project as a whole is not released, because `signoff/pending` still lists every cell, row and fault of the specification that is not built yet. CI prints that list.
 
@@ -313,7 +389,7 @@ Each characterisation time is one ngspice process, of which loading the models t
 | sizing/ | the sizing study: candidate netlists, benches, drawn points and the choice |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | benches/ | the ratio bench and its generator |
-| block/ | the routed src_block and its checks |
+| block/ | the routed src_block and counter_cmp, the platform script, the block check and the shared gate-level testbench |
 | vddmin/ | the Vdd,min tool, the lowest-supply search and the Monte Carlo |
 | tests/ | unit tests, cross-check tests and test cases |
 | doc/ | design review table, kit comparison and the minimum-supply study |
