@@ -236,7 +236,7 @@ e15d008, before the change, and in every CI run after it.
        whenever the clock reaches no flip-flop clock pin.
      - serious
      - ``block/counter_cmp/constraint.sdc`` creates a virtual clock of
-       250 us and sets input and output delays on every port, so clk is
+       500 us and sets input and output delays on every port, so clk is
        timed as a data input and clock tree synthesis finds no clock net
        (CTS-0083) and builds nothing. The two latch phases come from a
        cross-coupled NOR pair inside the block.
@@ -247,7 +247,9 @@ e15d008, before the change, and in every CI run after it.
        ngspice at 0.30 V, tt. signoff's routed check of
        ``signoff/rr12t.toml`` passes on it. OpenSTA breaks the latch loops
        at arcs of its own choice, which the README lists, so the setup
-       slack it reports leaves some paths untimed.
+       slack it reports leaves some paths untimed; its rising clk to
+       rising count[0] at tt is 46% short of ngspice's, a listed miss
+       (pending row riserows:block:counter_cmp_sta).
    * - R17
      - A rule table with one layer per row cannot tell licon.2, licon.11
        and licon.14 apart, never checks poly.4 and checks one-direction

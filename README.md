@@ -271,7 +271,7 @@ OpenSTA breaks the loops of the latches and of the phase generator by disabling 
 | reset_gate_0 A to Y (the sum of bit 0 into its reset gate) | 1 |
 | phase_slave_gate B to Y (the slave phase rising after the master phase falls) | 1 |
 
-These arcs are in real paths, so the slack below is not a full timing of the block. No path to a falling count bit is timed, and the clock to the slave phase is timed through clk_n instead of through the master phase. OpenSTA also times the closing edge of each latch through to its output, which does not change it, so some timed paths are pessimistic. The ngspice run of the extracted block is therefore the timing proof at this period. At ss_025C_0v30 the next state of bit 7 takes 256 us from clk by OpenSTA; at a period of 250 us the extracted block failed 4 of 26 cycles at ss in ngspice, and it passes every cycle at 500 us.
+These arcs are in real paths, so the slack below is not a full timing of the block. No path to a falling count bit is timed, and the clock to the slave phase is timed through clk_n instead of through the master phase. OpenSTA also times the closing edge of each latch through to its output, which does not change it, so some timed paths are pessimistic. The ngspice run of the extracted block is therefore the timing proof at this period. At ss_025C_0v30 the next state of bit 7 takes 256 us from clk by OpenSTA. At a period of 250 us the extracted block of commit 7dbc129 failed 4 of 26 cycles at ss in ngspice (at cycle 20 the count read 0x17 for 0x0f), so the period is 500 us, where every cycle passes at both corners.
 
 | figure | value |
 |---|---|
@@ -281,9 +281,9 @@ These arcs are in real paths, so the slack below is not a full timing of the blo
 | wire length after detailed routing | 1978 um, 0 violations |
 | worst setup slack at 500 us, tt_025C_0v30 | +272.3 us |
 | worst setup slack at 500 us, ss_025C_0v30 | +143.6 us (the next state of bit 7) |
-| flow run time, all stages | @FLOW@ |
+| flow run time, all stages | 24 s on 2 cores (the flow's own sum of its steps) |
 
-The figures come from `make counter_cmp` on the working tree committed as @COMMIT@, read from `build/counter_cmp/cell_report.txt`, the flow's final report, `build/counter_cmp/sta_tt_025C_0v30.txt` and `build/counter_cmp/sta_ss_025C_0v30.txt`.
+The figures come from `make test` in a clean clone of commit 2c1950d on 2 cores (the CI run below), read from `build/counter_cmp/cell_report.txt`, the flow's final report, `build/counter_cmp/sta_tt_025C_0v30.txt` and `build/counter_cmp/sta_ss_025C_0v30.txt`.
 
 #### After extraction at 0.30 V
 
@@ -291,12 +291,12 @@ The figures come from `make counter_cmp` on the working tree committed as @COMMI
 
 | corner | command | cycles checked, failed | time points | wall time on one core |
 |---|---|---|---|---|
-| tt_025C_0v30 | `make counter_cmp_spice` (and in CI, `tests/built/counter_spice.test`) | 26, 0 | 5149 | 405 s |
-| ss_025C_0v30 | `make counter_cmp_spice_ss` (outside CI) | 26, 0 | 3577 | 161 s |
+| tt_025C_0v30 | `tests/built/counter_spice.test` in CI, or `make counter_cmp_spice` | 26, 0 | 5141 | 320 s |
+| ss_025C_0v30 | `make counter_cmp_spice_ss`, outside CI | 26, 0 | 3621 | 134 s (137 s with the extraction) |
 
-These runs were made on the working tree committed as @COMMIT@, with other jobs on the machine. The count reaches 0x11 only, so count bits 5 to 7 are checked at 0 and never change in the extracted run, and the long carry into them is timed only by OpenSTA. A full wrap would take about 260 cycles, some 65 minutes at tt, and is left to the Icarus run. The built test also plants a fault: a copy of the netlist with count[1] and count[2] swapped must fail the bench.
+The tt row is the 2-core CI run of commit 2c1950d, and the ss row `taskset -c 3 make counter_cmp_spice_ss` in the 6-core clone of the same commit after its `.ci/run`, with other jobs on the machine. The count reaches 0x11 only, so count bits 5 to 7 are checked at 0 and never change in the extracted run, and the long carry into them is timed only by OpenSTA. A full wrap would take about 260 cycles, some 50 minutes at tt, and is left to the Icarus run. The built test also plants a fault: a copy of the netlist with count[1] and count[2] swapped must fail the bench.
 
-The bench also measures the rising clk to the rising count[0] of cycle 3 (from half the supply to half the supply), and `tests/built/counter_spice.test` sets it beside OpenSTA's figure for the same edges. They do not agree: in short runs of the bench on the working tree committed as @COMMIT@, ngspice gave 32.5 us at tt and 180.2 us at ss, where OpenSTA gives 17.5 and 100.7 us, 46% and 44% short. OpenSTA times this path through clk_n, because it cut the arc through which the slave phase really rises after the master phase falls. That accounts for part of the gap; the rest has not been traced. The figure stays a listed miss (`tests/cases/counter_sta_misses.txt`, pending row `riserows:block:counter_cmp_sta`), and the test fails if it comes back within 20%.
+The bench also measures the rising clk to the rising count[0] of cycle 3 (from half the supply to half the supply), and `tests/built/counter_spice.test` sets it beside OpenSTA's figure for the same edges. They do not agree: in the runs of the table above, ngspice gave 32.5 us at tt and 180.2 us at ss, where OpenSTA gives 17.5 and 100.7 us, 46% and 44% short (the tt bench in the 6-core CI run of the same commit gave 33.5 us; its extraction lists the capacitors in another order, and the cause of the 3% was not traced). OpenSTA times this path through clk_n, because it cut the arc through which the slave phase really rises after the master phase falls. That accounts for part of the gap; the rest has not been traced. The figure stays a listed miss (`tests/cases/counter_sta_misses.txt`, pending row `riserows:block:counter_cmp_sta`), and the test fails if it comes back within 20%.
 
 ## Commands
 
@@ -338,15 +338,15 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 ## CI stage times
 
-| stage | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
-|---|---|---|---|---|
-| unit tests | 32 s | 21 s | 8 s | 1 min |
-| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed src_block | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
-| cross-check tests (ngspice benches, the block's testbench and netlist check, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check) | 445 s | 353 s | 225 s | 3 min for own checks |
-| signoff runs of both libraries | 161 s | 122 s | 119 s | 25 min |
-| whole `make test` | 1413 s | 1040 s | 802 s | 60 min |
+| stage | 2 cores at 2c1950d | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
+|---|---|---|---|---|---|
+| unit tests | 31 s | 32 s | 21 s | 8 s | 1 min |
+| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed blocks (src_block only before 2c1950d) | 652 s | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
+| cross-check tests (ngspice benches, the blocks' testbenches and netlist checks, the extracted counter_cmp in ngspice from 2c1950d, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check) | 802 s | 445 s | 353 s | 225 s | 3 min for own checks |
+| signoff runs of both libraries | 177 s | 161 s | 122 s | 119 s | 25 min |
+| whole `make test` | 1662 s | 1413 s | 1040 s | 802 s | 60 min |
 
-The 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit, while other jobs ran on the machine's other cores (at 26d882c, `.ci/run` of the same commit on the other six). The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run, and for inv_2, buf_2 and conb_1 those of the 26d882c run.
+The 2c1950d, 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit (at 2c1950d and 26d882c through `.ci/run`), while other jobs ran on the machine's other cores (`.ci/run` of the same commit on the other six). At 2c1950d the whole run is the sum of its four stages. Its own checks hold the extracted counter_cmp bench, 320 s of the 802 s on one core, and the short run of its planted fault. The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run, and for inv_2, buf_2 and conb_1 those of the 26d882c run.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
 |---|---|---|---|---|
