@@ -123,7 +123,8 @@ build/benches/ratio_rr12t.sp: benches/ratio_deck.tcl char/cells.tcl char/logic.t
 BLOCK_RESULTS := build/block/results/sky130hd/src_block/base
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BLOCK_NETLIST := block/src_block/src_block.v
-BLOCK_SOURCES := $(wildcard block/src_block/*.v block/src_block/*.sdc block/src_block/*.tcl) block/src_block/config.mk
+KEPT_NETLIST := block/hooks/keep_netlist.mk $(wildcard block/hooks/*.tcl)
+BLOCK_SOURCES := $(wildcard block/src_block/*.v block/src_block/*.sdc block/src_block/*.tcl) block/src_block/config.mk $(KEPT_NETLIST)
 
 block: build/block/cell_report.txt build/block/gatesim.txt counter_cmp
 
@@ -154,8 +155,7 @@ COUNTER_HOME := build/counter_cmp
 COUNTER_PLATFORM := $(COUNTER_HOME)/platform
 COUNTER_RESULTS := $(COUNTER_HOME)/results/rr12t/counter_cmp/base
 COUNTER_NETLIST := block/counter_cmp/counter_cmp.v
-COUNTER_SOURCES := $(COUNTER_NETLIST) block/counter_cmp/constraint.sdc block/counter_cmp/config.mk \
-	block/src_block/keep_netlist.tcl block/src_block/pdn_release.tcl block/src_block/pdn_keep.tcl
+COUNTER_SOURCES := $(COUNTER_NETLIST) block/counter_cmp/constraint.sdc block/counter_cmp/config.mk $(KEPT_NETLIST)
 COUNTER_CORNERS := tt_025C_0v30 ss_025C_0v30
 TARGET_LEF := $(SOURCE_CELLS:%=build/lef/rr12t/rr12t__%.lef)
 TARGET_GDS := $(SOURCE_CELLS:%=build/gds/rr12t/rr12t__%.gds)

@@ -12,14 +12,9 @@ export SYNTH_NETLIST_FILES = $(PROJECT)/block/counter_cmp/counter_cmp.v
 export VERILOG_FILES = $(SYNTH_NETLIST_FILES)
 export SDC_FILE = $(PROJECT)/block/counter_cmp/constraint.sdc
 
-# NETLIST KEPT AS GIVEN
-# The same hooks as src_block. The SDC clock is virtual, so clock tree
-# synthesis finds no clock net to build.
-export PRE_FLOORPLAN_TCL = $(PROJECT)/block/src_block/keep_netlist.tcl
-export PRE_PDN_TCL = $(PROJECT)/block/src_block/pdn_release.tcl
-export POST_PDN_TCL = $(PROJECT)/block/src_block/pdn_keep.tcl
-export GPL_TIMING_DRIVEN = 0
-export DONT_BUFFER_PORTS = 1
+# The SDC clock is virtual, so clock tree synthesis finds no clock net to
+# build and needs no hook.
+include $(PROJECT)/block/hooks/keep_netlist.mk
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

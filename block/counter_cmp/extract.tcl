@@ -64,25 +64,11 @@ proc extract_flat {cell outdir} {
 }
 
 # PORTS OF THE TOP SUBCIRCUIT
-proc check_ports {cell netlist ports} {
-    set channel [open $netlist]
-    set lines [split [read $channel] \n]
-    close $channel
-    set header {}
-    set inside 0
-    foreach line $lines {
-        if {[string match -nocase ".subckt $cell *" $line]} {
-            set header [lrange $line 2 end]
-            set inside 1
-        } elseif {$inside && [string index $line 0] eq "+"} {
-            lappend header {*}[string range $line 1 end]
-        } elseif {$inside} {
-            break
-        }
-    }
-    if {!$inside} {
-        error "$netlist has no subcircuit $cell"
-    }
+# The bench's reader of the subcircuit header, continuation lines included.
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
+
+proc check_ports {netlist ports} {
+    set header [counter_bench::ports $netlist]
     set missing {}
     foreach port $ports {
         if {$port ni $header} {
@@ -106,7 +92,7 @@ if {[catch {
     read_routed $gds $cell
     flatten_routed $cell
     extract_flat $cell $outdir
-    set count [check_ports $cell $netlist $ports]
+    set count [check_ports $netlist $ports]
 } message]} {
     if {[file exists $netlist]} {
         file rename -force $netlist [file rootname $netlist].rejected.spice

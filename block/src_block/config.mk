@@ -30,18 +30,12 @@ override export TIEHI_CELL_AND_PORT = rrsrc__conb_1 HI
 override export TIELO_CELL_AND_PORT = rrsrc__conb_1 LO
 export FILL_CELLS = rrsrc__fill_1
 
-# NETLIST KEPT AS GIVEN
-# The flow removes buffers, and instances whose outputs reach no port, from a
-# netlist it may edit. Every instance and net is dont_touch before floorplan,
-# and released only while the power grid step connects the supply pins. Clock
-# tree synthesis leaves clk alone, since it would otherwise rewire the
+include $(PROJECT)/block/hooks/keep_netlist.mk
+
+# CLOCK NET AS GIVEN
+# Clock tree synthesis leaves clk alone, since it would otherwise rewire the
 # dont_touch flip-flops and stop with ODB-0370.
-export PRE_FLOORPLAN_TCL = $(PROJECT)/block/src_block/keep_netlist.tcl
-export PRE_PDN_TCL = $(PROJECT)/block/src_block/pdn_release.tcl
-export POST_PDN_TCL = $(PROJECT)/block/src_block/pdn_keep.tcl
 export PRE_CTS_TCL = $(PROJECT)/block/src_block/keep_clock.tcl
-export GPL_TIMING_DRIVEN = 0
-export DONT_BUFFER_PORTS = 1
 
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.6

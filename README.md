@@ -206,7 +206,7 @@ The counts come from `tests/built/relaxed.test` on the files of commit 563ab3d, 
 
 OpenROAD-flow-scripts places and routes it on the sky130hd platform with the rrsrc LEF, GDS and tt_025C_1v80 Liberty added. The netlist is given as the synthesised netlist (`SYNTH_NETLIST_FILES`), so Yosys never runs on it. `block/src_block/config.mk` puts the kit's inverters, buffers, NAND2, NOR2, A21OI, O21AI and conb_1 on the don't-use list, and names rrsrc__tap_1 as the tap cell, rrsrc__fill_1 as the only filler and rrsrc__conb_1 as the tie cell. It overrides the platform's own settings of these, so no platform file changes. `OR_SEED` is fixed and `NUM_CORES` comes from `nproc`.
 
-The flow removes buffers, and instances whose outputs reach no port, from a netlist it may edit (design review R25). We therefore keep the netlist as given:
+The flow removes buffers, and instances whose outputs reach no port, from a netlist it may edit (design review R25). We therefore keep the netlist as given, with hooks in `block/hooks/` that counter_cmp shares:
 
 - Every instance and net is set dont_touch before floorplan (`keep_netlist.tcl`), and timing-driven placement and port buffering are off (`GPL_TIMING_DRIVEN = 0`, `DONT_BUFFER_PORTS = 1`).
 - Clock tree synthesis skips clk (`keep_clock.tcl`), so the flip-flops are clocked straight from the port. CTS would otherwise rewire the dont_touch flip-flops and stop with ODB-0370.
