@@ -10,7 +10,9 @@ again. R16 to R20 are the second round of *Design review of the
 architecture*, for the target library, and R24 to R26 are from its third
 round, for the cells that a routed block needs. R28 was found by signoff's
 abutment check on the first retargeted buf_2, and R31 by the Monte Carlo at
-fresh seeds after the drive, tie and fill cells. The first release holds
+fresh seeds after the drive, tie and fill cells. R22 and R23 are of the third
+round too, from dense layouts drawn outside the project, and R29 and R30
+came with conb_1 in the fourth round, from Magic's DRC of its target. The first release holds
 rrsrc__inv_1, rrsrc__nand2_1, rrsrc__nor2_1, rrsrc__aoi21_1, rrsrc__oai21_1
 and rrsrc__tap_1. In CI,
 ``make test`` runs the Tcl unit tests and the signoff run of
@@ -310,6 +312,46 @@ e15d008, before the change, and in every CI run after it.
        source against target match of every rr12t cell, the relaxed check
        at zero markers, and unit tests retarget-dogbone-1 to -4 and
        retarget-joint-1 and -2.
+   * - R22
+     - The retargeter read none of 35 dense 2.72 um layouts drawn outside
+       the project: Magic writes sticky labels as ``flabel LAYER s ...``,
+       which the reader refused for a field too many. With the labels
+       rewritten, 27 stopped at "pin X has no free track crossing", 5 at a
+       positive cycle and 1 at a resistor layer.
+     - serious
+     - The reader takes sticky and plain ``flabel`` and ``rlabel`` lines,
+       the GDS properties of a cell read from GDS and any property it does
+       not use. Where a pin has no free track crossing, or an x solve of
+       the margins finds a positive cycle through edges held at their
+       places, ``retarget/widen.tcl`` inserts a site at the line the pin or
+       the cycle names and solves again, at most three times per cell; a y
+       cycle, a cycle of sizes alone and a fourth site stop with the pin or
+       the rules. A landing just off its strip now lands with a bridge that
+       closes the notch.
+     - Unit tests retarget-read-5 to -9 (sticky, GDS properties, a garbled
+       label line, a layer the retargeter cannot carry), retarget-widen-1
+       to -5 and retarget-pins-3; built tests of ``tests/built/retarget_read.test``
+       (a sticky nand2_1 saved by Magic retargets as the library's own, a
+       cell read from GDS) and ``tests/built/retarget_cases.test`` (the
+       project's dense cases with their added sites, zero relaxed markers
+       and a source match, and the cases that must stop). The 35 outside
+       layouts were not run here and are no input of any test.
+   * - R23
+     - ct.4 (li1 covering each mcon) was named "not used", yet every cell
+       has mcons. The 0.19 um target li1 rails held the 0.17 um rail mcons
+       at 0.01 um a side, so a relaxed ct.4 of 0.02 um failed on every rail.
+     - serious
+     - ct.4 is a row of ``tech/rules.tcl``, an enclosure of mcon by li1 on
+       all sides at kit 0 plus the li1 margin, and the rr12t li1 rails are
+       0.21 um. The contacts step doubles an mcon only where li1 encloses
+       both cuts by the relaxed value. Every enclosure check of the relaxed
+       deck now also marks the part of an inner shape that lies outside its
+       outer layer and, for an all-round enclosure, an inner edge on the
+       outer edge, which the enclosing check alone does not see.
+     - relaxed-built-7 to -9, -13 and -14: li1 0.015 um past an mcon fails
+       the relaxed deck and passes signoff's drc, at 0.020 um it passes, and
+       an mcon 0.005 um out of its li1 or with an edge on the li1's edge
+       fails; relaxed-built-1 holds every rr12t cell at zero markers.
    * - R24
      - With only the rr12t LEF and Liberty, OpenROAD's ``buffer_ports`` and
        ``repair_timing`` stop with RSZ-0022 "no buffers found", clock tree
@@ -380,6 +422,35 @@ e15d008, before the change, and in every CI run after it.
        difftap.3 from all four cell edges.
      - signoff's abutment check of ``signoff/rr12t.toml``, which found it,
        and the unit test retarget-edges-1 on every committed rr12t script.
+   * - R29
+     - conb_1 drawn at 3 sites with an li1 jog of two touching rectangles:
+       the x solve kept the order of their edges but not the width of their
+       joint, and the target failed li.1 in Magic's DRC. The same held for
+       poly.1a on a poly L-shape.
+     - serious
+     - ``retarget/joints.tcl`` holds the overlap of every two touching
+       strips of one layer at the layer's width rule plus margin (li.1,
+       m1.1, difftap.1, and poly.1a for poly), and where a strip thinner
+       than that joins two others, their overlap at the share that the
+       diagonal leaves.
+     - The source case ``tests/cases/retarget_joint_jog.tcl`` retargets with
+       zero relaxed markers and passes signoff's drc; with the joint edges
+       taken out of a copy of the retargeter (the planted patch
+       ``tests/cases/retarget_no_joints.patch``) its target has li.1 and
+       poly.1a markers (``tests/built/joints.test``). Unit tests in
+       ``tests/unit/retarget_joints.test``.
+   * - R30
+     - A dogbone beside a poly contact moved p-diffusion to 0.235 um of it:
+       Magic reports licon.9 with psdm.5a (0.11 + 0.125 um), and the rule
+       table had no such row.
+     - serious
+     - Row licon.9 of ``tech/rules.tcl``: polylicon to pdiffusion at 0.235 um
+       plus the licon margin. The margins solve takes it as every row, and
+       the contacts step keeps doubled poly contacts and dogbone widenings
+       of p-diffusion that far apart.
+     - relaxed-built-10 to -12: a poly contact 0.250 um from p-diffusion
+       fails the relaxed deck and passes signoff's drc, and at 0.255 um it
+       passes; unit tests in ``tests/unit/contacts.test``.
    * - R31
      - The Monte Carlo at seeds 41001 to 41100 (``make mc MC_SEED=41001``
        on a clean clone of aed5299) puts 3 of 100 rr12t nand2_1 samples at

@@ -103,19 +103,25 @@ proc relaxed::check {row} {
             return [list "$layer.separation($to, $value, euclidian)"]
         }
         enclosure {
+            # An enclosing check sees neither an inner shape that crosses the
+            # outer edge nor an edge of it on the outer edge, so the part
+            # outside, and for an all-round rule a shared edge, is a marker
+            # too. They are joined unmerged, so each marker counts once.
+            set outside "$to.interacting($layer).not($layer)"
             switch -- [dict get $row sides] {
                 all {
-                    return [list "$layer.enclosing($to, $value, euclidian)"]
+                    return [list "($layer.enclosing($to, $value, euclidian).polygons + $outside\
+                        + $to.edges.and($layer.edges).extended_in(1.dbu))"]
                 }
                 direction {
                     # a cut fails when one side in x and one side in y fall short
                     return [list "short = $layer.enclosing($to, $value, projection).second_edges" \
-                        "$to.interacting(short.with_angle(90)).interacting(short.with_angle(0))"]
+                        "($to.interacting(short.with_angle(90)).interacting(short.with_angle(0)) + $outside)"]
                 }
                 adjacent {
                     # as the kit writes li.5 and m1.5: two short sides that meet at a corner
                     return [list "short = $layer.enclosing($to, $value, projection).second_edges" \
-                        "$to.interacting(short.width(angle_limit(100.0), 1.dbu).polygons(1.dbu))"]
+                        "($to.interacting(short.width(angle_limit(100.0), 1.dbu).polygons(1.dbu)) + $outside)"]
                 }
             }
         }

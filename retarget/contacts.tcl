@@ -74,6 +74,9 @@ proc retarget::cut_passes {box kind layers cuts rule} {
             if {![spaced $box [dict get $layers diff] [dict get $rule licon.14]]} {
                 return [list $passed diffusion]
             }
+            if {![spaced $box [dict get $layers pdiff] [dict get $rule licon.9]]} {
+                return [list $passed p-diffusion]
+            }
             incr passed
             if {![spaced $box [dict get $layers difflicon] [expr {[dict get $rule npc] + [dict get $rule licon.4]}]]} {
                 return [list $passed npc]
@@ -81,7 +84,7 @@ proc retarget::cut_passes {box kind layers cuts rule} {
             incr passed
         }
         li1 {
-            if {![covered $box [dict get $layers li1]]} {
+            if {![enclosed $box [dict get $layers li1] [dict get $rule ct.4] [dict get $rule ct.4]]} {
                 return [list $passed strip]
             }
             incr passed 3
@@ -107,22 +110,27 @@ proc retarget::cut_passes {box kind layers cuts rule} {
 
 proc retarget::double_cuts {cell} {
     set rule [dict create]
-    foreach id {licon.2 licon.4 licon.5a licon.5c licon.7 licon.8 licon.8a licon.11 licon.14 li.1 li.3 li.5 ct.2 m1.4 m1.5
-            poly.4 difftap.1 difftap.3 difftap.8 difftap.9 nsd.5a psd.5a} {
+    foreach id {licon.2 licon.4 licon.5a licon.5c licon.7 licon.8 licon.8a licon.9 licon.11 licon.14
+            li.1 li.3 li.5 ct.2 ct.4 m1.4 m1.5 poly.4 difftap.1 difftap.3 difftap.8 difftap.9 nsd.5a psd.5a} {
         dict set rule $id [relaxed_steps $id]
     }
     # Magic grows npc 0.10 um around each poly cut
     dict set rule npc [um_steps 0.10]
     set size [um_steps 0.17]
 
-    set layers [dict create diff {} tap {} poly {} gate {} li1 {} landing {} met1 {} npc {} difflicon {} polylicon {}]
+    set layers [dict create diff {} pdiff {} tap {} poly {} gate {} li1 {} landing {} met1 {} npc {} difflicon {} polylicon {}]
     set bands [dict create]
     foreach object [dict get $cell objects] {
         set box [dict get $object box]
         set role [dict get $object role]
         set layer [dict get $object layer]
         switch -- $role/$layer {
-            piece/diff { dict lappend layers diff $box }
+            piece/diff {
+                dict lappend layers diff $box
+                if {"psdm" in [dict get $object over]} {
+                    dict lappend layers pdiff $box
+                }
+            }
             piece/tap  { dict lappend layers tap $box }
             piece/poly { dict lappend layers poly $box }
             gate/poly  { dict lappend layers gate $box; dict lappend layers poly $box }
@@ -228,6 +236,9 @@ proc retarget::double_cuts {cell} {
                 }
                 lappend objects [dict create layer li1 over {} role piece type locali box $patch]
                 dict set layers diff [pieces [concat [dict get $layers diff] $added]]
+                if {"psdm" in [dict get $strip over]} {
+                    dict set layers pdiff [concat [dict get $layers pdiff] $added]
+                }
                 dict set layers li1 [pieces [concat [dict get $layers li1] [list $patch]]]
                 set cuts [dict get $layers difflicon]
                 lset cuts [lsearch -exact $cuts $box] $first
@@ -241,12 +252,17 @@ proc retarget::double_cuts {cell} {
         if {[llength $pair]} {
             lset objects $index [dict replace $object box [lindex $pair 0]]
             lappend objects [dict replace $object box [lindex $pair 1]]
+            # the pair replaces the single cut in the lists later cuts and dogbones read
             if {$kind eq "poly"} {
+                set grow [dict get $rule npc]
+                dict set layers polylicon [concat [lsearch -all -inline -not -exact [dict get $layers polylicon] $box] $pair]
+                set npc [lsearch -all -inline -not -exact [dict get $layers npc] [grown $box $grow $grow]]
                 foreach cut $pair {
-                    dict lappend layers npc [grown $cut [dict get $rule npc] [dict get $rule npc]]
+                    lappend npc [grown $cut $grow $grow]
                 }
+                dict set layers npc $npc
             } elseif {$layer eq "licon"} {
-                dict lappend layers difflicon [lindex $pair 1]
+                dict set layers difflicon [concat [lsearch -all -inline -not -exact [dict get $layers difflicon] $box] $pair]
             }
             lappend report [list doubled $layer $kind $where ""]
         } else {
@@ -499,6 +515,9 @@ proc retarget::dogbone_try {setting first second ex ey dir} {
     foreach shape $added {
         if {![spaced $shape [dict get $layers polylicon] [dict get $rule licon.14]]} {
             return [list $stage "licon.14 to a poly contact"]
+        }
+        if {$implant eq "psdm" && ![spaced $shape [dict get $layers polylicon] [dict get $rule licon.9]]} {
+            return [list $stage "licon.9 to a poly contact"]
         }
     }
     incr stage

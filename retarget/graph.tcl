@@ -4,7 +4,7 @@
 
 # Longest paths from the origin, Bellman-Ford with at most one round per
 # node. A change in the last round means a positive cycle, which is refused
-# with the labels of the edges on it.
+# with the labels of the edges on it; the error code holds its nodes too.
 proc retarget::longest {count edges {what ""}} {
     for {set n 0} {$n < $count} {incr n} {
         set value($n) ""
@@ -44,15 +44,19 @@ proc retarget::longest {count edges {what ""}} {
     }
     set start $node
     set labels {}
+    set nodes {}
     while 1 {
         set edge [lindex $edges $before($node)]
         lappend labels [lindex $edge 3]
         set node [lindex $edge 0]
+        lappend nodes $node
         if {$node == $start} {
             break
         }
     }
-    error "positive cycle in the $what constraints, through [join [lsort -unique $labels] {, }]"
+    set labels [lsort -unique $labels]
+    return -code error -errorcode [list RETARGET CYCLE $nodes $labels] \
+        "positive cycle in the $what constraints, through [join $labels {, }]"
 }
 
 # The largest value each node can take with the origin at 0 and the given

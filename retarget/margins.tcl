@@ -480,6 +480,7 @@ proc retarget::constraints {cell axis mode choices_name} {
     set right [expr {2 * $count + 1}]
     set height [dict get $cell height]
     set zone [expr {[template_steps [limits::template source] rail_li1] / 2}]
+    set met1_rail [expr {[template_steps [limits::template target] rail_met1] / 2}]
     lassign [axis_fields $axis] lo hi
     set edges {}
 
@@ -490,6 +491,7 @@ proc retarget::constraints {cell axis mode choices_name} {
         set l [lindex $box $lo]
         set h [lindex $box $hi]
         set role [dict get $object role]
+        set layer [dict get $object layer]
         set lo_node [lo_node $index]
         set hi_node [hi_node $index]
         if {$axis eq "x" && $role eq "band"} {
@@ -522,10 +524,10 @@ proc retarget::constraints {cell axis mode choices_name} {
                 set fixed_lo 1
                 set fixed_hi 1
             }
-            if {$l <= $zone || $l >= $height - $zone} {
+            if {$l <= $zone || $l >= $height - $zone || ($layer eq "met1" && $l == $height - $met1_rail)} {
                 set fixed_lo 1
             }
-            if {$h <= $zone || $h >= $height - $zone} {
+            if {$h <= $zone || $h >= $height - $zone || ($layer eq "met1" && $h == $met1_rail)} {
                 set fixed_hi 1
             }
         }
@@ -596,6 +598,8 @@ proc retarget::constraints {cell axis mode choices_name} {
             }
         }
     }
+
+    lappend edges {*}[joint_edges $objects $axis]
 
     # RULES
     foreach row [rules::rows] {
@@ -669,12 +673,16 @@ proc retarget::solve_axis {cell axis mode choices_name} {
     set saved $reach
     while 1 {
         set edges [constraints $cell $axis $mode choices]
-        if {![catch {longest $count $edges "[dict get $cell name] $axis"} result]} {
+        if {![catch {longest $count $edges "[dict get $cell name] $axis"} result options]} {
             break
         }
         if {$mode eq "compact" || 2 * $reach > $reach_limit} {
             set reach $saved
-            error $result
+            set code [dict get $options -errorcode]
+            if {[lrange $code 0 1] eq {RETARGET CYCLE}} {
+                dict set options -errorcode [list RETARGET CYCLE $axis [cycle_span $cell $axis [lindex $code 2]] [lindex $code 3]]
+            }
+            return -options $options $result
         }
         set reach [expr {2 * $reach}]
     }
@@ -839,12 +847,15 @@ proc retarget::compact {cell choices_name} {
 proc retarget::margins {cell choices_name} {
     upvar 1 $choices_name choices
     variable max_rounds
-    for {set round 1} {$round <= $max_rounds} {incr round} {
+    for {set round 0} {1} {incr round} {
         set broken_x [violations $cell x choices]
         set broken_y [violations $cell y choices]
         if {![llength $broken_x] && ![llength $broken_y]} {
-            dict set cell rounds [expr {$round - 1}]
+            dict set cell rounds $round
             return $cell
+        }
+        if {$round >= $max_rounds} {
+            break
         }
         if {[llength $broken_x]} {
             lassign [solve_axis $cell x box choices] cell report

@@ -79,18 +79,28 @@ proc retarget::place_pins {cell} {
         foreach crossing $crossings {
             lassign $crossing x y
             set landing [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-            if {![clear_of $landing $others $spacing] || ![joins_or_clears $landing $own $spacing]} {
+            if {![clear_of $landing $others $spacing]} {
                 continue
             }
             set distance [expr {hypot($x - $centre_x, $y - $centre_y)}]
-            if {[covered $landing $own]} {
+            if {[joins_or_clears $landing $own $spacing] && [covered $landing $own]} {
                 set choice [list 0 $distance $landing {} inside]
-            } elseif {[touches_any $landing $own]} {
+            } elseif {[joins_or_clears $landing $own $spacing] && [touches_any $landing $own]} {
                 set choice [list 1 $distance $landing {} overlapping]
             } else {
+                # A bridge also closes the notch of a landing just off its strip.
                 set bridge [bridge_to $landing $own]
                 if {![llength $bridge] || ![clear_of $bridge $others $spacing]
                         || ![joins_or_clears $bridge $own $spacing]} {
+                    continue
+                }
+                set apart {}
+                foreach box $own {
+                    if {![touches $bridge $box]} {
+                        lappend apart $box
+                    }
+                }
+                if {![joins_or_clears $landing $apart $spacing]} {
                     continue
                 }
                 set choice [list 2 [length_of $bridge] $landing $bridge bridged]
@@ -101,7 +111,8 @@ proc retarget::place_pins {cell} {
             }
         }
         if {![llength $best]} {
-            error "[dict get $cell file]: pin $name has no free track crossing"
+            return -code error -errorcode [list RETARGET PIN $name [dict get $pin anchor]] \
+                "[dict get $cell file]: pin $name has no free track crossing"
         }
         lassign $best rank distance landing bridge how
         dict lappend cell objects [dict create layer li1 over {} role landing type locali box $landing pin $name]

@@ -88,7 +88,11 @@ proc retarget::read_mag {path} {
                 if {$section ne "labels"} {
                     error "$where: label outside the labels section"
                 }
+                # A sticky label, which keeps its layer, carries an s after it.
                 set count [expr {$keyword eq "flabel" ? 13 : 8}]
+                if {[lindex $words 2] eq "s"} {
+                    set words [lreplace $words 2 2]
+                }
                 expect_count $where $words $count
                 set box [lrange $words 2 5]
                 expect_integers $where $box

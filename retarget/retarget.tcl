@@ -5,7 +5,7 @@
 set retarget_here [file dirname [file normalize [info script]]]
 source [file join $retarget_here .. magic limits.tcl]
 source [file join $retarget_here .. tech rules.tcl]
-foreach part {read shapes model stretch pins graph margins contacts write} {
+foreach part {read shapes model stretch pins graph margins joints widen contacts write} {
     source [file join $retarget_here $part.tcl]
 }
 unset part
@@ -18,8 +18,7 @@ proc retarget::run {source_path} {
     array set choices {}
     set cell [stretch $source_cell]
     set cell [compact $cell choices]
-    set cell [place_pins $cell]
-    set cell [margins $cell choices]
+    set cell [fit $cell choices]
     set cell [double_cuts $cell]
     check_result $cell $source_cell
 
@@ -42,6 +41,11 @@ proc retarget::run {source_path} {
             lappend growth "$rule [um $amount]"
         }
         append text " (critical path growth: [join $growth {, }] um)"
+    }
+    foreach added [dict get $cell added_sites] {
+        lassign $added index x reason
+        lappend forced "site $index for $reason, inserted at x $x um"
+        lappend report "site $name $index $reason"
     }
     if {[llength $forced]} {
         append text "; [join $forced {; }]"
@@ -108,7 +112,8 @@ proc retarget::main {arguments} {
             lappend jobs $source [file join $out "[cell_name $source].tcl"]
         }
     }
-    set lines {}
+    variable most_added_sites
+    set lines [list "limit $most_added_sites added sites per cell"]
     foreach {source target} $jobs {
         set result [run $source]
         write_file $target [dict get $result script]

@@ -63,8 +63,16 @@ proc retarget::map_y {map y} {
 }
 
 # Cuts keep their size about a moved centre; everything else moves by edge.
+# A met1 edge on the inner edge of a met1 rail stays on it, since the gap
+# it closes grows.
 proc retarget::stretch {cell} {
     set map [y_map $cell]
+    set source [limits::template source]
+    set target [limits::template target]
+    set source_rail [expr {[template_steps $source rail_met1] / 2}]
+    set target_rail [expr {[template_steps $target rail_met1] / 2}]
+    set rail_edges [dict create $source_rail $target_rail \
+        [expr {[dict get $cell height] - $source_rail}] [expr {[template_steps $target height] - $target_rail}]]
     set objects {}
     foreach object [dict get $cell objects] {
         lassign [dict get $object box] x1 y1 x2 y2
@@ -73,6 +81,9 @@ proc retarget::stretch {cell} {
             set centre [map_y $map [expr {($y1 + $y2) / 2.0}]]
             set y1 [expr {int(round($centre - $size / 2.0))}]
             set y2 [expr {$y1 + $size}]
+        } elseif {[dict get $object layer] eq "met1"} {
+            set y1 [expr {[dict exists $rail_edges $y1] ? [dict get $rail_edges $y1] : [map_y $map $y1]}]
+            set y2 [expr {[dict exists $rail_edges $y2] ? [dict get $rail_edges $y2] : [map_y $map $y2]}]
         } else {
             set y1 [map_y $map $y1]
             set y2 [map_y $map $y2]

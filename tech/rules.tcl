@@ -42,6 +42,10 @@ namespace eval rules {
         difflicon  {and licon diff}
     }
 
+    # ct.4 has a kit value of 0 because the kit asks only that li1 covers
+    # each mcon. licon.9 is the rule as Magic's DRC checks it, a poly licon
+    # to p+ diffusion at licon.9 plus psd.5a (0.11 + 0.125 um). The kit's
+    # KLayout deck has no rule of that name.
     variable table {
         {difftap.1  difftap    width     0.15  deck {difftap.1_a difftap.1_b difftap.1_c}}
         {difftap.2  diff       device    0.42 fixed "transistor width is a device parameter that the retargeter never changes"}
@@ -64,6 +68,7 @@ namespace eval rules {
         {licon.7    tap        enclosure 0.12  to licon sides direction}
         {licon.8    poly       enclosure 0.05  to polylicon sides all}
         {licon.8a   poly       enclosure 0.08  to polylicon sides direction}
+        {licon.9    polylicon  spacing   0.235 to pdiffusion}
         {licon.11   difflicon  spacing   0.055 to gate}
         {licon.14   polylicon  spacing   0.19  to diff}
         {npc.1      npc        width     0.27}
@@ -73,6 +78,7 @@ namespace eval rules {
         {li.5       li1        enclosure 0.08  to licon sides direction}
         {ct.1       mcon       size      0.17 fixed "mcon cuts are exactly 0.17 um square and the rule sets a maximum" deck {ct.1_a ct.1_b}}
         {ct.2       mcon       spacing   0.19}
+        {ct.4       li1        enclosure 0     to mcon sides all}
         {m1.1       met1       width     0.14}
         {m1.2       met1       spacing   0.14}
         {m1.4       met1       enclosure 0.03  to mcon sides all deck 791_m1.4}
@@ -119,7 +125,6 @@ namespace eval rules {
         nsdm_psdm_overlap "nsdm and psdm both over diffusion: an overlap with no distance for a margin; the kit deck checks it"
         licon.4_a         "a diffusion licon under npc: an overlap with no distance for a margin; the kit deck checks it"
         licon.5           "a licon over both poly and diffusion: an overlap with no distance for a margin; the kit deck checks it"
-        ct.4              "the kit deck writes it as li1 covering each mcon, with no distance for a margin; the kit deck checks it"
         li.6              "a minimum area, not a distance; the margin applies to spacing, enclosure and wire width; the kit deck checks it"
         m1.6              "a minimum area, not a distance; the margin applies to spacing, enclosure and wire width; the kit deck checks it"
         m1.7              "a minimum area of a hole in met1; the cells draw no met1 hole"

@@ -46,7 +46,9 @@ namespace eval templates {
     # lvtn.2 at its relaxed 0.40 um (design review R19). No kit cell abuts
     # this template and no device is hvt, so there is no HVTP. The well
     # overhangs each side edge by 0.215 um, so a lone one-site cell meets
-    # nwell.1 at its relaxed 0.89 um.
+    # nwell.1 at its relaxed 0.89 um. The li1 rails are 0.21 um wide, so they
+    # enclose the 0.17 um rail mcons by the relaxed ct.4 of 0.02 um a side
+    # (design review R23).
     dict set table target {
         library       rr12t
         height        4.08
@@ -56,7 +58,7 @@ namespace eval templates {
         site_width    0.46
         grid          0.005
         rail_met1     0.48
-        rail_li1      0.19
+        rail_li1      0.21
         mcon_offset   0.23
         mcon_pitch    0.46
         nwell_bottom  1.985

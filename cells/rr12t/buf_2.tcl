@@ -82,11 +82,11 @@ paint::rect locali 0.270 2.965 0.460 3.335
 paint::rect locali 1.670 2.925 1.860 3.665
 paint::rect locali 2.270 3.300 2.460 3.670
 paint::rect locali 5.000 2.245 5.190 2.745
-paint::rect locali 3.610 1.095 4.275 1.285
+paint::rect locali 3.610 1.095 3.815 1.285
 paint::rect locali 0.595 1.775 0.785 1.965
-paint::rect locali 4.275 1.095 4.465 1.285
+paint::rect locali 3.815 1.095 4.005 1.285
 
 # PINS
 paint::target_pin A 0.595 1.775 0.785 1.965 input signal
-paint::target_pin X 4.275 1.095 4.465 1.285 output signal
+paint::target_pin X 3.815 1.095 4.005 1.285 output signal
 paint::finish {A VGND VNB VPB VPWR X} CORE

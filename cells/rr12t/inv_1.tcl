@@ -45,11 +45,11 @@ paint::rect locali 0.300 0.415 0.490 0.785
 paint::rect locali 1.720 0.520 2.090 0.790
 paint::rect locali 0.300 2.965 0.490 3.335
 paint::rect locali 1.810 2.245 2.000 2.615
-paint::rect locali 1.245 1.095 1.910 1.285
+paint::rect locali 1.705 1.095 1.910 1.285
 paint::rect locali 0.595 1.775 0.785 1.965
-paint::rect locali 1.055 1.095 1.245 1.285
+paint::rect locali 1.515 1.095 1.705 1.285
 
 # PINS
 paint::target_pin A 0.595 1.775 0.785 1.965 input signal
-paint::target_pin Y 1.055 1.095 1.245 1.285 output signal
+paint::target_pin Y 1.515 1.095 1.705 1.285 output signal
 paint::finish {A VGND VNB VPB VPWR Y} CORE

@@ -56,11 +56,11 @@ paint::rect locali 0.315 0.415 0.505 0.785
 paint::rect locali 3.175 0.415 3.365 0.785
 paint::rect locali 0.315 2.965 0.505 3.335
 paint::rect locali 3.115 2.245 3.305 2.745
-paint::rect locali 1.245 1.095 1.925 1.285
+paint::rect locali 1.705 1.095 1.925 1.285
 paint::rect locali 0.595 1.775 0.785 1.965
-paint::rect locali 1.055 1.095 1.245 1.285
+paint::rect locali 1.515 1.095 1.705 1.285
 
 # PINS
 paint::target_pin A 0.595 1.775 0.785 1.965 input signal
-paint::target_pin Y 1.055 1.095 1.245 1.285 output signal
+paint::target_pin Y 1.515 1.095 1.705 1.285 output signal
 paint::finish {A VGND VNB VPB VPWR Y} CORE

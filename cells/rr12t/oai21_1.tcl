@@ -74,15 +74,15 @@ paint::rect locali 1.615 0.340 1.805 0.780
 paint::rect locali 3.575 0.440 3.945 0.950
 paint::rect locali 0.215 3.280 0.405 3.650
 paint::rect locali 4.165 2.270 4.355 2.730
-paint::rect locali 3.575 0.755 4.275 0.945
+paint::rect locali 3.545 0.755 3.765 0.945
 paint::rect locali 0.595 1.775 0.785 1.965
 paint::rect locali 1.515 1.775 1.705 1.965
 paint::rect locali 2.895 1.775 3.085 1.965
-paint::rect locali 4.275 0.755 4.465 0.945
+paint::rect locali 3.355 0.755 3.545 0.945
 
 # PINS
 paint::target_pin A1 0.595 1.775 0.785 1.965 input signal
 paint::target_pin A2 1.515 1.775 1.705 1.965 input signal
 paint::target_pin B1 2.895 1.775 3.085 1.965 input signal
-paint::target_pin Y 4.275 0.755 4.465 0.945 output signal
+paint::target_pin Y 3.355 0.755 3.545 0.945 output signal
 paint::finish {A1 A2 B1 VGND VNB VPB VPWR Y} CORE

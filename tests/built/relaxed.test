@@ -165,3 +165,67 @@ test relaxed-built-6 {signoff's drc passes the licon spacing one grid step below
     set lines [split [string trim $output] \n]
     list $status [llength [lsearch -all -regexp $lines {^PASS +drc }]] [string match "SIGNOFF PARTIAL*" [lindex $lines end]]
 } -result {0 1 1}
+
+# DRAWN CASES OF CT.4 AND LICON.9
+# Each case is drawn by its script into build/test/relaxed and run through
+# the relaxed deck, which gives its status and its rule and count lines.
+proc relaxed_drawn {script top} {
+    set python $::env(PYTHON_EXE)
+    set folder [file join $::root build test relaxed]
+    file mkdir $folder
+    set name [file rootname $script]
+    set gds [file join $folder $name.gds]
+    exec $python [file join $::root tests cases $script] $gds
+    set status 0
+    if {[catch {exec $python [file join $::root drc relaxed.py] $gds $top [file join $folder $name.lyrdb] 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] end]
+    }
+    set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    list $status [lsearch -all -inline -regexp $lines {^(rule |relaxed deck)}]
+}
+
+# signoff's drc on a configuration that holds one drawn case: its status,
+# the count of PASS drc lines and whether the verdict is PARTIAL.
+proc relaxed_signoff_drc {script config} {
+    set gds [file join $::root build cases [file rootname $script].gds]
+    file mkdir [file dirname $gds]
+    exec $::env(PYTHON_EXE) [file join $::root tests cases $script] $gds
+    set here [pwd]
+    cd $::root
+    set status [catch {exec signoff run tests/cases/$config --only drc 2>@1} output]
+    cd $here
+    set lines [split [string trim $output] \n]
+    list $status [llength [lsearch -all -regexp $lines {^PASS +drc }]] [string match "SIGNOFF PARTIAL*" [lindex $lines end]]
+}
+
+test relaxed-built-7 {li1 0.015 um past an mcon on one side fails ct.4 of the relaxed check} -body {
+    relaxed_drawn relaxed_ct4_below.py relaxed_ct4
+} -result {1 {{rule ct.4 1} {relaxed deck: 1 markers}}}
+
+test relaxed-built-8 {li1 0.020 um past the mcon passes the relaxed check} -body {
+    relaxed_drawn relaxed_ct4_at.py relaxed_ct4
+} -result {0 {{relaxed deck: 0 markers}}}
+
+test relaxed-built-9 {signoff's drc passes li1 0.015 um past the mcon} -body {
+    relaxed_signoff_drc relaxed_ct4_below.py relaxed_ct4_below.toml
+} -result {0 1 1}
+
+test relaxed-built-10 {a poly contact 0.250 um from p+ diffusion fails licon.9 of the relaxed check} -body {
+    relaxed_drawn relaxed_licon9_below.py relaxed_licon9
+} -result {1 {{rule licon.9 1} {relaxed deck: 1 markers}}}
+
+test relaxed-built-11 {the poly contact 0.255 um from p+ diffusion passes the relaxed check} -body {
+    relaxed_drawn relaxed_licon9_at.py relaxed_licon9
+} -result {0 {{relaxed deck: 0 markers}}}
+
+test relaxed-built-12 {signoff's drc passes the poly contact 0.250 um from p+ diffusion} -body {
+    relaxed_signoff_drc relaxed_licon9_below.py relaxed_licon9_below.toml
+} -result {0 1 1}
+
+test relaxed-built-13 {an mcon 0.005 um out of its li1 fails ct.4 of the relaxed check} -body {
+    relaxed_drawn relaxed_ct4_out.py relaxed_ct4
+} -result {1 {{rule ct.4 1} {relaxed deck: 1 markers}}}
+
+test relaxed-built-14 {an mcon on the edge of its li1 fails ct.4 of the relaxed check} -body {
+    relaxed_drawn relaxed_ct4_edge.py relaxed_ct4
+} -result {1 {{rule ct.4 1} {relaxed deck: 1 markers}}}

@@ -61,6 +61,32 @@ test retarget-read-5 {ports keep direction, use and index} -body {
     lsort $ports
 } -result {{A 1 input signal} {VGND 2 inout ground} {VNB 3 inout ground} {VPB 4 inout power} {VPWR 5 inout power} {Y 6 output signal}}
 
+test retarget-read-6 {sticky flabel and rlabel lines, GDS properties and unused properties are read} -body {
+    set layout [retarget::read_mag [case_path retarget_sticky_rrsrc__inv_1.mag]]
+    set texts {}
+    foreach label [dict get $layout labels] {
+        lappend texts [dict get $label text]
+    }
+    list [lsort $texts] [dict get $layout properties GDS_FILE] [dict get $layout properties GDS_START]
+} -result {{A VGND VNB VPB VPWR Y Y} rrsrc__inv_1.gds 114}
+
+test retarget-read-7 {a sticky cell retargets as its non-sticky twin} -body {
+    set sticky [retarget::run [case_path retarget_sticky_rrsrc__inv_1.mag]]
+    expr {[lrange [split [dict get $sticky script] \n] 1 end] eq [lrange [split [dict get $inv script] \n] 1 end]
+        && [dict get $sticky log] eq [dict get $inv log]}
+} -result 1
+
+test retarget-read-8 {a garbled sticky label line is refused with its file and line} -body {
+    retarget_error retarget_garbled_label.mag
+} -match glob -result "*retarget_garbled_label.mag:111: expected 13 fields, found 12"
+
+test retarget-read-9 {a layer the retargeter cannot carry is refused by name} -body {
+    set layout [retarget::read_mag [case_path retarget_rrsrc__inv_1.mag]]
+    dict set layout rects xhrpoly {{10 10 50 50}}
+    catch {retarget::model $layout} message
+    set message
+} -match glob -result "*retarget_rrsrc__inv_1.mag: layer 'xhrpoly' is not supported by the retargeter"
+
 # CONTACTS
 test retarget-cuts-1 {the kit's licon and mcon squares-grid rules are read} -body {
     set rules [retarget::cut_rules]
@@ -149,6 +175,12 @@ test retarget-graph-2 {a positive cycle is refused with its rules} -body {
     set message
 } -result {positive cycle in the test x constraints, through li.3, licon.1}
 
+test retarget-graph-4 {the error code of a positive cycle holds its nodes and rules} -body {
+    catch {retarget::longest 3 {{0 1 5 place} {1 2 10 li.3} {2 1 -8 licon.1}} "test x"} - options
+    set code [dict get $options -errorcode]
+    list [lrange $code 0 1] [lsort -integer [lindex $code 2]] [lindex $code 3]
+} -result {{RETARGET CYCLE} {1 2} {li.3 licon.1}}
+
 test retarget-graph-3 {a zero-weight cycle is accepted} -body {
     lindex [retarget::longest 3 {{0 1 5 a} {1 2 10 b} {2 1 -10 c}}] 0
 } -result {0 5 15}
@@ -233,7 +265,7 @@ proc one_nfet {gate_x1 {nwell 1}} {
         [dict create layer poly over {diff nsdm lvtn} role gate type nmoslvt box [list $gate_x1 142 $gate_x2 246]] \
         [dict create layer licon over {diff nsdm} role cut type ndiffc box [list $cut_x1 175 $cut_x2 209]] \
         [dict create layer li1 over {} role piece type locali box [list [expr {$cut_x1 - 2}] 17 [expr {$cut_x2 + 2}] 237]] \
-        [dict create layer li1 over {} role band type rail box {0 -19 460 19}] \
+        [dict create layer li1 over {} role band type rail box {0 -21 460 21}] \
         [dict create layer met1 over {} role band type rail box {0 -48 460 48}] \
         [dict create layer nsdm over {} role band type NSDM box {0 -38 460 339}] \
         [dict create layer psdm over {} role band type PSDM box {0 407 460 854}]]
@@ -325,3 +357,70 @@ test retarget-edges-1 {no diffusion of a committed rr12t script lies within diff
     }
     set near
 } -result {}
+
+# WIDENING
+# Three objects in a two-site cell: a gate, an li1 strip and a cut.
+proc three_objects {} {
+    set objects [list \
+        [dict create layer poly over {diff nsdm lvtn} role gate type nmoslvt box {40 100 70 200}] \
+        [dict create layer li1 over {} role piece type locali box {20 300 150 340}] \
+        [dict create layer licon over {poly} role cut type polycont box {100 300 134 334}] \
+        [dict create layer li1 over {} role band type rail box {0 -21 184 21}]]
+    return [dict create name three file three width 184 height 816 objects $objects \
+        pins [list [dict create text A box {20 300 60 340}]]]
+}
+
+test retarget-widen-1 {no site goes in across a gate or a cut, or at the cell edges} -body {
+    set cell [three_objects]
+    lmap x {0 40 41 70 71 100 101 134 135 184} {retarget::line_ok $cell $x}
+} -result {0 1 0 0 1 1 0 0 1 0}
+
+test retarget-widen-2 {a site moves what lies at or past the line and stretches what lies across it} -body {
+    set cell [retarget::insert_site [three_objects] 71]
+    list [dict get $cell width] [lmap object [dict get $cell objects] {dict get $object box}]
+} -result {276 {{40 100 70 200} {20 300 242 340} {192 300 226 334} {0 -21 276 21}}}
+
+test retarget-widen-3 {a cycle through the origin spans its nodes and takes the free line nearest its middle; one of sizes alone has no line} -body {
+    set cell [three_objects]
+    list [retarget::cycle_span $cell x {0 3 6}] [retarget::cycle_span $cell x {4 3}] \
+        [retarget::cycle_line $cell {1 70 150 {}}] [retarget::cycle_line $cell {0 70 150 {}}]
+} -result {{1 20 134 {1 2}} {0 20 150 1} 100 {}}
+
+test retarget-widen-6 {a cycle's site goes in a gap between its members before a line through one} -body {
+    list [retarget::cycle_line [three_objects] {1 70 200 1}] [retarget::cycle_line [three_objects] {1 20 100 {0 1}}]
+} -result {151 71}
+
+test retarget-widen-4 {a y cycle stops the widening with the rules of the cycle} -body {
+    set cell [three_objects]
+    proc ::retarget::place_pins {cell} {
+        return -code error -errorcode {RETARGET CYCLE y {1 0 40} {difftap.2 licon.2}} "positive cycle in the three y constraints, through difftap.2, licon.2"
+    }
+    array set choices {}
+    catch {retarget::fit $cell choices} message
+    set message
+} -cleanup {
+    source [file join $root retarget pins.tcl]
+} -result {positive cycle in the three y constraints, through difftap.2, licon.2}
+
+test retarget-widen-5 {a pin that no site lets land stops at the count, naming the pin} -body {
+    set cell [three_objects]
+    proc ::retarget::place_pins {cell} {
+        return -code error -errorcode {RETARGET PIN A 1} "three: pin A has no free track crossing"
+    }
+    array set choices {}
+    catch {retarget::fit $cell choices} message
+    set message
+} -cleanup {
+    source [file join $root retarget pins.tcl]
+} -result "three: pin A has no free track crossing, with $retarget::most_added_sites sites added already, the most for one cell"
+
+# A pad 8 steps off the landings on both sides was refused before the
+# bridge could close the notch.
+test retarget-pins-3 {a landing just off its strip lands with a bridge that closes the notch} -body {
+    set objects [list [dict create layer li1 over {} role piece type locali box {165 300 203 420}]]
+    set cell [dict create name off file off width 368 height 816 objects $objects \
+        pins [list [dict create text A box {165 300 203 420} anchor 0]]]
+    set placed [retarget::place_pins $cell]
+    list [dict get $placed pin_report] [lmap object [lrange [dict get $placed objects] 1 end] {
+        list [dict get $object role] [dict get $object box]}]
+} -result {{{A bridged {0.595 1.775 0.785 1.965}}} {{landing {119 355 157 393}} {bridge {157 355 203 393}}}}

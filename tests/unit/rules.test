@@ -162,3 +162,13 @@ test rules-18 {every kit deck rule without a row gives a reason and is no row} -
 test rules-19 {a row gives the kit deck's names of its rule} -body {
     list [dict get [rules::row nsd.1] deck] [dict get [rules::row li.3] deck]
 } -result {nsdm.2 {}}
+
+test rules-20 {ct.4 is an all-round li1 enclosure of mcon, kit 0 plus the li1 margin} -body {
+    set row [rules::row ct.4]
+    lmap key {layer to sides kit margin relaxed} {dict get $row $key}
+} -result {li1 mcon all 0 0.02 0.020}
+
+test rules-21 {licon.9 spaces a poly contact from p+ diffusion with the licon margin} -body {
+    set row [rules::row licon.9]
+    lmap key {layer to kind kit margin relaxed} {dict get $row $key}
+} -result {polylicon pdiffusion spacing 0.235 0.02 0.255}

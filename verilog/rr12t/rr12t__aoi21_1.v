@@ -21,11 +21,11 @@ module rr12t__aoi21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.19093, 0.249257);
+        (A1 => Y) = (1.1909, 0.249233);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (1.43934, 0.257607);
+        (A2 => Y) = (1.43931, 0.257576);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (1.21654, 0.164398);
+        (B1 => Y) = (1.21653, 0.164379);
     endspecify
 
 endmodule

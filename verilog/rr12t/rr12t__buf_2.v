@@ -19,7 +19,7 @@ module rr12t__buf_2 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => X) = (0.577003, 0.9055);
+        (A => X) = (0.574477, 0.902688);
     endspecify
 
 endmodule

@@ -19,7 +19,7 @@ module rr12t__inv_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.440343, 0.196672);
+        (A => Y) = (0.436622, 0.195398);
     endspecify
 
 endmodule

@@ -19,7 +19,7 @@ module rr12t__inv_2 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.291328, 0.150575);
+        (A => Y) = (0.289408, 0.149719);
     endspecify
 
 endmodule

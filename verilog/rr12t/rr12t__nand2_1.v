@@ -20,9 +20,9 @@ module rr12t__nand2_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.442056, 0.198669);
+        (A => Y) = (0.442045, 0.198656);
         // rise is cell_rise of related pin B at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B => Y) = (0.523737, 0.199337);
+        (B => Y) = (0.523721, 0.199317);
     endspecify
 
 endmodule

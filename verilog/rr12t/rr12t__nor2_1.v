@@ -20,9 +20,9 @@ module rr12t__nor2_1 (
 
     specify
         // rise is cell_rise of related pin A at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A => Y) = (0.907212, 0.225686);
+        (A => Y) = (0.907178, 0.22566);
         // rise is cell_rise of related pin B at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B => Y) = (0.797198, 0.206504);
+        (B => Y) = (0.797172, 0.206484);
     endspecify
 
 endmodule

@@ -21,11 +21,11 @@ module rr12t__oai21_1 (
 
     specify
         // rise is cell_rise of related pin A1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A1 => Y) = (1.17981, 0.265406);
+        (A1 => Y) = (1.17722, 0.264858);
         // rise is cell_rise of related pin A2 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (A2 => Y) = (1.06577, 0.233263);
+        (A2 => Y) = (1.06317, 0.232773);
         // rise is cell_rise of related pin B1 at index_1 0.2 ns, index_2 0.006 pF; fall is cell_fall at the same point
-        (B1 => Y) = (0.465174, 0.24833);
+        (B1 => Y) = (0.464349, 0.248056);
     endspecify
 
 endmodule

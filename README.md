@@ -125,7 +125,7 @@ The margins are in sigma, from `doc/mc_report.md` at commit 3f506db for the firs
 
 ## Target library
 
-`retarget/` reads each built source .mag and writes the target paint script `cells/rr12t/NAME.tcl`, which is committed and built by Magic like a source script. It moves the nFET band up one 0.34 um track and the pFET band three, so the device bands move rigidly and the gaps grow, lands every pin on a 0.19 um li1 landing at a track crossing (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j), and solves every rule of `tech/rules.tcl` at its kit value plus its layer's margin as longest paths on a constraint graph, in x and then in y, with transistor W and L fixed. Contacts are written cut by cut, and doubled where they fit (below). The target template in `tech/templates.tcl` has met1 rails of 0.48 um over 0.19 um li1 rails, full-width LVTN bands that cross the rail edges, and no HVTP. The schematics `cdl/rr12t/` are the source CDL with the subcircuit renamed by `cdl/rename.tcl`, and the site is `lef/rr12t/rr12t_site.lef` (0.46 by 4.08 um). LEF, Liberty at the four corners of `signoff/rr12t.limits.toml`, Verilog and the ratio bench `benches/ratio_rr12t.sp` come from the same tools as for the source cells.
+`retarget/` reads each built source .mag and writes the target paint script `cells/rr12t/NAME.tcl`, which is committed and built by Magic like a source script. It moves the nFET band up one 0.34 um track and the pFET band three, so the device bands move rigidly and the gaps grow, lands every pin on a 0.19 um li1 landing at a track crossing (x = 0.23 + 0.46 i, y = 0.17 + 0.34 j), and solves every rule of `tech/rules.tcl` at its kit value plus its layer's margin as longest paths on a constraint graph, in x and then in y, with transistor W and L fixed. Contacts are written cut by cut, and doubled where they fit (below). The target template in `tech/templates.tcl` has met1 rails of 0.48 um over 0.21 um li1 rails, which hold each 0.17 um rail mcon at the relaxed ct.4 of 0.02 um a side (design review R23), full-width LVTN bands that cross the rail edges, and no HVTP. The schematics `cdl/rr12t/` are the source CDL with the subcircuit renamed by `cdl/rename.tcl`, and the site is `lef/rr12t/rr12t_site.lef` (0.46 by 4.08 um). LEF, Liberty at the four corners of `signoff/rr12t.limits.toml`, Verilog and the ratio bench `benches/ratio_rr12t.sp` come from the same tools as for the source cells.
 
 | cell | rrsrc sites, area (um2) | rr12t sites, area (um2) | area ratio | site added, and the rule that forced it |
 |---|---|---|---|---|
@@ -140,9 +140,29 @@ The margins are in sigma, from `doc/mc_report.md` at commit 3f506db for the firs
 | tap_1 | 1, 1.251 | 1, 1.877 | 1.50 | none |
 | fill_1 | 1, 1.251 | 1, 1.877 | 1.50 | none |
 
-The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8, and for inv_2, buf_2, conb_1 and fill_1 on the working tree committed as 26d882c; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). fill_1 has no diffusion, so the retargeter moves only its rails and gives it the template's full-width LVTN bands, which carry its neighbours' bands across the site it fills. The tap has no LVTN band, as before. The retargeter's time is given under Contact redundancy.
+The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr12t.toml` on the files of commit be69fa8, and for inv_2, buf_2, conb_1 and fill_1 on the working tree committed as 26d882c; the added sites and their rules are the retargeter's report (`build/rebuilt/retarget_report.txt`). fill_1 has no diffusion, so the retargeter moves only its rails and gives it the template's full-width LVTN bands, which carry its neighbours' bands across the site it fills. The tap has no LVTN band, as before. The retargeter's time is given under Any source cell.
 
 `checks/source_target.tcl` extracts each source and target cell with Magic, without parasitics, and compares them in netgen with the kit's setup file. It reads netgen's report file and passes only on its line "Final result: Circuits match uniquely." with nothing after it but netgen's closing line, since netgen exits 0 on a mismatch and adds "Property errors were found." after that line when a size differs. Every cell matches. The tap has no devices, so for it the check compares the layers that each port's node carries in the two extractions. Two planted faults of `signoff/rr12t.toml` must fail it: A1 and B1 of rr12t__aoi21_1 swapped, and both cuts of inv_1's outer nFET source removed.
+
+### Any source cell
+
+The retargeter reads every layout that Magic writes: `flabel` and `rlabel` lines with or without the sticky flag, the GDS_FILE, GDS_START and GDS_END properties of a cell read from GDS, and properties it does not use. A garbled line stops it with the file and line, and a layer it cannot carry (a resistor, say) with the layer's name.
+
+Dense cells often leave a pin without a free track crossing after the x compaction, or the margins meet an x cycle through the landings that the pins step holds in place. In both cases `retarget/widen.tcl` inserts one site at a line that the failing pin or the cycle's nodes name, and runs the pins and margins again. The line crosses no gate, cut, landing or bridge. Everything to its right moves one site, which keeps every landing on its track, and strips across it stretch, so W and L never change. For a pin, the first of the 40 lines nearest its strip that lets it land is taken. For a cycle, a gap between its objects is taken before a line through one of them. A cell takes at most three added sites (`most_added_sites`, given in the first line of the report). A y cycle, an x cycle of sizes alone and a fourth site stop the retargeter with the pin or the rules of the cycle, since a wider cell cannot help there. The pins step also accepts a landing just off its strip when the bridge closes the notch between them, and `retarget/joints.tcl` holds the overlap of two touching strips of one layer at the layer's width rule plus margin (design review R29).
+
+The project's own cases in `tests/cases` are drawn legal in the source template (only the tap rules LU.2, LU.3 and nwell.4 in Magic's DRC) and run in `tests/built/retarget_cases.test` and `tests/built/joints.test`:
+
+| case | what it holds | source sites | result |
+|---|---|---|---|
+| dense_nand3 | three inputs on poly contacts in one row between the device bands | 6 | 7 sites, site 4 added for pin C |
+| pinched_nor2 | a VGND strip rising between two input pads whose landings hold them | 5 | 6 sites, site 2 added for an x cycle through pin B's landing and li.3 |
+| joint_jog | an li1 jog of two touching rectangles and poly L-shapes | 3 | 4 sites (licon.5a), joints at 0.19 and 0.15 um |
+| stacked_inv | two cuts stacked on an nFET source of W 0.59 um, with NSDM raised past the template's band to allow it | 4 | stops on a y cycle through lvtn.9 |
+| crowded_nor4 | four input pads between the nFET contact strips | 8 | stops at pin D with three sites added |
+
+Before this change the retargeter stopped on the first two with "pin C has no free track crossing" and "positive cycle in the pinched_nor2 x constraints", and on crowded_nor4 at pin A. The two that retarget, and joint_jog, give zero relaxed markers, match their sources and pass signoff's drc between rr12t taps. Without the joint edges (a planted patch in a copy of the retargeter) joint_jog's target has li.1 and poly.1a markers. The 35 dense outside layouts of the design review (R22) were not run here, since no kit layout may be an input.
+
+No library cell added a site or changed width with this change, the 0.21 um li1 rails included, so the areas of the table above stand. The notch rule moved the output landing of inv_1, inv_2, buf_2 and oai21_1 next to its strip and shortened its bridge. The ten cells take 34.7 s in one tclsh process against 31.5 s before (`time tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, median of three runs each, at commit 43b8f67 and on the working tree committed as COMMIT_AFTER, with nothing else running).
 
 ### Growth from source to target
 
@@ -181,22 +201,22 @@ The rows of inv_2, buf_2, conb_1 and fill_1 are the log of `make retarget` on th
 
 ### Relaxed rules
 
-`drc/gen_relaxed.tcl` writes `drc/relaxed.drc`, a KLayout deck with one check per row of the rule table at its kit value plus its layer's margin (two-layer spacings as separations, one-direction enclosures as the kit writes them), and `drc/relaxed.py` runs it on a GDS and fails on any marker, a missing report or a deck that KLayout refuses. Every rr12t cell gives zero markers in `tests/built/relaxed.test`. The same deck on the source cells counts what the retargeter changed, and gates nothing:
+`drc/gen_relaxed.tcl` writes `drc/relaxed.drc`, a KLayout deck with one check per row of the rule table at its kit value plus its layer's margin (two-layer spacings as separations, one-direction enclosures as the kit writes them, and with every enclosure the part of an inner shape that lies outside its outer layer and, for an all-round enclosure, an inner edge on the outer edge, neither of which an enclosing check sees), and `drc/relaxed.py` runs it on a GDS and fails on any marker, a missing report or a deck that KLayout refuses. Every rr12t cell gives zero markers in `tests/built/relaxed.test`. The same deck on the source cells counts what the retargeter changed, and gates nothing:
 
 | rrsrc cell | markers | most frequent rules |
 |---|---|---|
-| inv_1 | 37 | li.1 7, lvtn.4b 7, li.5 5 |
-| nand2_1 | 51 | li.1 12, lvtn.4b 10, li.5 7 |
-| nor2_1 | 61 | li.1 11, lvtn.4b 10, li.5 7, poly.2 6, poly.8 6 |
-| aoi21_1 | 89 | li.1 25, lvtn.4b 17, li.5 10 |
-| oai21_1 | 88 | li.1 25, lvtn.4b 12, li.5 10 |
-| tap_1 | 13 | li.1 6, li.5 2 |
-| inv_2 | 57 | li.1 11, lvtn.4b 10, licon.11 8, li.5 7 |
-| buf_2 | 99 | li.1 17, lvtn.4b 17, li.5 12, licon.11 12 |
-| conb_1 | 55 | li.1 10, lvtn.4b 8, li.5 6, lvtn.1a 5 |
-| fill_1 | 3 | li.1 2, nwell.1 1 |
+| inv_1 | 54 | ct.4 16, li.1 7, lvtn.4b 7 |
+| nand2_1 | 81 | ct.4 28, li.1 12, lvtn.4b 10 |
+| nor2_1 | 91 | ct.4 28, li.1 11, lvtn.4b 10 |
+| aoi21_1 | 133 | ct.4 44, li.1 25, lvtn.4b 17 |
+| oai21_1 | 128 | ct.4 40, li.1 25, lvtn.4b 12 |
+| tap_1 | 15 | li.1 6, ct.4 2, li.5 2 |
+| inv_2 | 86 | ct.4 28, li.1 11, lvtn.4b 10 |
+| buf_2 | 145 | ct.4 44, li.1 17, lvtn.4b 17 |
+| conb_1 | 72 | ct.4 16, li.1 10, lvtn.4b 8 |
+| fill_1 | 7 | ct.4 4, li.1 2, nwell.1 1 |
 
-The counts come from `tests/built/relaxed.test` on the files of commit 563ab3d, and for inv_2, buf_2, conb_1 and fill_1 on the working tree committed as 26d882c (the first six counts unchanged); the test prints them in every CI run. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`.
+The counts come from `tests/built/relaxed.test` on the working tree committed as COMMIT_AFTER, with the rows ct.4 and licon.9 (design review R23 and R30) and the outside parts and shared edges of the enclosure checks; the test prints them in every CI run. ct.4 is now the most frequent, because every 0.17 um source rail mcon shares its top and bottom edges with the 0.17 um li1 rail. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`. Two rows came with design review R23 and R30, each with the same pair of cases. ct.4 is an enclosure of mcon by li1 at kit 0 plus the li1 margin: li1 0.015 um past an mcon fails the deck and passes signoff's drc, 0.020 um passes, and an mcon with an edge on its li1's edge or 0.005 um out of it fails. licon.9 holds a poly contact 0.235 um plus the licon margin from p-diffusion, as Magic checks licon.9 with psdm.5a: 0.250 um fails the deck and passes signoff's drc, and 0.255 um passes. The contacts step keeps both rules when it doubles a cut or draws a dogbone.
 
 ## Routed blocks
 
