@@ -162,7 +162,7 @@ The project's own cases in `tests/cases` are drawn legal in the source template 
 
 Before this change the retargeter stopped on the first two with "pin C has no free track crossing" and "positive cycle in the pinched_nor2 x constraints", and on crowded_nor4 at pin A. The two that retarget, and joint_jog, give zero relaxed markers, match their sources and pass signoff's drc between rr12t taps. Without the joint edges (a planted patch in a copy of the retargeter) joint_jog's target has li.1 and poly.1a markers. The 35 dense outside layouts of the design review (R22) were not run here, since no kit layout may be an input.
 
-No library cell added a site or changed width with this change, the 0.21 um li1 rails included, so the areas of the table above stand. The notch rule moved the output landing of inv_1, inv_2, buf_2 and oai21_1 next to its strip and shortened its bridge. The ten cells take 34.7 s in one tclsh process against 31.5 s before (`time tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, median of three runs each, at commit 43b8f67 and on the working tree committed as COMMIT_AFTER, with nothing else running).
+No library cell added a site or changed width with this change, the 0.21 um li1 rails included, so the areas of the table above stand. The notch rule moved the output landing of inv_1, inv_2, buf_2 and oai21_1 next to its strip and shortened its bridge. The ten cells take 34.7 s in one tclsh process against 31.5 s before (`time tclsh retarget/retarget.tcl -out DIR build/mag/rrsrc/*.mag`, median of three runs each, at commit 43b8f67 and on the working tree committed as 0acfff9, with nothing else running).
 
 ### Growth from source to target
 
@@ -216,7 +216,7 @@ The rows of inv_2, buf_2, conb_1 and fill_1 are the log of `make retarget` on th
 | conb_1 | 72 | ct.4 16, li.1 10, lvtn.4b 8 |
 | fill_1 | 7 | ct.4 4, li.1 2, nwell.1 1 |
 
-The counts come from `tests/built/relaxed.test` on the working tree committed as COMMIT_AFTER, with the rows ct.4 and licon.9 (design review R23 and R30) and the outside parts and shared edges of the enclosure checks; the test prints them in every CI run. ct.4 is now the most frequent, because every 0.17 um source rail mcon shares its top and bottom edges with the 0.17 um li1 rail. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`. Two rows came with design review R23 and R30, each with the same pair of cases. ct.4 is an enclosure of mcon by li1 at kit 0 plus the li1 margin: li1 0.015 um past an mcon fails the deck and passes signoff's drc, 0.020 um passes, and an mcon with an edge on its li1's edge or 0.005 um out of it fails. licon.9 holds a poly contact 0.235 um plus the licon margin from p-diffusion, as Magic checks licon.9 with psdm.5a: 0.250 um fails the deck and passes signoff's drc, and 0.255 um passes. The contacts step keeps both rules when it doubles a cut or draws a dogbone.
+The counts come from `tests/built/relaxed.test` on the working tree committed as 0acfff9, with the rows ct.4 and licon.9 (design review R23 and R30) and the outside parts and shared edges of the enclosure checks; the test prints them in every CI run. ct.4 is now the most frequent, because every 0.17 um source rail mcon shares its top and bottom edges with the 0.17 um li1 rail. Two cases hold the deck to its values: two licon cuts 0.185 um apart, one grid step under the relaxed licon.2 of 0.19 um, fail it while signoff's drc (the kit's deck and Magic's full rules) passes them, and at 0.19 um they pass. licon.2 is chosen because it decides contact doubling: a doubled contact written back at the kit's 0.17 um pitch, or a wrong licon margin, passes every other check. The failing case is a fault of `signoff/rr12t.toml`. Two rows came with design review R23 and R30, each with the same pair of cases. ct.4 is an enclosure of mcon by li1 at kit 0 plus the li1 margin: li1 0.015 um past an mcon fails the deck and passes signoff's drc, 0.020 um passes, and an mcon with an edge on its li1's edge or 0.005 um out of it fails. licon.9 holds a poly contact 0.235 um plus the licon margin from p-diffusion, as Magic checks licon.9 with psdm.5a: 0.250 um fails the deck and passes signoff's drc, and 0.255 um passes. The contacts step keeps both rules when it doubles a cut or draws a dogbone.
 
 ## Routed blocks
 
