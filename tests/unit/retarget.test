@@ -424,3 +424,17 @@ test retarget-pins-3 {a landing just off its strip lands with a bridge that clos
     list [dict get $placed pin_report] [lmap object [lrange [dict get $placed objects] 1 end] {
         list [dict get $object role] [dict get $object box]}]
 } -result {{{A bridged {0.595 1.775 0.785 1.965}}} {{landing {119 355 157 393}} {bridge {157 355 203 393}}}}
+
+# A met1 strip from an mcon up to the VPWR rail lost its joint in the
+# linear stretch of the gap below the rail, and the target's VPWR split.
+test retarget-stretch-1 {a met1 edge on a rail's inner edge lands on the target rail's inner edge} -body {
+    set objects [list \
+        [dict create layer diff over {nsdm} role piece type ndiff box {60 74 140 158}] \
+        [dict create layer diff over {psdm} role piece type pdiff box {60 312 140 396}] \
+        [dict create layer met1 over {} role piece type metal1 box {80 333 126 496}] \
+        [dict create layer met1 over {} role piece type metal1 box {80 48 126 100}]]
+    set cell [dict create file rail.mag width 184 height 544 objects $objects pins {} implants {NSDM {} PSDM {}}]
+    set stretched [retarget::stretch $cell]
+    lassign [lmap object [lrange [dict get $stretched objects] 2 3] {dict get $object box}] top bottom
+    list [lindex $top 3] [expr {[lindex $top 1] < 768}] [lindex $bottom 1] [expr {[lindex $bottom 3] > 48}]
+} -result {768 1 48 1}
