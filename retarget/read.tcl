@@ -125,7 +125,9 @@ proc retarget::read_mag {path} {
                 }
                 lset labels end $label
             }
-            string {
+            string - integer - double - dimension {
+                # Magic types a property by its first word; the value is read
+                # the same way, and only the names below are used.
                 if {$section ne "properties"} {
                     error "$where: property outside the properties section"
                 }

@@ -117,6 +117,8 @@ port 6 nsew signal output
 string GDS_END 3122
 string GDS_FILE rrsrc__inv_1.gds
 string GDS_START 114
+integer UNUSED_COUNT 3
+dimension UNUSED_BOX 0 0 10 10
 string FIXED_BBOX 0 0 368 544
 string LEFclass CORE
 string LEFsite unithd

@@ -61,14 +61,15 @@ test retarget-read-5 {ports keep direction, use and index} -body {
     lsort $ports
 } -result {{A 1 input signal} {VGND 2 inout ground} {VNB 3 inout ground} {VPB 4 inout power} {VPWR 5 inout power} {Y 6 output signal}}
 
-test retarget-read-6 {sticky flabel and rlabel lines, GDS properties and unused properties are read} -body {
+test retarget-read-6 {sticky flabel and rlabel lines, GDS properties and unused typed properties are read} -body {
     set layout [retarget::read_mag [case_path retarget_sticky_rrsrc__inv_1.mag]]
     set texts {}
     foreach label [dict get $layout labels] {
         lappend texts [dict get $label text]
     }
-    list [lsort $texts] [dict get $layout properties GDS_FILE] [dict get $layout properties GDS_START]
-} -result {{A VGND VNB VPB VPWR Y Y} rrsrc__inv_1.gds 114}
+    list [lsort $texts] [dict get $layout properties GDS_FILE] [dict get $layout properties GDS_START] \
+        [dict get $layout properties UNUSED_COUNT] [dict get $layout properties UNUSED_BOX]
+} -result {{A VGND VNB VPB VPWR Y Y} rrsrc__inv_1.gds 114 3 {0 0 10 10}}
 
 test retarget-read-7 {a sticky cell retargets as its non-sticky twin} -body {
     set sticky [retarget::run [case_path retarget_sticky_rrsrc__inv_1.mag]]

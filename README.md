@@ -146,7 +146,7 @@ The height alone gives 1.5. The areas are the figures of `signoff run signoff/rr
 
 ### Any source cell
 
-The retargeter reads every layout that Magic writes: `flabel` and `rlabel` lines with or without the sticky flag, the GDS_FILE, GDS_START and GDS_END properties of a cell read from GDS, and properties it does not use. A garbled line stops it with the file and line, and a layer it cannot carry (a resistor, say) with the layer's name.
+The retargeter reads every layout that Magic writes: `flabel` and `rlabel` lines with or without the sticky flag, the GDS_FILE, GDS_START and GDS_END properties of a cell read from GDS, and properties it does not use, of any of the types `string`, `integer`, `double` and `dimension`. A garbled line stops it with the file and line, and a layer it cannot carry (a resistor, say) with the layer's name.
 
 Dense cells often leave a pin without a free track crossing after the x compaction, or the margins meet an x cycle through the landings that the pins step holds in place. In both cases `retarget/widen.tcl` inserts one site at a line that the failing pin or the cycle's nodes name, and runs the pins and margins again. The line crosses no gate, cut, landing or bridge. Everything to its right moves one site, which keeps every landing on its track, and strips across it stretch, so W and L never change. For a pin, the first of the 40 lines nearest its strip that lets it land is taken. For a cycle, a gap between its objects is taken before a line through one of them. A cell takes at most three added sites (`most_added_sites`, given in the first line of the report). A y cycle, an x cycle of sizes alone and a fourth site stop the retargeter with the pin or the rules of the cycle, since a wider cell cannot help there. The pins step also accepts a landing just off its strip when the bridge closes the notch between them, and `retarget/joints.tcl` holds the overlap of two touching strips of one layer at the layer's width rule plus margin (design review R29).
 
@@ -358,15 +358,15 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 ## CI stage times
 
-| stage | 2 cores at 2c1950d | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
-|---|---|---|---|---|---|
-| unit tests | 31 s | 32 s | 21 s | 8 s | 1 min |
-| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed blocks (src_block only before 2c1950d) | 652 s | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
-| cross-check tests (ngspice benches, the blocks' testbenches and netlist checks, the extracted counter_cmp in ngspice from 2c1950d, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check) | 802 s | 445 s | 353 s | 225 s | 3 min for own checks |
-| signoff runs of both libraries | 177 s | 161 s | 122 s | 119 s | 25 min |
-| whole `make test` | 1662 s | 1413 s | 1040 s | 802 s | 60 min |
+| stage | 2 cores at a44b14f | 2 cores at 2c1950d | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
+|---|---|---|---|---|---|---|
+| unit tests | 26 s | 31 s | 32 s | 21 s | 8 s | 1 min |
+| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed blocks (src_block only before 2c1950d) | 569 s | 652 s | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
+| cross-check tests (ngspice benches, the blocks' testbenches and netlist checks, the extracted counter_cmp in ngspice from 2c1950d, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check, and from a44b14f the retargeter's own cases) | 675 s | 802 s | 445 s | 353 s | 225 s | 3 min for own checks |
+| signoff runs of both libraries | 142 s | 177 s | 161 s | 122 s | 119 s | 25 min |
+| whole `make test` | 1412 s | 1662 s | 1413 s | 1040 s | 802 s | 60 min |
 
-The 2c1950d, 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit (at 2c1950d and 26d882c through `.ci/run`), while other jobs ran on the machine's other cores (`.ci/run` of the same commit on the other six). At 2c1950d the whole run is the sum of its four stages. Its own checks hold the extracted counter_cmp bench, 320 s of the 802 s on one core, and the short run of its planted fault. The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run, and for inv_2, buf_2 and conb_1 those of the 26d882c run.
+The a44b14f column was measured by `taskset -c 0,1 .ci/run` in a clean clone with nothing else running on the machine, so it is not to be compared one for one with the older columns, which ran beside other jobs. Its own checks add the retargeter's drawn cases (the dense cells, the joint case with its planted patch, the sticky and GDS-read cells, and the ct.4 and licon.9 cases), and they stay past their budget. On 8 cores `.ci/run` of 15cdabf took 34 s, 232 s, 770 s and 48 s. The 2c1950d, 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit (at 2c1950d and 26d882c through `.ci/run`), while other jobs ran on the machine's other cores (`.ci/run` of the same commit on the other six). At 2c1950d the whole run is the sum of its four stages. Its own checks hold the extracted counter_cmp bench, 320 s of the 802 s on one core, and the short run of its planted fault. The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run, and for inv_2, buf_2 and conb_1 those of the 26d882c run.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
 |---|---|---|---|---|
