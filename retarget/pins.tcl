@@ -83,9 +83,10 @@ proc retarget::place_pins {cell} {
                 continue
             }
             set distance [expr {hypot($x - $centre_x, $y - $centre_y)}]
-            if {[joins_or_clears $landing $own $spacing] && [covered $landing $own]} {
+            set joined [joins_or_clears $landing $own $spacing]
+            if {$joined && [covered $landing $own]} {
                 set choice [list 0 $distance $landing {} inside]
-            } elseif {[joins_or_clears $landing $own $spacing] && [touches_any $landing $own]} {
+            } elseif {$joined && [touches_any $landing $own]} {
                 set choice [list 1 $distance $landing {} overlapping]
             } else {
                 # A bridge also closes the notch of a landing just off its strip.

@@ -103,8 +103,6 @@ proc retarget::stretch {cell} {
 
     # Implant bands at the source template's edges take the target's edges;
     # other edges, such as the tap's inner ones, are stretched.
-    set source [limits::template source]
-    set target [limits::template target]
     set edges [dict create]
     foreach key {nsdm_bottom nsdm_top psdm_bottom psdm_top} {
         dict set edges [template_steps $source $key] [template_steps $target $key]

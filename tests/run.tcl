@@ -18,6 +18,17 @@ proc read_case {name} {
     return $text
 }
 
+# Boxes of one role and layer among a retargeter cell's objects.
+proc boxes_of {cell role layer} {
+    set boxes {}
+    foreach object [dict get $cell objects] {
+        if {[dict get $object role] eq $role && [dict get $object layer] eq $layer} {
+            lappend boxes [dict get $object box]
+        }
+    }
+    return $boxes
+}
+
 set files [lsort [glob -nocomplain [file join $root $folder *.test]]]
 if {![llength $files]} {
     puts "no tests in $folder"

@@ -54,12 +54,16 @@ proc case_flow::retarget {name} {
     return [run tclsh [file join $::root retarget retarget.tcl] -out [file join $folder scripts] [source_cell $name]]
 }
 
-# The target cell of a case, built from the script the retargeter wrote,
-# with its GDS.
+# The target cell of a case, built once from the script the retargeter
+# wrote, with its GDS.
 proc case_flow::target_cell {name} {
     set folder [folder $name]
     set script [file join $folder scripts $name.tcl]
+    set gds [file join $folder gds rr12t__$name.gds]
     source_cell $name
+    if {[file exists $gds]} {
+        return $gds
+    }
     if {![file exists $script]} {
         lassign [retarget $name] status lines
         if {$status != 0} {
@@ -69,7 +73,31 @@ proc case_flow::target_cell {name} {
     set log [file join $folder target.log]
     magic $log build_cell.tcl $script [file join $folder target]
     magic $log write_views.tcl [file join $folder target] [file join $folder lef] [file join $folder gds] rr12t__$name
-    return [file join $folder gds rr12t__$name.gds]
+    return $gds
+}
+
+# A library's tap cell from its committed script, with its LEF and GDS in
+# VIEWS/lef and VIEWS/gds beside a case's, so that signoff can place it.
+proc case_flow::tap {library views} {
+    set log [file join $views taps.log]
+    set taps [file join $views taps $library]
+    magic $log build_cell.tcl [file join $::root cells $library tap_1.tcl] $taps
+    magic $log write_views.tcl $taps [file join $views lef] [file join $views gds] ${library}__tap_1
+}
+
+# signoff's drc on a configuration of tests/cases, run from the root: the
+# exit status, the count of PASS drc lines and whether the verdict is PARTIAL.
+proc case_flow::signoff_drc {config {out ""}} {
+    set command [list signoff run tests/cases/$config --only drc -j 1]
+    if {$out ne ""} {
+        lappend command --out $out
+    }
+    set here [pwd]
+    cd $::root
+    set status [catch {exec {*}$command 2>@1} output]
+    cd $here
+    set lines [split [string trim $output] \n]
+    list $status [llength [lsearch -all -regexp $lines {^PASS +drc }]] [string match "SIGNOFF PARTIAL*" [lindex $lines end]]
 }
 
 proc case_flow::relaxed {name} {

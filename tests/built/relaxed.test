@@ -3,6 +3,7 @@
 # changed and gate nothing; every kit deck rule on the layers the cells draw
 # is a row of tech/rules.tcl or is named there as not used.
 # RISEROWS_GDS names another folder that holds rr12t/ and rrsrc/ GDS.
+source [file join $root tests built case_flow.tcl]
 
 proc relaxed_gds {library} {
     set folder [expr {[info exists ::env(RISEROWS_GDS)] ? $::env(RISEROWS_GDS) : [file join $::root build gds]}]
@@ -158,12 +159,7 @@ test relaxed-built-6 {signoff's drc passes the licon spacing one grid step below
     set gds [file join $::root build cases relaxed_licon2_below.gds]
     file mkdir [file dirname $gds]
     exec $::env(PYTHON_EXE) [file join $::root tests cases relaxed_licon2_below.py] $gds
-    set here [pwd]
-    cd $::root
-    set status [catch {exec signoff run tests/cases/relaxed_licon2_below.toml --only drc 2>@1} output]
-    cd $here
-    set lines [split [string trim $output] \n]
-    list $status [llength [lsearch -all -regexp $lines {^PASS +drc }]] [string match "SIGNOFF PARTIAL*" [lindex $lines end]]
+    case_flow::signoff_drc relaxed_licon2_below.toml
 } -result {0 1 1}
 
 # DRAWN CASES OF CT.4 AND LICON.9
@@ -184,18 +180,12 @@ proc relaxed_drawn {script top} {
     list $status [lsearch -all -inline -regexp $lines {^(rule |relaxed deck)}]
 }
 
-# signoff's drc on a configuration that holds one drawn case: its status,
-# the count of PASS drc lines and whether the verdict is PARTIAL.
+# signoff's drc on a configuration that holds one drawn case.
 proc relaxed_signoff_drc {script config} {
     set gds [file join $::root build cases [file rootname $script].gds]
     file mkdir [file dirname $gds]
     exec $::env(PYTHON_EXE) [file join $::root tests cases $script] $gds
-    set here [pwd]
-    cd $::root
-    set status [catch {exec signoff run tests/cases/$config --only drc 2>@1} output]
-    cd $here
-    set lines [split [string trim $output] \n]
-    list $status [llength [lsearch -all -regexp $lines {^PASS +drc }]] [string match "SIGNOFF PARTIAL*" [lindex $lines end]]
+    case_flow::signoff_drc $config
 }
 
 test relaxed-built-7 {li1 0.015 um past an mcon on one side fails ct.4 of the relaxed check} -body {

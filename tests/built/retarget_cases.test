@@ -4,10 +4,6 @@ namespace eval retarget_cases {
     variable names {dense_nand3 pinched_nor2 stacked_inv crowded_nor4}
 }
 
-foreach name $retarget_cases::names {
-    file delete -force [case_flow::folder $name]
-}
-
 # The rule names of the errors in Magic's full DRC of a source case, sorted.
 proc retarget_cases::source_drc {name} {
     set mag [case_flow::source_cell $name]
@@ -27,41 +23,22 @@ proc retarget_cases::source_drc {name} {
     return [lsort -unique $rules]
 }
 
-proc retarget_cases::target {name} {
-    set gds [file join [case_flow::folder $name] gds rr12t__$name.gds]
-    if {![file exists $gds]} {
-        case_flow::target_cell $name
-    }
-    return $gds
-}
-
-# Signoff's drc of a target between rr12t taps, which are built from their
-# committed script beside the case's views. Returns the exit status, the
-# count of PASS drc lines and whether the verdict is PARTIAL.
+# Signoff's drc of a target between rr12t taps built beside its views.
 proc retarget_cases::signoff_drc {name} {
     set folder [case_flow::folder $name]
-    target $name
-    set taps [file join $folder taps]
-    set log [file join $folder taps.log]
-    case_flow::magic $log build_cell.tcl [file join $::root cells rr12t tap_1.tcl] $taps
-    case_flow::magic $log write_views.tcl $taps [file join $folder lef] [file join $folder gds] rr12t__tap_1
-    set here [pwd]
-    cd $::root
-    set status [catch {exec signoff run tests/cases/retarget_$name.toml --only drc \
-        --out [file join $folder signoff] -j 1 2>@1} output]
-    cd $here
-    set lines [split [string trim $output] \n]
-    list $status [llength [lsearch -all -regexp $lines {^PASS +drc }]] [string match "SIGNOFF PARTIAL*" [lindex $lines end]]
+    case_flow::target_cell $name
+    case_flow::tap rr12t $folder
+    case_flow::signoff_drc retarget_$name.toml [file join $folder signoff]
 }
 
 proc retarget_cases::relaxed {name} {
-    target $name
+    case_flow::target_cell $name
     lassign [case_flow::relaxed $name] status lines
     list $status [lindex $lines end]
 }
 
 proc retarget_cases::match {name} {
-    target $name
+    case_flow::target_cell $name
     lassign [case_flow::source_target $name] status lines
     list $status [lsearch -inline -glob $lines "$name: match: *"] [lsearch -inline -glob $lines "* matched, * failed, *"]
 }

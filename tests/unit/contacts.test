@@ -2,21 +2,72 @@ source [file join $root retarget retarget.tcl]
 
 namespace eval contacts_test {}
 
-proc contacts_test::cuts {cell layer} {
-    set boxes {}
-    foreach object [dict get $cell objects] {
-        if {[dict get $object role] eq "cut" && [dict get $object layer] eq $layer} {
-            lappend boxes [dict get $object box]
-        }
-    }
-    return $boxes
-}
-
 # Verdict and reason of the first cut of the contact report
 proc contacts_test::verdict {cell} {
     lassign [lindex [dict get $cell contact_report] 0] verdict - - - reason
     list $verdict $reason
 }
+
+proc contacts_test::square_and_gap {cuts} {
+    set sizes {}
+    foreach box $cuts {
+        lassign $box x1 y1 x2 y2
+        lappend sizes [expr {$x2 - $x1}] [expr {$y2 - $y1}]
+    }
+    list [lsort -unique $sizes] [expr {[retarget::gap {*}$cuts] >= [retarget::relaxed_steps licon.2]}]
+}
+
+# LICON PAIR
+# The relaxed licon.2 is 0.19 um, so the pair runs 0.17 + 0.19 + 0.17 =
+# 0.53 um. The strip is 0.17 + 2 x 0.06 um (licon.5a) = 0.29 um high, too
+# low for licon.5c across it, so licon.5c at 0.08 um takes both ends and
+# the strip needs 0.69 um (138 steps). The implant band ends 0.145 um
+# (nsd.5a) above the strip and the cell edge lies below it, so a dogbone
+# cannot fit either way.
+proc contacts_test::diff_cell {strip_length} {
+    set objects [list \
+        [dict create layer diff over {nsdm} role piece type ndiff box [list 84 60 [expr {84 + $strip_length}] 118]] \
+        [dict create layer licon over {diff nsdm} role cut type ndiffc box {100 72 134 106}] \
+        [dict create layer li1 over {} role piece type locali box {70 68 240 110}] \
+        [dict create layer nsdm over {} role band type NSDM box {0 -38 460 147}] \
+        [dict create layer nwell over {} role band type nwell box {0 397 460 854}]]
+    return [dict create name licon_pair width 460 height 816 objects $objects]
+}
+
+test contacts-pair-1 {a diffusion strip 0.69 um long takes a second licon} -body {
+    set cell [retarget::double_cuts [contacts_test::diff_cell 138]]
+    list [lindex [dict get $cell contact_report] 0 0] [contacts_test::square_and_gap [boxes_of $cell cut licon]]
+} -result {doubled {34 1}}
+
+test contacts-pair-2 {one step shorter, the licon stays single and nothing moves} -body {
+    set before [contacts_test::diff_cell 137]
+    set cell [retarget::double_cuts $before]
+    list {*}[contacts_test::verdict $cell] [expr {[dict get $cell objects] eq [dict get $before objects]}]
+} -match glob -result {single {strip; dogbone: *} 1}
+
+# MCON PAIR
+# The relaxed ct.2 is 0.21 um, so the pair runs 0.55 um. The met1 is
+# 0.17 + 2 x 0.06 um (m1.4) = 0.29 um high, so m1.5 at 0.09 um takes both
+# ends and the met1 needs 0.73 um (146 steps). The li1 encloses each cut
+# by 0.10 um, well past any li1 enclosure of mcon.
+proc contacts_test::met1_cell {met1_length} {
+    set objects [list \
+        [dict create layer li1 over {} role piece type locali box {80 60 230 134}] \
+        [dict create layer met1 over {} role piece type metal1 box [list 82 68 [expr {82 + $met1_length}] 126]] \
+        [dict create layer mcon over {li1} role cut type viali box {100 80 134 114}]]
+    return [dict create name mcon_pair width 460 height 816 objects $objects]
+}
+
+test contacts-pair-3 {li1 and met1 that hold two mcon cuts get the second} -body {
+    set cell [retarget::double_cuts [contacts_test::met1_cell 146]]
+    list [lindex [dict get $cell contact_report] 0 0] [llength [boxes_of $cell cut mcon]]
+} -result {doubled 2}
+
+test contacts-pair-4 {met1 one step short leaves the mcon single for met1} -body {
+    set before [contacts_test::met1_cell 145]
+    set cell [retarget::double_cuts $before]
+    list {*}[contacts_test::verdict $cell] [expr {[dict get $cell objects] eq [dict get $before objects]}]
+} -result {single met1 1}
 
 # MCON PAIR UNDER LI1
 # The met1 holds a pair of mcon cuts from x 100 to 210 and no further,
@@ -33,12 +84,12 @@ proc contacts_test::mcon_cell {li1_right} {
 
 test contacts-ct4-1 {li1 0.02 um past the second mcon lets the pair in} -body {
     set cell [retarget::double_cuts [contacts_test::mcon_cell 214]]
-    list [contacts_test::verdict $cell] [contacts_test::cuts $cell mcon]
+    list [contacts_test::verdict $cell] [boxes_of $cell cut mcon]
 } -result {{doubled {}} {{100 80 134 114} {176 80 210 114}}}
 
 test contacts-ct4-2 {li1 0.015 um past it covers the cut but leaves the mcon single} -body {
     set cell [retarget::double_cuts [contacts_test::mcon_cell 213]]
-    list [lindex [contacts_test::verdict $cell] 0] [llength [contacts_test::cuts $cell mcon]]
+    list [lindex [contacts_test::verdict $cell] 0] [llength [boxes_of $cell cut mcon]]
 } -result {single 1}
 
 # POLY CONTACT PAIR BESIDE DIFFUSION
@@ -59,12 +110,12 @@ proc contacts_test::poly_cell {gap implant} {
 
 test contacts-licon9-1 {a poly cut pair 0.255 um from p+ diffusion is doubled} -body {
     set cell [retarget::double_cuts [contacts_test::poly_cell 51 psdm]]
-    list [contacts_test::verdict $cell] [contacts_test::cuts $cell licon]
+    list [contacts_test::verdict $cell] [boxes_of $cell cut licon]
 } -result {{doubled {}} {{100 100 134 134} {172 100 206 134}}}
 
 test contacts-licon9-2 {0.250 um from p+ diffusion the poly cut stays single} -body {
     set cell [retarget::double_cuts [contacts_test::poly_cell 50 psdm]]
-    list [contacts_test::verdict $cell] [llength [contacts_test::cuts $cell licon]]
+    list [contacts_test::verdict $cell] [llength [boxes_of $cell cut licon]]
 } -result {{single p-diffusion} 1}
 
 test contacts-licon9-3 {0.250 um from n+ diffusion only licon.14 applies and the pair is doubled} -body {

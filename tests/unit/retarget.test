@@ -276,16 +276,6 @@ proc one_nfet {gate_x1 {nwell 1}} {
     return [dict create name one_nfet width 460 height 816 objects $objects]
 }
 
-proc boxes_of {cell role layer} {
-    set boxes {}
-    foreach object [dict get $cell objects] {
-        if {[dict get $object role] eq $role && [dict get $object layer] eq $layer} {
-            lappend boxes [dict get $object box]
-        }
-    }
-    return $boxes
-}
-
 test retarget-dogbone-1 {a source too narrow for two cuts gets a dogbone with the gate where it was} -body {
     set cell [retarget::double_cuts [one_nfet 106]]
     list [lindex [dict get $cell contact_report] 0 0] [lindex [dict get $cell contact_report] 0 4] \
