@@ -524,10 +524,10 @@ proc retarget::constraints {cell axis mode choices_name} {
                 set fixed_lo 1
                 set fixed_hi 1
             }
-            if {$l <= $zone || $l >= $height - $zone || ($layer eq "met1" && $l == $height - $met1_rail)} {
+            if {$l <= $zone || $l >= $height - $zone || ($layer eq "met1" && $l == $met1_rail)} {
                 set fixed_lo 1
             }
-            if {$h <= $zone || $h >= $height - $zone || ($layer eq "met1" && $h == $met1_rail)} {
+            if {$h <= $zone || $h >= $height - $zone || ($layer eq "met1" && $h == $height - $met1_rail)} {
                 set fixed_hi 1
             }
         }

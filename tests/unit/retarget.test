@@ -429,3 +429,19 @@ test retarget-stretch-1 {a met1 edge on a rail's inner edge lands on the target 
     lassign [lmap object [lrange [dict get $stretched objects] 2 3] {dict get $object box}] top bottom
     list [lindex $top 3] [expr {[lindex $top 1] < 768}] [lindex $bottom 1] [expr {[lindex $bottom 3] > 48}]
 } -result {768 1 48 1}
+
+test retarget-stretch-2 {the y solve holds a met1 edge on either rail's inner edge} -body {
+    set objects [list \
+        [dict create layer met1 over {} role piece type metal1 box {80 600 126 768}] \
+        [dict create layer met1 over {} role piece type metal1 box {80 48 126 200}]]
+    set cell [dict create name rail width 184 height 816 objects $objects]
+    array set choices {}
+    set held {}
+    foreach edge [retarget::constraints $cell y box choices] {
+        lassign $edge from to weight label
+        if {$to == 0 && [string match "fixed *" $label]} {
+            lappend held $from
+        }
+    }
+    lsort -integer $held
+} -result {2 3}
