@@ -1,0 +1,133 @@
+# The Liberty tables at their fastest points against benches whose step
+# resolves the output edge.
+source [file join $root char characterise.tcl]
+source [file join $root char libparse.tcl]
+
+namespace eval step_test {
+    variable work [file join $::root build test step]
+}
+
+# The committed table entry of one arc at one grid point, in ns.
+proc step_test::entry {library corner cell pin output kind slew load} {
+    set parsed [libparse::load [file join $::root lib ${library}__$corner.lib]]
+    set found [libparse::pin [libparse::cell $parsed ${library}__$cell] $output]
+    foreach {related timing} [libparse::timings $found] {
+        if {$related ne $pin} {
+            continue
+        }
+        set table [libparse::table $timing $kind]
+        set row [lsearch -real [dict get $table index_1] $slew]
+        set column [lsearch -real [dict get $table index_2] $load]
+        if {$row < 0 || $column < 0} {
+            error "$kind of ${library}__$cell has no entry at $slew ns and $load pF"
+        }
+        return [lindex [dict get $table values] $row $column]
+    }
+    error "${library}__$cell has no arc from $pin to $output"
+}
+
+# Delay and slew in ns of each point from one run of the second bench, with
+# the characteriser's ramp: it starts at a tenth of the full ramp, which is the
+# 20% to 80% slew over 0.6. A point is {library cell pin output out_rising}, all
+# at one corner, slew and load.
+proc step_test::bench {corner points slew load step} {
+    variable work
+    # The two libraries have the same corners.
+    set found [corners::get [file join $::root signoff rrsrc.limits.toml] $corner]
+    set vdd [dict get $found vdd]
+    set full [expr {$slew * 1e-9 / 0.6}]
+    set start [expr {$full / 10.0}]
+    set includes {}
+    set instances {}
+    set measures {}
+    set index 0
+    foreach point $points {
+        lassign $point library cell pin output out_rising
+        set name ${library}__$cell
+        set netlist [file join $::root build extracted $name.spice]
+        set floored [char::floored $netlist]
+        if {".include $floored" ni $includes} {
+            lappend includes ".include $floored"
+        }
+        set nodes {}
+        foreach port [char::ports $netlist $name] {
+            set node [char::node $port]
+            lappend nodes [expr {$node eq $pin || $node eq $output ? "${node}_$index" : $node}]
+        }
+        set in_rising [expr {!$out_rising}]
+        set from [expr {$in_rising ? 0 : $vdd}]
+        set to [expr {$in_rising ? $vdd : 0}]
+        lappend instances "v${pin}_$index ${pin}_$index 0 pwl(0 $from $start $from [expr {$start + $full}] $to)" \
+            "x$index [join $nodes] $name" "cload_$index ${output}_$index 0 [expr {$load * 1e-12}]"
+        set half [expr {$vdd / 2.0}]
+        set in_edge [char::edge_words $in_rising]
+        set out_edge [char::edge_words $out_rising]
+        set low [expr {$vdd * ($out_rising ? 0.2 : 0.8)}]
+        set high [expr {$vdd * ($out_rising ? 0.8 : 0.2)}]
+        lappend measures "meas tran delay_$index trig v(${pin}_$index) val=$half $in_edge=1 targ v(${output}_$index) val=$half $out_edge=1" \
+            "meas tran slew_$index trig v(${output}_$index) val=$low $out_edge=1 targ v(${output}_$index) val=$high $out_edge=1" \
+            "echo POINT$index delay=\$&delay_$index slew=\$&slew_$index"
+        incr index
+    }
+    set deck [file join $work bench.$corner.sp]
+    char::write_file $deck [char::fill [read_case fine_step_point.sp] [list \
+        @MODELS@ [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
+        @PROCESS@ [dict get $found process] @INCLUDES@ [join $includes \n] @TEMP@ [dict get $found temp] \
+        @VDD@ $vdd @INSTANCES@ [join $instances \n] @MEASURES@ [join $measures \n] \
+        @STEP@ $step @STOP@ [expr {$start + $full + 3e-6}]]]
+    set output [exec ngspice -b $deck 2>@1]
+    set results {}
+    set index 0
+    foreach point $points {
+        set context "second bench of [lindex $point 0]__[lindex $point 1] at $corner, point $index"
+        set record [measure::one $output POINT$index $context]
+        lappend results [list [expr {[measure::number $record delay $context] * 1e9}] \
+            [expr {[measure::number $record slew $context] * 1e9}]]
+        incr index
+    }
+    return $results
+}
+
+# Within 5% or 2 ps, the specification's bound for Liberty against ngspice.
+proc step_test::within {table bench} {
+    expr {abs($table - $bench) <= max(0.05 * abs($bench), 0.002)}
+}
+
+test step-within-1 "5% of the bench passes, just past it fails, in both senses" -body {
+    list [step_test::within 104.9 100] [step_test::within 95.1 100] [step_test::within 105.1 100] [step_test::within 94.9 100]
+} -result {1 1 0 0}
+
+test step-within-2 "under 1 ns, 2 ps passes although it is past 5%, and just past 2 ps fails" -body {
+    list [step_test::within 0.0119 0.0100] [step_test::within 0.0081 0.0100] [step_test::within 0.0121 0.0100] [step_test::within 0.0079 0.0100]
+} -result {1 1 0 0}
+
+test step-entry-1 "a grid point that the table does not hold fails" -body {
+    step_test::entry rr12t tt_025C_0v30 inv_2 A Y cell_rise 101 0.0005
+} -returnCodes error -result {cell_rise of rr12t__inv_2 has no entry at 101 ns and 0.0005 pF}
+
+# INV_2 AT THE FASTEST SLEW AND LIGHTEST LOAD AT 0.30 V
+# A largest step of 0.2 ns puts over 200 points on each output edge here.
+file mkdir $step_test::work
+set step_test::points {}
+foreach library {rr12t rrsrc} {
+    foreach out_rising {1 0} {
+        lappend step_test::points [list $library inv_2 A Y $out_rising]
+    }
+}
+set step_test::status [catch {step_test::bench tt_025C_0v30 $step_test::points 100 0.0005 0.2e-9} step_test::found]
+foreach point $step_test::points figures $step_test::found {
+    lassign $point library cell pin output out_rising
+    set edge [char::edge_words $out_rising]
+    test step-fine-$library-$edge "${library}__inv_2 A to Y $edge at tt_025C_0v30, 100 ns and 0.0005 pF: the table's delay and transition within 5% or 2 ps of a bench with a 0.2 ns step" -body {
+        if {$step_test::status} {
+            error $step_test::found
+        }
+        lassign $figures delay slew
+        set table_delay [step_test::entry $library tt_025C_0v30 inv_2 A Y cell_$edge 100 0.0005]
+        set table_slew [step_test::entry $library tt_025C_0v30 inv_2 A Y ${edge}_transition 100 0.0005]
+        if {[step_test::within $table_delay $delay] && [step_test::within $table_slew $slew]} {
+            return ok
+        }
+        format "table delay %.4g ns and transition %.4g ns, bench %.4g ns and %.4g ns" $table_delay $table_slew $delay $slew
+    } -result ok
+}
