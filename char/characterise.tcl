@@ -11,6 +11,8 @@ namespace eval char {
     variable root [file dirname $here]
     variable retries 3
     variable resistor_floor 1   ;# ohm
+    variable steps_per_edge 10
+    variable steps_per_window 1000
 }
 
 proc char::fill {template values} {
@@ -149,6 +151,28 @@ proc char::edge_words {rising} {
     return [expr {$rising ? "rise" : "fall"}]
 }
 
+# The largest step is a tenth of the faster of the input ramp and the output's
+# 20% to 80% edge, and at most a thousandth of the run window. At 0.30 V the
+# settle allowance makes the window up to 700 times the fastest edge.
+proc char::largest_step {window ramp {edge ""}} {
+    variable steps_per_edge
+    variable steps_per_window
+    set spans [list $ramp]
+    if {$edge ne ""} {
+        lappend spans $edge
+    }
+    foreach value [list $window {*}$spans] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "largest step: '$value' is not a positive time"
+        }
+    }
+    set step [expr {$window / $steps_per_window}]
+    foreach span $spans {
+        set step [expr {min($step, $span / $steps_per_edge)}]
+    }
+    return $step
+}
+
 proc char::point {session cell corner arc side rising slew load} {
     variable root
     variable retries
@@ -167,29 +191,45 @@ proc char::point {session cell corner arc side rising slew load} {
     set to [expr {$rising ? $vdd : 0}]
     set template [read_file [file join $root char templates point.sp]]
 
-    # The largest step is a thousandth of the window; halving it moved no
-    # nor2_1 table entry by more than 0.6%.
-    for {set attempt 0} {$attempt <= $retries} {incr attempt} {
+    # The output edge is known only after a run. A run whose step is coarser
+    # than that edge allows runs again, aimed a fifth under the measured edge,
+    # since a coarse run measures an edge slow.
+    set edge ""
+    set longer 0
+    set finer 0
+    while 1 {
+        set step [largest_step $stop $full $edge]
         set text [spice::command $session [fill $template [list \
             @PIN@ $pin @OUT@ $output @FROM@ $from @TO@ $to \
             @START@ $start @END@ [expr {$start + $full}] @LOAD@ [expr {$load * 1e-12}] \
-            @STEP@ [expr {$stop / 1000.0}] @STOP@ $stop @LAST@ [expr {$stop * 0.9999}] @HALF@ [expr {$vdd / 2.0}] \
+            @STEP@ $step @STOP@ $stop @LAST@ [expr {$stop * 0.9999}] @HALF@ [expr {$vdd / 2.0}] \
             @IN_EDGE@ [edge_words $rising] @OUT_EDGE@ [edge_words $out_rising] \
             @SLEW_FROM@ [expr {$vdd * ($out_rising ? 0.2 : 0.8)}] \
             @SLEW_TO@ [expr {$vdd * ($out_rising ? 0.8 : 0.2)}]]]]
         set record [measure::one $text POINT $context]
         set final [measure::number $record final $context]
+
         # Settled means within 10% of the rail, as in the static level check.
-        if {abs($final - ($out_rising ? $vdd : 0.0)) <= 0.1 * $vdd} {
+        if {abs($final - ($out_rising ? $vdd : 0.0)) > 0.1 * $vdd} {
+            if {$longer == $retries} {
+                error "$context: output at [format %.4g $final] V has not settled after $retries longer runs"
+            }
+            incr longer
+            set stop [expr {$stop * 4.0}]
+            continue
+        }
+        set measured [measure::number $record slew $context]
+        if {$step <= [largest_step $stop $full $measured]} {
             break
         }
-        if {$attempt == $retries} {
-            error "$context: output at [format %.4g $final] V has not settled after $retries longer runs"
+        if {$finer == $retries} {
+            error "$context: the step is still coarser than a tenth of the output edge after $retries finer runs"
         }
-        set stop [expr {$stop * 4.0}]
+        incr finer
+        set edge [expr {$measured * 0.8}]
     }
 
-    set result [dict create stop $stop out_rising $out_rising]
+    set result [dict create stop $stop step $step out_rising $out_rising]
     foreach key {delay slew cross charge inputcharge} {
         dict set result $key [measure::number $record $key $context]
     }

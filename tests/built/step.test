@@ -52,7 +52,12 @@ proc step_test::bench {corner points slew load step} {
         set nodes {}
         foreach port [char::ports $netlist $name] {
             set node [char::node $port]
-            lappend nodes [expr {$node eq $pin || $node eq $output ? "${node}_$index" : $node}]
+            if {$node eq $pin || $node eq $output} {
+                set node ${node}_$index
+            } elseif {$node ni {vdd 0}} {
+                error "the second bench drives one input and loads one output, and $name has $port too"
+            }
+            lappend nodes $node
         }
         set in_rising [expr {!$out_rising}]
         set from [expr {$in_rising ? 0 : $vdd}]
@@ -101,6 +106,10 @@ test step-within-2 "under 1 ns, 2 ps passes although it is past 5%, and just pas
     list [step_test::within 0.0119 0.0100] [step_test::within 0.0081 0.0100] [step_test::within 0.0121 0.0100] [step_test::within 0.0079 0.0100]
 } -result {1 1 0 0}
 
+test step-bench-1 "a cell with a side input is refused, since the bench would leave it floating" -body {
+    step_test::bench tt_025C_0v30 {{rr12t nand2_1 A Y 1}} 100 0.0005 0.2e-9
+} -returnCodes error -result {the second bench drives one input and loads one output, and rr12t__nand2_1 has B too}
+
 test step-entry-1 "a grid point that the table does not hold fails" -body {
     step_test::entry rr12t tt_025C_0v30 inv_2 A Y cell_rise 101 0.0005
 } -returnCodes error -result {cell_rise of rr12t__inv_2 has no entry at 101 ns and 0.0005 pF}
@@ -129,5 +138,117 @@ foreach point $step_test::points figures $step_test::found {
             return ok
         }
         format "table delay %.4g ns and transition %.4g ns, bench %.4g ns and %.4g ns" $table_delay $table_slew $delay $slew
+    } -result ok
+}
+
+# STEP HALVING AT THE FASTEST POINT OF EACH CORNER
+# The fastest point is the least transition at the first slew and first load
+# of any arc of the committed Liberty of either library. Candidates are
+# {transition library cell pin output out_rising}.
+proc step_test::least {candidates} {
+    if {![llength $candidates]} {
+        error "no candidate point"
+    }
+    set best [lindex $candidates 0]
+    foreach candidate [lrange $candidates 1 end] {
+        if {[lindex $candidate 0] < [lindex $best 0]} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+proc step_test::candidates {corner} {
+    set found {}
+    foreach library {rr12t rrsrc} {
+        set parsed [libparse::load [file join $::root lib ${library}__$corner.lib]]
+        foreach cell [libparse::cells $parsed] {
+            foreach pin [libparse::pins $cell] {
+                foreach {related timing} [libparse::timings $pin] {
+                    foreach edge {rise fall} out_rising {1 0} {
+                        set table [libparse::table $timing ${edge}_transition]
+                        set name [string range [dict get $cell name] [string length ${library}__] end]
+                        lappend found [list [lindex [dict get $table values] 0 0] $library $name $related \
+                            [dict get $pin name] $out_rising]
+                    }
+                }
+            }
+        }
+    }
+    return $found
+}
+
+# The point as the characteriser runs it, and again with both step bounds
+# doubled in count, which halves the largest step.
+proc step_test::halved {corner library cell pin output out_rising} {
+    variable work
+    set name ${library}__$cell
+    set spec [dict merge [cells::get $name] [list name $name]]
+    set found [corners::get [file join $::root signoff $library.limits.toml] $corner]
+    set deck [file join $work halving.$corner.sp]
+    char::write_file $deck [char::deck $spec $found [file join $::root build extracted $name.spice]]
+    foreach arc [logic::arcs $spec] {
+        if {[dict get $arc pin] eq $pin && [dict get $arc output] eq $output} {
+            break
+        }
+    }
+    set positive [expr {[dict get $arc sense] eq "positive_unate"}]
+    set rising [expr {$positive ? $out_rising : !$out_rising}]
+    set slew [lindex [dict get $found slews] 0]
+    set load [lindex [dict get $found loads] 0]
+    set side [lindex [dict get $arc sides] 0]
+    set session [spice::start $deck [file join $work halving.$corner.log]]
+    set status [catch {
+        set results [list [char::point $session $spec $found $arc $side $rising $slew $load]]
+        set char::steps_per_edge [expr {2 * $char::steps_per_edge}]
+        set char::steps_per_window [expr {2 * $char::steps_per_window}]
+        lappend results [char::point $session $spec $found $arc $side $rising $slew $load]
+    } message options]
+    set char::steps_per_edge [expr {$char::steps_per_edge / 2}]
+    set char::steps_per_window [expr {$char::steps_per_window / 2}]
+    spice::stop $session
+    if {$status} {
+        return -options $options $message
+    }
+    return $results
+}
+
+# Halving the step moves a delay or transition by at most 1% or 0.5 ps.
+proc step_test::steady {first second} {
+    expr {abs($second - $first) <= max(0.01 * abs($first), 0.5e-12)}
+}
+
+test step-least-1 "the least transition wins in either order" -body {
+    list [lindex [step_test::least {{2.0 a} {1.5 b}}] 1] [lindex [step_test::least {{1.5 b} {2.0 a}}] 1]
+} -result {b b}
+
+test step-least-2 "no candidate fails" -body {
+    step_test::least {}
+} -returnCodes error -result {no candidate point}
+
+test step-steady-1 "a move just within 1% holds and one just past it does not, both senses" -body {
+    list [step_test::steady 100e-9 100.9e-9] [step_test::steady 100e-9 99.1e-9] \
+        [step_test::steady 100e-9 101.1e-9] [step_test::steady 100e-9 98.9e-9]
+} -result {1 1 0 0}
+
+test step-steady-2 "under 50 ps, 0.5 ps holds and just past it does not" -body {
+    list [step_test::steady 10e-12 10.4e-12] [step_test::steady 10e-12 10.6e-12]
+} -result {1 0}
+
+foreach corner {tt_025C_1v80 ss_100C_1v60 tt_025C_0v30 ss_025C_0v30} {
+    test step-halving-$corner "at the fastest point of $corner, halving the characteriser's step moves its delay and transition by at most 1% or 0.5 ps" -body {
+        lassign [step_test::least [step_test::candidates $corner]] transition library cell pin output out_rising
+        lassign [step_test::halved $corner $library $cell $pin $output $out_rising] first second
+        set report [format "%s__%s %s to %s %s: step %.3g s then %.3g s, delay %.5g then %.5g ns, transition %.5g then %.5g ns" \
+            $library $cell $pin $output [char::edge_words $out_rising] [dict get $first step] [dict get $second step] \
+            [expr {[dict get $first delay] * 1e9}] [expr {[dict get $second delay] * 1e9}] \
+            [expr {[dict get $first slew] * 1e9}] [expr {[dict get $second slew] * 1e9}]]
+        puts $report
+        if {[dict get $second step] <= 0.5 * [dict get $first step]
+                && [step_test::steady [dict get $first delay] [dict get $second delay]]
+                && [step_test::steady [dict get $first slew] [dict get $second slew]]} {
+            return ok
+        }
+        return $report
     } -result ok
 }

@@ -124,6 +124,77 @@ test energy-3 {the hand figure of energy-1 is 0.02951 pJ} -body {
     format %.5f [char::energy {cross 1e-9 stop 3e-9 charge -2e-14 out_rising 1} 1.8 0.002 1e-9 2e-9]
 } -result 0.02951
 
+# LARGEST STEP
+test step-1 {a window a thousand times a tenth of the ramp sets the step} -body {
+    format %.4g [char::largest_step 1e-6 1e-6]
+} -result 1e-09
+
+test step-2 {a ramp just under ten times the window's step sets it, one just over does not} -body {
+    list [format %.4g [char::largest_step 1e-6 0.99e-8]] [format %.4g [char::largest_step 1e-6 1.01e-8]]
+} -result {9.9e-10 1e-09}
+
+test step-3 {the faster of ramp and output edge sets the step, in either order} -body {
+    list [format %.4g [char::largest_step 1e-3 5e-9 4e-9]] [format %.4g [char::largest_step 1e-3 4e-9 5e-9]]
+} -result {4e-10 4e-10}
+
+test step-4 {a missing, garbled, zero or negative time fails} -body {
+    lmap arguments {{"" 1e-9} {1e-6 x} {1e-6 0} {1e-6 1e-9 -1e-9}} {message_of [list char::largest_step {*}$arguments]}
+} -result {{largest step: '' is not a positive time} {largest step: 'x' is not a positive time} {largest step: '0' is not a positive time} {largest step: '-1e-9' is not a positive time}}
+
+# A point against a stand-in for ngspice: each run answers with the output
+# edge that the script gives for its step, and the steps are kept.
+proc point_steps {edge_script {finals {0.3}}} {
+    set child [interp create]
+    $child eval [list set root $::root]
+    $child eval {
+        foreach file {corners cells logic measure spice} {
+            source [file join $root char $file.tcl]
+        }
+        source [file join $root char characterise.tcl]
+    }
+    $child eval [list set edge_script $edge_script]
+    $child eval [list set finals $finals]
+    $child eval {
+        set steps {}
+        proc spice::command {session text} {
+            global steps edge_script finals
+            if {![regexp {\ntran (\S+) } $text -> step]} {
+                return ""
+            }
+            lappend steps $step
+            set final [lindex $finals [expr {min([llength $steps], [llength $finals]) - 1}]]
+            set edge [expr $edge_script]
+            return "POINT delay=1e-7 slew=$edge cross=2e-7 charge=-1e-15 inputcharge=1e-16 final=$final\n"
+        }
+        set cell {name rrsrc__inv_1 inputs A outputs Y function {Y "!A"}}
+        set corner {name tt_025C_0v30 vdd 0.30 settle 3e6}
+        set arc {pin A output Y sense negative_unate sides {{}}}
+    }
+    set status [catch {$child eval {char::point session $cell $corner $arc {} 0 100 0.0005}} result]
+    set steps [$child eval {set steps}]
+    interp delete $child
+    if {$status} {
+        error $result
+    }
+    return [list [lmap step $steps {format %.4g $step}] [format %.4g [dict get $result step]]]
+}
+
+test point-step-1 {an output edge faster than ten steps runs again at a tenth of four fifths of it} -body {
+    point_steps {46.5e-9}
+} -result {{1.667e-08 3.72e-09} 3.72e-09}
+
+test point-step-2 {an output edge of ten steps or more runs once} -body {
+    list [point_steps {1e-6}] [point_steps {166.7e-9}]
+} -result {{1.667e-08 1.667e-08} {1.667e-08 1.667e-08}}
+
+test point-step-3 {an edge that stays under ten steps fails after three finer runs} -body {
+    message_of {point_steps {5 * $step}}
+} -result {rrsrc__inv_1 at tt_025C_0v30, arc A to Y rise, slew 100 ns, load 0.0005 pF: the step is still coarser than a tenth of the output edge after 3 finer runs}
+
+test point-step-4 {an unsettled run runs again four times longer with its step} -body {
+    point_steps {1e-6} {0.1 0.3}
+} -result {{1.667e-08 1.667e-08} 1.667e-08}
+
 # TEMPLATES
 test fill-1 {a placeholder left unfilled fails} -body {
     message_of {char::fill "tran @STEP@ @STOP@" {@STEP@ 1e-12}}
