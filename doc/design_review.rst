@@ -463,3 +463,10 @@ e15d008, before the change, and in every CI run after it.
        and ss (R27). Not done yet.
      - The pending rows riserows:mc:nand2_1_ratio and
        riserows:mc:oai21_1_ratio, which CI prints, until the re-sizing.
+   * - I31
+     - At 0.30 V the step was a thousandth of the settle window, about two
+       points on the fastest inv_2 output edge, and its rise transition was
+       8% off.
+     - serious
+     - Largest step a tenth of the faster edge.
+     - ``tests/built/step.test``

@@ -102,7 +102,7 @@ test step-within-1 "5% of the bench passes, just past it fails, in both senses" 
     list [step_test::within 104.9 100] [step_test::within 95.1 100] [step_test::within 105.1 100] [step_test::within 94.9 100]
 } -result {1 1 0 0}
 
-test step-within-2 "under 1 ns, 2 ps passes although it is past 5%, and just past 2 ps fails" -body {
+test step-within-2 "at 10 ps, 2 ps passes although it is past 5%, and just past 2 ps fails" -body {
     list [step_test::within 0.0119 0.0100] [step_test::within 0.0081 0.0100] [step_test::within 0.0121 0.0100] [step_test::within 0.0079 0.0100]
 } -result {1 1 0 0}
 

@@ -60,7 +60,7 @@ The starting sizes were already the least area for four cells. The schematic stu
 
 The characteriser in `char/` turns the netlist that `signoff extract` writes into Liberty at the four corners of the locked limits. Both signoff configurations extract with wire resistance and capacitance (`parasitics = "rc"`), so the Liberty files and signoff's re-simulation of them see the same RC netlists. Magic writes some wire resistors of a few milliohms, whose conductance rounds the solved supply current by about 0.1 pA, as much as a cell's whole leakage at 0.30 V; the characteriser's decks therefore use a copy of the netlist with every resistor below 1 ohm raised to 1 ohm (`char::floored`), which moves no delay by more than a femtosecond. Before that change, the rr12t nand2_1 and oai21_1 leakage in two states was 1.7 and 3.2 times signoff's own figure, and signoff's arcs check failed on them. One ngspice process runs in pipe mode per cell and corner, so the models of `libs.tech/combined` load once, with one thread and `.option gmin=1e-15`. Decks are filled from the templates in `char/templates/`.
 
-Before any transient, the output level of every input state is taken from an operating point. A project cell that does not come within 10% of a rail is an error, and a kit cell that does not is reported as not functional at that corner. The same operating points give the leakage of each state. Then every arc is run over a 5 by 5 grid of input slew and output load, with a straight-ramp driver, delay at 50% and slew from 20% to 80%. A table without a `when` holds the slowest side-input state, found at the middle grid point. Energy is what the supply gives less leakage and, on a rising output, the load's CV2. Pin capacitance is input charge over swing at the middle slew and the lightest load.
+Before any transient, the output level of every input state is taken from an operating point. A project cell that does not come within 10% of a rail is an error, and a kit cell that does not is reported as not functional at that corner. The same operating points give the leakage of each state. Then every arc is run over a 5 by 5 grid of input slew and output load, with a straight-ramp driver, delay at 50% and slew from 20% to 80%. The largest time step of a run is a tenth of the faster of the input ramp and the output edge (20% to 80%), and never more than a thousandth of the run window, which the settle allowance makes up to 700 times the fastest edge at 0.30 V. The output edge is known only after a run, so a run whose step is coarser than that runs again with a finer one. `tests/built/step.test` holds inv_2 of both libraries at tt_025C_0v30, 100 ns and 0.0005 pF to a second bench with a 0.2 ns step, within 5% or 2 ps, and halves the step at the fastest point of each corner, which must move the delay and transition by no more than 1% or 0.5 ps. A table without a `when` holds the slowest side-input state, found at the middle grid point. Energy is what the supply gives less leakage and, on a rising output, the load's CV2. Pin capacitance is input charge over swing at the middle slew and the lightest load.
 
 | corner | input slews (ns) | loads (pF) |
 |---|---|---|
@@ -77,12 +77,12 @@ signoff compares each Liberty table point with ngspice, and the built test `test
 
 | corner, input edge | OpenSTA (ns) | ngspice (ns) | path error | worst stage |
 |---|---|---|---|---|
-| tt_025C_0v30, rise | 16229 | 16408 | -1.1% | nor2_1 (stage 3), -5.9% |
-| tt_025C_0v30, fall | 15669 | 16137 | -2.9% | inv_2 (stage 10), -14.0% |
-| ss_025C_0v30, rise | 83319 | 87552 | -4.8% | inv_2 (stage 10), -17.7% |
-| ss_025C_0v30, fall | 89511 | 93243 | -4.0% | oai21_1 (stage 6), -13.2%, and inv_1 (stage 4), -13.0% |
+| tt_025C_0v30, rise | 16228 | 16407 | -1.1% | nor2_1 (stage 3), -5.9% |
+| tt_025C_0v30, fall | 15672 | 16137 | -2.9% | inv_2 (stage 10), -14.0% |
+| ss_025C_0v30, rise | 83315 | 87552 | -4.8% | inv_2 (stage 10), -17.7% |
+| ss_025C_0v30, fall | 89510 | 93243 | -4.0% | oai21_1 (stage 6), -13.2%, and inv_1 (stage 4), -13.0% |
 
-These come from the two runs of `paths/run.tcl` that `make paths` makes, on the working tree committed as 26d882c, and `tests/built/path.test` gave the same figures there. The six stages past 10% are the listed misses:
+These come from the two runs of `paths/run.tcl` that `make paths` makes, with the Liberty files of commit e8a72bf. The six stages past 10% are the listed misses:
 
 - oai21_1 (stage 6) at tt fall, -10.1%, which came with the redrawn oai21_1 and was -8.7% before
 - inv_2 (stage 10) at tt fall, -14.0%
@@ -94,12 +94,12 @@ Stages 1 to 7 see the same loads as in the eight-stage chain, and the errors of 
 
 The inv_2 misses have two causes. We ran inv_2 alone with the characteriser's ramp at OpenSTA's input slew and 0.005 pF (a scratch run, not kept). At ss rise it took 7150 ns against OpenSTA's 7110 ns, so the -17.7% comes from the shape of the buf_2 output edge rather than from the table, as for the older misses. That edge in the chain is 6240 ns from 20 to 80%, faster than OpenSTA's 6720 ns, so a wrong slew does not explain it. At tt fall it took 1196 ns against OpenSTA's 1075 ns, so the table alone is 10.1% fast there. The input slew of 2610 ns falls between the 1500 and 5000 ns rows, where the inv_2 rise delay bends too much for the table's linear interpolation.
 
-The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI. At the 0.30 V point (1500 ns, 0.006 pF, tt) from the run on the working tree committed as 26d882c:
+The kit comparison in `doc/kit_compare.md` sets each cell beside the nearest sky130_fd_sc_hd cell. It is made by `make kit_compare`, outside CI. At the 0.30 V point (1500 ns, 0.006 pF, tt), from `make -j6 kit_compare` with the characteriser and Liberty files of commit e8a72bf:
 
 | cell | area over kit | rise / fall delay (ns) | kit (ns) | energy (fJ) | kit (fJ) | leakage (pW) | kit (pW) |
 |---|---|---|---|---|---|---|---|
-| inv_2 | 2.33 (inv_2) | 933 / 2030 | 134537 / 15863 | 0.086 | 0.126 | 0.78 | 0.0055 |
-| buf_2 | 2.75 (buf_2) | 3990 / 2538 | 227940 / 170201 | 0.42 | 0.34 | 1.18 | 0.0066 |
+| inv_2 | 2.33 (inv_2) | 933 / 2030 | 134677 / 15863 | 0.085 | 0.125 | 0.78 | 0.0055 |
+| buf_2 | 2.75 (buf_2) | 3990 / 2538 | 228055 / 170350 | 0.42 | 0.34 | 1.18 | 0.0066 |
 | conb_1 | 1.33 (conb_1) | no arc | no arc | | | | |
 | fill_1 | 1.00 (fill_1) | no arc | no arc | | | | |
 
@@ -166,19 +166,19 @@ No library cell added a site or changed width with this change, the 0.21 um li1 
 
 ### Growth from source to target
 
-`make growth` writes `doc/growth_report.md` from the committed Liberty and LEF files of both libraries: area, A-to-Y delay (A to X for buf_2, A1 for aoi21_1 and oai21_1), switching energy, leakage and input capacitance of each pair at the kit comparison's points of the four corners (0.2 ns and 0.006 pF at 1.80 and 1.60 V, 1500 ns and 0.006 pF at 0.30 V). At tt_025C_0v30 (the report at commit 9fff83f; the figures of the pairs are those of 3f506db, whose Liberty files are unchanged since):
+`make growth` writes `doc/growth_report.md` from the committed Liberty and LEF files of both libraries: area, A-to-Y delay (A to X for buf_2, A1 for aoi21_1 and oai21_1), switching energy, leakage and input capacitance of each pair at the kit comparison's points of the four corners (0.2 ns and 0.006 pF at 1.80 and 1.60 V, 1500 ns and 0.006 pF at 0.30 V). At tt_025C_0v30, from `make growth` with the Liberty and LEF files of commit e8a72bf:
 
 | cell | area ratio | rise delay ratio | fall delay ratio | leakage ratio | energy ratio |
 |---|---|---|---|---|---|
-| inv_1 | 1.87 | 1.03 | 1.05 | 1.00 | 1.44 |
-| inv_2 | 1.71 | 1.02 | 1.02 | 1.00 | 1.14 |
-| buf_2 | 1.64 | 1.12 | 1.06 | 1.00 | 1.17 |
+| inv_1 | 1.87 | 1.02 | 1.05 | 1.00 | 1.38 |
+| inv_2 | 1.71 | 1.01 | 1.01 | 1.00 | 1.10 |
+| buf_2 | 1.64 | 1.12 | 1.05 | 1.00 | 1.15 |
 | nand2_1 | 1.50 | 1.03 | 1.05 | 1.00 | 1.42 |
 | nor2_1 | 1.71 | 1.02 | 1.03 | 1.00 | 1.17 |
 | aoi21_1 | 1.64 | 1.05 | 1.05 | 1.00 | 1.23 |
-| oai21_1 | 1.50 | 1.07 | 1.10 | 1.00 | 1.41 |
+| oai21_1 | 1.50 | 1.07 | 1.10 | 1.00 | 1.40 |
 
-inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above), and so do inv_2 (1.71, poly.2), buf_2 (1.64, licon.5a) and conb_1 (1.87, licon.5a); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.15 (buf_2 rise at ss_025C_0v30; 1.14 for oai21_1 there). The rows of inv_2 and buf_2 and the areas of conb_1 and fill_1 come from `make growth` on the working tree committed as 26d882c; the other figures did not move. The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance, the larger source and drain areas included; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At tt_025C_1v80 (0.2 ns, 0.006 pF) the growth is 18.9 ps rise and 5.8 ps fall, capacitance brings 21.9 and 6.9 ps of it, and wire resistance takes 3.0 and 1.1 ps off it: resistance adds 2.7% to the delay of the source cell and only 1.9% to that of the target, whose li1 is wider and whose contacts are doubled. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
+inv_1, nor2_1 and aoi21_1 grow by more than 1.5 in area, each by the one site that a relaxed rule added (licon.5a, poly.2 and licon.11, in the table above), and so do inv_2 (1.71, poly.2), buf_2 (1.64, licon.5a) and conb_1 (1.87, licon.5a); no cell grows by more than 1.2 in delay at any corner, and the largest delay ratio is 1.14 (oai21_1 and buf_2 rise at ss_025C_0v30). The delay growth comes from the larger source and drain areas, dogbones included, and the longer wires. Extracted both ways, nand2_1 at tt_025C_0v30 owes all of its growth (30 ns rise, 130 ns fall) to capacitance, the larger source and drain areas included; its wire resistance adds less than the 0.02 ns that the results resolve, because the cells switch in microseconds at 0.30 V. At tt_025C_1v80 (0.2 ns, 0.006 pF) the growth is 18.9 ps rise and 5.8 ps fall, capacitance brings 21.9 and 6.9 ps of it, and wire resistance takes 3.0 and 1.1 ps off it: resistance adds 2.7% to the delay of the source cell and only 1.9% to that of the target, whose li1 is wider and whose contacts are doubled. The built test `tests/built/growth.test` simulates both extracted inv_1 netlists again in a bench of its own (`tests/cases/growth_bench.sp`) and holds the report's rise delay ratio and leakage ratio to it within 5%.
 
 ### Contact redundancy
 

@@ -3,7 +3,7 @@
 
 We compare each rr12t cell with the rrsrc cell it was retargeted from, to see what the 4.08 um template with relaxed rules and doubled contacts costs in area, delay, energy, leakage and input capacitance. The logic cells are compared on the arc from A to Y (to X in buf_2, from A1 in aoi21_1 and oai21_1) at one point of each corner. The tie, fill and tap cells have no arcs and are compared on their area only.
 
-This note was written by `tclsh char/growth.tcl report doc/growth_report.md tt_025C_1v80 build/char/tt_025C_1v80/rrsrc__nand2_1.tcl build/char/tt_025C_1v80/rr12t__nand2_1.tcl build/growth/c/tt_025C_1v80/rrsrc__nand2_1.tcl build/growth/c/tt_025C_1v80/rr12t__nand2_1.tcl tt_025C_0v30 build/char/tt_025C_0v30/rrsrc__nand2_1.tcl build/char/tt_025C_0v30/rr12t__nand2_1.tcl build/growth/c/tt_025C_0v30/rrsrc__nand2_1.tcl build/growth/c/tt_025C_0v30/rr12t__nand2_1.tcl` at commit 079d971, from a working tree with uncommitted changes. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. The folders lib/ and lef/ had uncommitted changes, so these figures are not those of commit 079d971. The make target growth brings the four characteriser results of each corner of the wire split up to date and then runs the script.
+This note was written by `tclsh char/growth.tcl report doc/growth_report.md tt_025C_1v80 build/char/tt_025C_1v80/rrsrc__nand2_1.tcl build/char/tt_025C_1v80/rr12t__nand2_1.tcl build/growth/c/tt_025C_1v80/rrsrc__nand2_1.tcl build/growth/c/tt_025C_1v80/rr12t__nand2_1.tcl tt_025C_0v30 build/char/tt_025C_0v30/rrsrc__nand2_1.tcl build/char/tt_025C_0v30/rr12t__nand2_1.tcl build/growth/c/tt_025C_0v30/rrsrc__nand2_1.tcl build/growth/c/tt_025C_0v30/rr12t__nand2_1.tcl` at commit e8a72bf, from a working tree with uncommitted changes. The figures of the cell pairs are read from the Liberty files lib/rrsrc__CORNER.lib and lib/rr12t__CORNER.lib, and the areas from the LEF files in lef/rrsrc and lef/rr12t. The folders lib/ and lef/ had no uncommitted changes. The make target growth brings the four characteriser results of each corner of the wire split up to date and then runs the script.
 
 ## Method
 
@@ -43,12 +43,12 @@ Read at 0.2 ns input slew and 0.006 pF load.
 
 | Cell | Figure | Unit | rrsrc | rr12t | Ratio |
 | --- | --- | --- | ---: | ---: | ---: |
-| inv_1 | Delay A to Y, output rise | ns | 0.4223 | 0.4403 | 1.04 |
-| inv_1 | Delay A to Y, output fall | ns | 0.1909 | 0.1967 | 1.03 |
-| inv_1 | Switching energy | pJ | 0.003614 | 0.004447 | 1.23 |
+| inv_1 | Delay A to Y, output rise | ns | 0.4223 | 0.4366 | 1.03 |
+| inv_1 | Delay A to Y, output fall | ns | 0.1909 | 0.1954 | 1.02 |
+| inv_1 | Switching energy | pJ | 0.003614 | 0.004329 | 1.2 |
 | inv_1 | Leakage | nW | 0.00435 | 0.004351 | 1 |
-| inv_1 | Input capacitance of A | pF | 0.005859 | 0.006269 | 1.07 |
-| nand2_1 | Delay A to Y, output rise | ns | 0.4231 | 0.4421 | 1.04 |
+| inv_1 | Input capacitance of A | pF | 0.005859 | 0.006216 | 1.06 |
+| nand2_1 | Delay A to Y, output rise | ns | 0.4231 | 0.442 | 1.04 |
 | nand2_1 | Delay A to Y, output fall | ns | 0.1929 | 0.1987 | 1.03 |
 | nand2_1 | Switching energy | pJ | 0.003764 | 0.004599 | 1.22 |
 | nand2_1 | Leakage | nW | 0.004588 | 0.004589 | 1 |
@@ -57,27 +57,27 @@ Read at 0.2 ns input slew and 0.006 pF load.
 | nor2_1 | Delay A to Y, output fall | ns | 0.2232 | 0.2257 | 1.01 |
 | nor2_1 | Switching energy | pJ | 0.007998 | 0.008481 | 1.06 |
 | nor2_1 | Leakage | nW | 0.004734 | 0.004735 | 1 |
-| nor2_1 | Input capacitance of A | pF | 0.005914 | 0.006233 | 1.05 |
+| nor2_1 | Input capacitance of A | pF | 0.005914 | 0.006234 | 1.05 |
 | aoi21_1 | Delay A1 to Y, output rise | ns | 1.133 | 1.191 | 1.05 |
-| aoi21_1 | Delay A1 to Y, output fall | ns | 0.2408 | 0.2493 | 1.04 |
+| aoi21_1 | Delay A1 to Y, output fall | ns | 0.2408 | 0.2492 | 1.04 |
 | aoi21_1 | Switching energy | pJ | 0.009935 | 0.01081 | 1.09 |
 | aoi21_1 | Leakage | nW | 0.004737 | 0.004737 | 1 |
 | aoi21_1 | Input capacitance of A1 | pF | 0.005428 | 0.005745 | 1.06 |
-| oai21_1 | Delay A1 to Y, output rise | ns | 1.075 | 1.18 | 1.1 |
-| oai21_1 | Delay A1 to Y, output fall | ns | 0.2437 | 0.2654 | 1.09 |
-| oai21_1 | Switching energy | pJ | 0.01066 | 0.01241 | 1.16 |
+| oai21_1 | Delay A1 to Y, output rise | ns | 1.075 | 1.177 | 1.1 |
+| oai21_1 | Delay A1 to Y, output fall | ns | 0.2437 | 0.2649 | 1.09 |
+| oai21_1 | Switching energy | pJ | 0.01066 | 0.01236 | 1.16 |
 | oai21_1 | Leakage | nW | 0.005898 | 0.005899 | 1 |
-| oai21_1 | Input capacitance of A1 | pF | 0.004791 | 0.005243 | 1.09 |
-| inv_2 | Delay A to Y, output rise | ns | 0.2884 | 0.2913 | 1.01 |
-| inv_2 | Delay A to Y, output fall | ns | 0.15 | 0.1506 | 1 |
-| inv_2 | Switching energy | pJ | 0.005454 | 0.005835 | 1.07 |
+| oai21_1 | Input capacitance of A1 | pF | 0.004791 | 0.005244 | 1.09 |
+| inv_2 | Delay A to Y, output rise | ns | 0.2884 | 0.2894 | 1 |
+| inv_2 | Delay A to Y, output fall | ns | 0.15 | 0.1497 | 0.998 |
+| inv_2 | Switching energy | pJ | 0.005454 | 0.005716 | 1.05 |
 | inv_2 | Leakage | nW | 0.008699 | 0.008699 | 1 |
-| inv_2 | Input capacitance of A | pF | 0.01167 | 0.01229 | 1.05 |
-| buf_2 | Delay A to X, output rise | ns | 0.5517 | 0.577 | 1.05 |
-| buf_2 | Delay A to X, output fall | ns | 0.8528 | 0.9055 | 1.06 |
-| buf_2 | Switching energy | pJ | 0.02841 | 0.03088 | 1.09 |
+| inv_2 | Input capacitance of A | pF | 0.01167 | 0.01224 | 1.05 |
+| buf_2 | Delay A to X, output rise | ns | 0.5517 | 0.5745 | 1.04 |
+| buf_2 | Delay A to X, output fall | ns | 0.8528 | 0.9027 | 1.06 |
+| buf_2 | Switching energy | pJ | 0.02841 | 0.03067 | 1.08 |
 | buf_2 | Leakage | nW | 0.01305 | 0.01305 | 1 |
-| buf_2 | Input capacitance of A | pF | 0.005883 | 0.006469 | 1.1 |
+| buf_2 | Input capacitance of A | pF | 0.005883 | 0.00647 | 1.1 |
 
 ## Figures at ss_100C_1v60
 
@@ -85,12 +85,12 @@ Read at 0.2 ns input slew and 0.006 pF load.
 
 | Cell | Figure | Unit | rrsrc | rr12t | Ratio |
 | --- | --- | --- | ---: | ---: | ---: |
-| inv_1 | Delay A to Y, output rise | ns | 0.632 | 0.665 | 1.05 |
-| inv_1 | Delay A to Y, output fall | ns | 0.2736 | 0.2846 | 1.04 |
-| inv_1 | Switching energy | pJ | 0.003209 | 0.003933 | 1.23 |
+| inv_1 | Delay A to Y, output rise | ns | 0.632 | 0.6589 | 1.04 |
+| inv_1 | Delay A to Y, output fall | ns | 0.2736 | 0.2825 | 1.03 |
+| inv_1 | Switching energy | pJ | 0.003209 | 0.003834 | 1.19 |
 | inv_1 | Leakage | nW | 0.02456 | 0.02535 | 1.03 |
-| inv_1 | Input capacitance of A | pF | 0.005672 | 0.006082 | 1.07 |
-| nand2_1 | Delay A to Y, output rise | ns | 0.6327 | 0.6683 | 1.06 |
+| inv_1 | Input capacitance of A | pF | 0.005672 | 0.00603 | 1.06 |
+| nand2_1 | Delay A to Y, output rise | ns | 0.6327 | 0.6682 | 1.06 |
 | nand2_1 | Delay A to Y, output fall | ns | 0.2853 | 0.2971 | 1.04 |
 | nand2_1 | Switching energy | pJ | 0.003287 | 0.004038 | 1.23 |
 | nand2_1 | Leakage | nW | 0.02911 | 0.03104 | 1.07 |
@@ -101,25 +101,25 @@ Read at 0.2 ns input slew and 0.006 pF load.
 | nor2_1 | Leakage | nW | 0.02681 | 0.02706 | 1.01 |
 | nor2_1 | Input capacitance of A | pF | 0.005727 | 0.006047 | 1.06 |
 | aoi21_1 | Delay A1 to Y, output rise | ns | 1.777 | 1.874 | 1.05 |
-| aoi21_1 | Delay A1 to Y, output fall | ns | 0.3672 | 0.3819 | 1.04 |
+| aoi21_1 | Delay A1 to Y, output fall | ns | 0.3672 | 0.3818 | 1.04 |
 | aoi21_1 | Switching energy | pJ | 0.008327 | 0.009132 | 1.1 |
 | aoi21_1 | Leakage | nW | 0.03313 | 0.03374 | 1.02 |
 | aoi21_1 | Input capacitance of A1 | pF | 0.005256 | 0.005575 | 1.06 |
-| oai21_1 | Delay A1 to Y, output rise | ns | 1.664 | 1.849 | 1.11 |
-| oai21_1 | Delay A1 to Y, output fall | ns | 0.3802 | 0.4157 | 1.09 |
-| oai21_1 | Switching energy | pJ | 0.008634 | 0.01022 | 1.18 |
+| oai21_1 | Delay A1 to Y, output rise | ns | 1.664 | 1.845 | 1.11 |
+| oai21_1 | Delay A1 to Y, output fall | ns | 0.3802 | 0.4148 | 1.09 |
+| oai21_1 | Switching energy | pJ | 0.008634 | 0.01018 | 1.18 |
 | oai21_1 | Leakage | nW | 0.03664 | 0.03812 | 1.04 |
-| oai21_1 | Input capacitance of A1 | pF | 0.004634 | 0.005087 | 1.1 |
-| inv_2 | Delay A to Y, output rise | ns | 0.422 | 0.4287 | 1.02 |
-| inv_2 | Delay A to Y, output fall | ns | 0.2086 | 0.2105 | 1.01 |
-| inv_2 | Switching energy | pJ | 0.00505 | 0.005387 | 1.07 |
+| oai21_1 | Input capacitance of A1 | pF | 0.004634 | 0.005088 | 1.1 |
+| inv_2 | Delay A to Y, output rise | ns | 0.422 | 0.4256 | 1.01 |
+| inv_2 | Delay A to Y, output fall | ns | 0.2086 | 0.2092 | 1 |
+| inv_2 | Switching energy | pJ | 0.00505 | 0.005287 | 1.05 |
 | inv_2 | Leakage | nW | 0.04779 | 0.04792 | 1 |
-| inv_2 | Input capacitance of A | pF | 0.0113 | 0.01192 | 1.06 |
-| buf_2 | Delay A to X, output rise | ns | 0.8447 | 0.8909 | 1.05 |
-| buf_2 | Delay A to X, output fall | ns | 1.321 | 1.414 | 1.07 |
-| buf_2 | Switching energy | pJ | 0.02215 | 0.02416 | 1.09 |
+| inv_2 | Input capacitance of A | pF | 0.0113 | 0.01186 | 1.05 |
+| buf_2 | Delay A to X, output rise | ns | 0.8447 | 0.8868 | 1.05 |
+| buf_2 | Delay A to X, output fall | ns | 1.321 | 1.41 | 1.07 |
+| buf_2 | Switching energy | pJ | 0.02215 | 0.024 | 1.08 |
 | buf_2 | Leakage | nW | 0.07235 | 0.07281 | 1.01 |
-| buf_2 | Input capacitance of A | pF | 0.0057 | 0.00629 | 1.1 |
+| buf_2 | Input capacitance of A | pF | 0.0057 | 0.006291 | 1.1 |
 
 ## Figures at tt_025C_0v30
 
@@ -127,39 +127,39 @@ Read at 1500 ns input slew and 0.006 pF load.
 
 | Cell | Figure | Unit | rrsrc | rr12t | Ratio |
 | --- | --- | --- | ---: | ---: | ---: |
-| inv_1 | Delay A to Y, output rise | ns | 1150 | 1181 | 1.03 |
-| inv_1 | Delay A to Y, output fall | ns | 2851 | 3003 | 1.05 |
-| inv_1 | Switching energy | pJ | 5.63e-05 | 8.127e-05 | 1.44 |
+| inv_1 | Delay A to Y, output rise | ns | 1150 | 1176 | 1.02 |
+| inv_1 | Delay A to Y, output fall | ns | 2851 | 2980 | 1.05 |
+| inv_1 | Switching energy | pJ | 5.645e-05 | 7.793e-05 | 1.38 |
 | inv_1 | Leakage | nW | 0.0003917 | 0.0003917 | 1 |
-| inv_1 | Input capacitance of A | pF | 0.003089 | 0.0035 | 1.13 |
+| inv_1 | Input capacitance of A | pF | 0.003089 | 0.003447 | 1.12 |
 | nand2_1 | Delay A to Y, output rise | ns | 1158 | 1188 | 1.03 |
 | nand2_1 | Delay A to Y, output fall | ns | 2499 | 2629 | 1.05 |
-| nand2_1 | Switching energy | pJ | 6.062e-05 | 8.626e-05 | 1.42 |
+| nand2_1 | Switching energy | pJ | 6.062e-05 | 8.627e-05 | 1.42 |
 | nand2_1 | Leakage | nW | 0.0004152 | 0.0004154 | 1 |
 | nand2_1 | Input capacitance of A | pF | 0.002586 | 0.002909 | 1.13 |
 | nor2_1 | Delay A to Y, output rise | ns | 1435 | 1467 | 1.02 |
 | nor2_1 | Delay A to Y, output fall | ns | 3054 | 3145 | 1.03 |
 | nor2_1 | Switching energy | pJ | 8.914e-05 | 0.0001045 | 1.17 |
 | nor2_1 | Leakage | nW | 0.0004607 | 0.0004607 | 1 |
-| nor2_1 | Input capacitance of A | pF | 0.003145 | 0.003464 | 1.1 |
+| nor2_1 | Input capacitance of A | pF | 0.003145 | 0.003465 | 1.1 |
 | aoi21_1 | Delay A1 to Y, output rise | ns | 1729 | 1808 | 1.05 |
 | aoi21_1 | Delay A1 to Y, output fall | ns | 2841 | 2996 | 1.05 |
 | aoi21_1 | Switching energy | pJ | 0.0001258 | 0.0001553 | 1.23 |
 | aoi21_1 | Leakage | nW | 0.0004466 | 0.0004466 | 1 |
-| aoi21_1 | Input capacitance of A1 | pF | 0.00276 | 0.00308 | 1.12 |
-| oai21_1 | Delay A1 to Y, output rise | ns | 1486 | 1586 | 1.07 |
-| oai21_1 | Delay A1 to Y, output fall | ns | 2913 | 3203 | 1.1 |
-| oai21_1 | Switching energy | pJ | 0.0001267 | 0.0001792 | 1.41 |
+| aoi21_1 | Input capacitance of A1 | pF | 0.00276 | 0.003081 | 1.12 |
+| oai21_1 | Delay A1 to Y, output rise | ns | 1486 | 1583 | 1.07 |
+| oai21_1 | Delay A1 to Y, output fall | ns | 2913 | 3196 | 1.1 |
+| oai21_1 | Switching energy | pJ | 0.0001267 | 0.0001778 | 1.4 |
 | oai21_1 | Leakage | nW | 0.0005491 | 0.0005493 | 1 |
 | oai21_1 | Input capacitance of A1 | pF | 0.002412 | 0.002865 | 1.19 |
-| inv_2 | Delay A to Y, output rise | ns | 932.6 | 948.4 | 1.02 |
-| inv_2 | Delay A to Y, output fall | ns | 2030 | 2071 | 1.02 |
-| inv_2 | Switching energy | pJ | 8.559e-05 | 9.717e-05 | 1.14 |
+| inv_2 | Delay A to Y, output rise | ns | 933.2 | 944.4 | 1.01 |
+| inv_2 | Delay A to Y, output fall | ns | 2030 | 2059 | 1.01 |
+| inv_2 | Switching energy | pJ | 8.511e-05 | 9.354e-05 | 1.1 |
 | inv_2 | Leakage | nW | 0.0007832 | 0.0007832 | 1 |
-| inv_2 | Input capacitance of A | pF | 0.006131 | 0.006754 | 1.1 |
-| buf_2 | Delay A to X, output rise | ns | 3990 | 4471 | 1.12 |
-| buf_2 | Delay A to X, output fall | ns | 2538 | 2689 | 1.06 |
-| buf_2 | Switching energy | pJ | 0.0004232 | 0.0004943 | 1.17 |
+| inv_2 | Input capacitance of A | pF | 0.00613 | 0.006696 | 1.09 |
+| buf_2 | Delay A to X, output rise | ns | 3990 | 4452 | 1.12 |
+| buf_2 | Delay A to X, output fall | ns | 2538 | 2674 | 1.05 |
+| buf_2 | Switching energy | pJ | 0.0004232 | 0.0004885 | 1.15 |
 | buf_2 | Leakage | nW | 0.001175 | 0.001175 | 1 |
 | buf_2 | Input capacitance of A | pF | 0.003117 | 0.003708 | 1.19 |
 
@@ -169,15 +169,15 @@ Read at 1500 ns input slew and 0.006 pF load.
 
 | Cell | Figure | Unit | rrsrc | rr12t | Ratio |
 | --- | --- | --- | ---: | ---: | ---: |
-| inv_1 | Delay A to Y, output rise | ns | 5346 | 5749 | 1.08 |
-| inv_1 | Delay A to Y, output fall | ns | 6620 | 7127 | 1.08 |
-| inv_1 | Switching energy | pJ | 6.041e-05 | 8.786e-05 | 1.45 |
+| inv_1 | Delay A to Y, output rise | ns | 5346 | 5682 | 1.06 |
+| inv_1 | Delay A to Y, output fall | ns | 6620 | 7044 | 1.06 |
+| inv_1 | Switching energy | pJ | 6.041e-05 | 8.407e-05 | 1.39 |
 | inv_1 | Leakage | nW | 1.761e-05 | 1.768e-05 | 1 |
-| inv_1 | Input capacitance of A | pF | 0.003031 | 0.003441 | 1.14 |
-| nand2_1 | Delay A to Y, output rise | ns | 5483 | 5889 | 1.07 |
+| inv_1 | Input capacitance of A | pF | 0.003031 | 0.003388 | 1.12 |
+| nand2_1 | Delay A to Y, output rise | ns | 5483 | 5890 | 1.07 |
 | nand2_1 | Delay A to Y, output fall | ns | 5447 | 5847 | 1.07 |
 | nand2_1 | Switching energy | pJ | 6.691e-05 | 9.562e-05 | 1.43 |
-| nand2_1 | Leakage | nW | 2.553e-05 | 2.57e-05 | 1.01 |
+| nand2_1 | Leakage | nW | 2.553e-05 | 2.568e-05 | 1.01 |
 | nand2_1 | Input capacitance of A | pF | 0.002555 | 0.002879 | 1.13 |
 | nor2_1 | Delay A to Y, output rise | ns | 11668 | 12165 | 1.04 |
 | nor2_1 | Delay A to Y, output fall | ns | 7127 | 7414 | 1.04 |
@@ -189,20 +189,20 @@ Read at 1500 ns input slew and 0.006 pF load.
 | aoi21_1 | Switching energy | pJ | 0.0001305 | 0.0001608 | 1.23 |
 | aoi21_1 | Leakage | nW | 2.891e-05 | 2.897e-05 | 1 |
 | aoi21_1 | Input capacitance of A1 | pF | 0.002726 | 0.003044 | 1.12 |
-| oai21_1 | Delay A1 to Y, output rise | ns | 12959 | 14816 | 1.14 |
-| oai21_1 | Delay A1 to Y, output fall | ns | 6238 | 7107 | 1.14 |
-| oai21_1 | Switching energy | pJ | 0.0001283 | 0.0001855 | 1.45 |
-| oai21_1 | Leakage | nW | 3.163e-05 | 3.178e-05 | 1 |
+| oai21_1 | Delay A1 to Y, output rise | ns | 12959 | 14774 | 1.14 |
+| oai21_1 | Delay A1 to Y, output fall | ns | 6238 | 7088 | 1.14 |
+| oai21_1 | Switching energy | pJ | 0.0001283 | 0.0001841 | 1.43 |
+| oai21_1 | Leakage | nW | 3.163e-05 | 3.179e-05 | 1.01 |
 | oai21_1 | Input capacitance of A1 | pF | 0.002384 | 0.002836 | 1.19 |
-| inv_2 | Delay A to Y, output rise | ns | 3404 | 3521 | 1.03 |
-| inv_2 | Delay A to Y, output fall | ns | 4196 | 4344 | 1.04 |
-| inv_2 | Switching energy | pJ | 9.321e-05 | 0.000107 | 1.15 |
-| inv_2 | Leakage | nW | 3.51e-05 | 3.511e-05 | 1 |
-| inv_2 | Input capacitance of A | pF | 0.006014 | 0.006637 | 1.1 |
-| buf_2 | Delay A to X, output rise | ns | 13273 | 15211 | 1.15 |
-| buf_2 | Delay A to X, output fall | ns | 12601 | 14321 | 1.14 |
-| buf_2 | Switching energy | pJ | 0.0004229 | 0.0004974 | 1.18 |
-| buf_2 | Leakage | nW | 5.27e-05 | 5.277e-05 | 1 |
+| inv_2 | Delay A to Y, output rise | ns | 3404 | 3485 | 1.02 |
+| inv_2 | Delay A to Y, output fall | ns | 4196 | 4300 | 1.02 |
+| inv_2 | Switching energy | pJ | 9.321e-05 | 0.000103 | 1.1 |
+| inv_2 | Leakage | nW | 3.51e-05 | 3.51e-05 | 1 |
+| inv_2 | Input capacitance of A | pF | 0.006011 | 0.006575 | 1.09 |
+| buf_2 | Delay A to X, output rise | ns | 13273 | 15130 | 1.14 |
+| buf_2 | Delay A to X, output fall | ns | 12601 | 14236 | 1.13 |
+| buf_2 | Switching energy | pJ | 0.0004229 | 0.0004914 | 1.16 |
+| buf_2 | Leakage | nW | 5.27e-05 | 5.272e-05 | 1 |
 | buf_2 | Input capacitance of A | pF | 0.003059 | 0.00365 | 1.19 |
 
 ## Cells over the bounds
@@ -211,13 +211,13 @@ We mark a cell whose area grows by more than a factor of 1.5, or whose rise or f
 
 | Cell | Area ratio | Rise delay ratio | Fall delay ratio | Over the bounds |
 | --- | ---: | ---: | ---: | --- |
-| inv_1 | 1.87 | 1.03 | 1.05 | area |
+| inv_1 | 1.87 | 1.02 | 1.05 | area |
 | nand2_1 | 1.5 | 1.03 | 1.05 | none |
 | nor2_1 | 1.71 | 1.02 | 1.03 | area |
 | aoi21_1 | 1.64 | 1.05 | 1.05 | area |
 | oai21_1 | 1.5 | 1.07 | 1.1 | none |
-| inv_2 | 1.71 | 1.02 | 1.02 | area |
-| buf_2 | 1.64 | 1.12 | 1.06 | area |
+| inv_2 | 1.71 | 1.01 | 1.01 | area |
+| buf_2 | 1.64 | 1.12 | 1.05 | area |
 | conb_1 | 1.87 | no arc | no arc | area |
 | fill_1 | 1.5 | no arc | no arc | none |
 | tap_1 | 1.5 | no arc | no arc | none |
@@ -247,13 +247,13 @@ Read at 0.2 ns input slew and 0.006 pF load.
 
 | Edge | rrsrc C (ns) | rrsrc RC (ns) | rr12t C (ns) | rr12t RC (ns) | Last digit (ns) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| output rise | 0.411850 | 0.423149 | 0.433748 | 0.442056 | 0.000001 |
-| output fall | 0.188244 | 0.192877 | 0.195154 | 0.198669 | 0.000001 |
+| output rise | 0.411850 | 0.423149 | 0.433754 | 0.442045 | 0.000001 |
+| output fall | 0.188244 | 0.192877 | 0.195156 | 0.198656 | 0.000001 |
 
 | Edge | Growth (ns) | Capacitance part (ns) | Resistance part (ns) | Capacitance share | Resistance share |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| output rise | 0.018907 | 0.021898 | -0.002991 | 116% | -16% |
-| output fall | 0.005792 | 0.006910 | -0.001118 | 119% | -19% |
+| output rise | 0.018896 | 0.021904 | -0.003008 | 116% | -16% |
+| output fall | 0.005779 | 0.006912 | -0.001133 | 120% | -20% |
 
 Each delay of a characteriser result carries six significant digits, as ngspice prints them, so each part is known to within two steps of the last digit, that is within 0.000002 ns here. The resistance part is larger than that. The RC delays of the split agree with those of lib/ at this point to within 0.1%.
 
@@ -263,17 +263,17 @@ Read at 1500 ns input slew and 0.006 pF load.
 
 | Edge | rrsrc C (ns) | rrsrc RC (ns) | rr12t C (ns) | rr12t RC (ns) | Last digit (ns) |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| output rise | 1158.06 | 1158.07 | 1187.79 | 1187.80 | 0.01 |
-| output fall | 2499.40 | 2499.41 | 2629.16 | 2629.17 | 0.01 |
+| output rise | 1158.06 | 1158.07 | 1187.80 | 1187.81 | 0.01 |
+| output fall | 2499.40 | 2499.41 | 2629.20 | 2629.20 | 0.01 |
 
 | Edge | Growth (ns) | Capacitance part (ns) | Resistance part (ns) | Capacitance share | Resistance share |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| output rise | 29.73 | 29.73 | 0.00 | 100% | 0% |
-| output fall | 129.76 | 129.76 | 0.00 | 100% | 0% |
+| output rise | 29.74 | 29.74 | 0.00 | 100% | -0% |
+| output fall | 129.79 | 129.80 | -0.01 | 100% | -0% |
 
 Each delay of a characteriser result carries six significant digits, as ngspice prints them, so each part is known to within two steps of the last digit, that is within 0.02 ns here. The resistance part is within that, so at this point we resolve no delay growth from wire resistance. The RC delays of the split agree with those of lib/ at this point to within 0.1%. As the resistance part is not resolved, this does not show whether lib/ was characterised from RC or from C netlists.
 
-Wire resistance matters at 1.80 V only, where it adds up to 2.7% to the delay of rrsrc and 1.9% to that of rr12t and so takes 19% off the growth of the output fall, and at 0.30 V we resolve none of it.
+Wire resistance matters at 1.80 V only, where it adds up to 2.7% to the delay of rrsrc and 1.9% to that of rr12t and so takes 20% off the growth of the output fall, and at 0.30 V we resolve none of it.
 
 ## Second simulation
 

@@ -3,7 +3,7 @@
 
 We compare the rrsrc cells with their counterparts in the SKY130 high-density library (sky130_fd_sc_hd): the inverter at two drive strengths, the buffer, the two-input NAND and NOR, the AND-OR-invert and OR-AND-invert gates of three inputs, the tie cell, the filler and the well tap. The logic cells are compared on the arc from A to Y (to X in the buffers, from A1 in a21oi_1, o21ai_1 and ours) at one point of each corner. The tie, fill and tap cells are compared on their area only, because the kit's conb_1 ties its outputs through resistors and the other two have no logic.
 
-This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit 079d971, from a working tree with uncommitted changes. The make target kit_compare extracts and characterises the kit cells and then runs the script.
+This note was written by `tclsh char/compare.tcl doc/kit_compare.md` at commit e8a72bf, from a working tree with uncommitted changes. The make target kit_compare extracts and characterises the kit cells and then runs the script.
 
 ## Method
 
@@ -39,33 +39,33 @@ Ratios are project over kit. The figures are read at these points:
 
 | Cell | Figure | Unit | Project tt_025C_1v80 | Kit tt_025C_1v80 | Ratio | Project tt_025C_0v30 | Kit tt_025C_0v30 | Ratio |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |
-| inv_1 | Delay A to Y, output rise | ns | 0.4223 | 0.125 | 3.38 | 1150 | 236024 | 0.00487 |
+| inv_1 | Delay A to Y, output rise | ns | 0.4223 | 0.125 | 3.38 | 1150 | 236183 | 0.00487 |
 | inv_1 | Delay A to Y, output fall | ns | 0.1909 | 0.08389 | 2.28 | 2851 | 27237 | 0.105 |
-| inv_1 | Switching energy | pJ | 0.003614 | 0.002644 | 1.37 | 5.63e-05 | 8.417e-05 | 0.669 |
+| inv_1 | Switching energy | pJ | 0.003614 | 0.002644 | 1.37 | 5.645e-05 | 8.396e-05 | 0.672 |
 | inv_1 | Leakage | nW | 0.00435 | 0.005327 | 0.817 | 0.0003917 | 2.903e-06 | 135 |
-| nand2_1 | Delay A to Y, output rise | ns | 0.4231 | 0.136 | 3.11 | 1158 | 249464 | 0.00464 |
+| nand2_1 | Delay A to Y, output rise | ns | 0.4231 | 0.136 | 3.11 | 1158 | 249588 | 0.00464 |
 | nand2_1 | Delay A to Y, output fall | ns | 0.1929 | 0.1007 | 1.92 | 2499 | 72215 | 0.0346 |
-| nand2_1 | Switching energy | pJ | 0.003764 | 0.002574 | 1.46 | 6.062e-05 | 0.0001032 | 0.587 |
+| nand2_1 | Switching energy | pJ | 0.003764 | 0.002574 | 1.46 | 6.062e-05 | 0.0001029 | 0.589 |
 | nand2_1 | Leakage | nW | 0.004588 | 0.002118 | 2.17 | 0.0004152 | 3.185e-06 | 130 |
-| nor2_1 | Delay A to Y, output rise | ns | 0.8881 | 0.1918 | 4.63 | 1435 | 624150 | 0.0023 |
+| nor2_1 | Delay A to Y, output rise | ns | 0.8881 | 0.1918 | 4.63 | 1435 | 624564 | 0.0023 |
 | nor2_1 | Delay A to Y, output fall | ns | 0.2232 | 0.09333 | 2.39 | 3054 | 29146 | 0.105 |
-| nor2_1 | Switching energy | pJ | 0.007998 | 0.005081 | 1.57 | 8.914e-05 | 0.0001174 | 0.759 |
+| nor2_1 | Switching energy | pJ | 0.007998 | 0.005081 | 1.57 | 8.914e-05 | 0.0001165 | 0.765 |
 | nor2_1 | Leakage | nW | 0.004734 | 0.00197 | 2.4 | 0.0004607 | 2.979e-06 | 155 |
-| aoi21_1 | Delay A1 to Y, output rise | ns | 1.133 | 0.2241 | 5.06 | 1729 | 666710 | 0.00259 |
+| aoi21_1 | Delay A1 to Y, output rise | ns | 1.133 | 0.2241 | 5.06 | 1729 | 666916 | 0.00259 |
 | aoi21_1 | Delay A1 to Y, output fall | ns | 0.2408 | 0.1163 | 2.07 | 2841 | 76705 | 0.037 |
-| aoi21_1 | Switching energy | pJ | 0.009935 | 0.005432 | 1.83 | 0.0001258 | 0.000131 | 0.96 |
+| aoi21_1 | Switching energy | pJ | 0.009935 | 0.005432 | 1.83 | 0.0001258 | 0.0001299 | 0.968 |
 | aoi21_1 | Leakage | nW | 0.004737 | 0.001652 | 2.87 | 0.0004466 | 3.786e-06 | 118 |
-| oai21_1 | Delay A1 to Y, output rise | ns | 1.075 | 0.2232 | 4.82 | 1486 | 714104 | 0.00208 |
+| oai21_1 | Delay A1 to Y, output rise | ns | 1.075 | 0.2232 | 4.82 | 1486 | 714501 | 0.00208 |
 | oai21_1 | Delay A1 to Y, output fall | ns | 0.2437 | 0.1213 | 2.01 | 2913 | 79842 | 0.0365 |
-| oai21_1 | Switching energy | pJ | 0.01066 | 0.007013 | 1.52 | 0.0001267 | 0.0001619 | 0.783 |
+| oai21_1 | Switching energy | pJ | 0.01066 | 0.007013 | 1.52 | 0.0001267 | 0.0001609 | 0.787 |
 | oai21_1 | Leakage | nW | 0.005898 | 0.001047 | 5.63 | 0.0005491 | 3.779e-06 | 145 |
-| inv_2 | Delay A to Y, output rise | ns | 0.2884 | 0.1024 | 2.82 | 932.6 | 134537 | 0.00693 |
+| inv_2 | Delay A to Y, output rise | ns | 0.2884 | 0.1024 | 2.82 | 933.2 | 134677 | 0.00693 |
 | inv_2 | Delay A to Y, output fall | ns | 0.15 | 0.05599 | 2.68 | 2030 | 15863 | 0.128 |
-| inv_2 | Switching energy | pJ | 0.005454 | 0.003897 | 1.4 | 8.559e-05 | 0.0001255 | 0.682 |
+| inv_2 | Switching energy | pJ | 0.005454 | 0.003897 | 1.4 | 8.511e-05 | 0.0001249 | 0.681 |
 | inv_2 | Leakage | nW | 0.008699 | 0.004248 | 2.05 | 0.0007832 | 5.521e-06 | 142 |
-| buf_2 | Delay A to X, output rise | ns | 0.5517 | 0.1524 | 3.62 | 3990 | 227940 | 0.0175 |
-| buf_2 | Delay A to X, output fall | ns | 0.8528 | 0.1919 | 4.44 | 2538 | 170201 | 0.0149 |
-| buf_2 | Switching energy | pJ | 0.02841 | 0.01292 | 2.2 | 0.0004232 | 0.000341 | 1.24 |
+| buf_2 | Delay A to X, output rise | ns | 0.5517 | 0.1524 | 3.62 | 3990 | 228055 | 0.0175 |
+| buf_2 | Delay A to X, output fall | ns | 0.8528 | 0.1919 | 4.44 | 2538 | 170350 | 0.0149 |
+| buf_2 | Switching energy | pJ | 0.02841 | 0.01292 | 2.2 | 0.0004232 | 0.0003411 | 1.24 |
 | buf_2 | Leakage | nW | 0.01305 | 0.003934 | 3.32 | 0.001175 | 6.585e-06 | 178 |
 
 ## Kit at 0.30 V
