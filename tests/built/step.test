@@ -59,7 +59,16 @@ proc step_test::bench {corner points slew load step} {
             }
             lappend nodes $node
         }
-        set in_rising [expr {!$out_rising}]
+        set sense ""
+        foreach arc [logic::arcs [cells::get $name]] {
+            if {[dict get $arc pin] eq $pin && [dict get $arc output] eq $output} {
+                set sense [dict get $arc sense]
+            }
+        }
+        if {$sense eq ""} {
+            error "$name has no arc from $pin to $output"
+        }
+        set in_rising [expr {$sense eq "positive_unate" ? $out_rising : !$out_rising}]
         set from [expr {$in_rising ? 0 : $vdd}]
         set to [expr {$in_rising ? $vdd : 0}]
         lappend instances "v${pin}_$index ${pin}_$index 0 pwl(0 $from $start $from [expr {$start + $full}] $to)" \
