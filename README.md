@@ -358,34 +358,34 @@ The logic check runs each input vector for 20 us (`step_ns = 20000`), because th
 
 ## CI stage times
 
-| stage | 2 cores at a44b14f | 2 cores at 2c1950d | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
-|---|---|---|---|---|---|---|
-| unit tests | 26 s | 31 s | 32 s | 21 s | 8 s | 1 min |
-| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed blocks (src_block only before 2c1950d) | 569 s | 652 s | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
-| cross-check tests (ngspice benches, the blocks' testbenches and netlist checks, the extracted counter_cmp in ngspice from 2c1950d, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check, and from a44b14f the retargeter's own cases) | 675 s | 802 s | 445 s | 353 s | 225 s | 3 min for own checks |
-| signoff runs of both libraries | 142 s | 177 s | 161 s | 122 s | 119 s | 25 min |
-| whole `make test` | 1412 s | 1662 s | 1413 s | 1040 s | 802 s | 60 min |
+| stage | 2 cores at df8696d | 2 cores at a44b14f | 2 cores at 2c1950d | 2 cores at 26d882c | 2 cores at abf43c6 | 2 cores at e068ffa | budget on 2 cores |
+|---|---|---|---|---|---|---|---|
+| unit tests | 28 s | 26 s | 31 s | 32 s | 21 s | 8 s | 1 min |
+| paint and retarget both libraries, LEF, GDS, extraction, characterisation of 2 libraries at 4 corners, and the routed blocks (src_block only before 2c1950d) | 755 s | 569 s | 652 s | 775 s | 544 s | 450 s | 2 min for cells and LEF, 15 min for characterisation, 8 min for both blocks |
+| cross-check tests (ngspice benches, the blocks' testbenches and netlist checks, the extracted counter_cmp in ngspice from 2c1950d, row-edge, relaxed-rule, redundancy, whole-path and growth tests, source against target, sizing hand check, and from a44b14f the retargeter's own cases) | 725 s | 675 s | 802 s | 445 s | 353 s | 225 s | 3 min for own checks |
+| signoff runs of both libraries | 129 s | 142 s | 177 s | 161 s | 122 s | 119 s | 25 min |
+| whole `make test` | 1637 s | 1412 s | 1662 s | 1413 s | 1040 s | 802 s | 60 min |
 
-The a44b14f column was measured by `taskset -c 0,1 .ci/run` in a clean clone with nothing else running on the machine, so it is not to be compared one for one with the older columns, which ran beside other jobs. Its own checks add the retargeter's drawn cases (the dense cells, the joint case with its planted patch, the sticky and GDS-read cells, and the ct.4 and licon.9 cases), and they stay past their budget. On 8 cores `.ci/run` of 15cdabf took 34 s, 232 s, 770 s and 48 s. The 2c1950d, 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit (at 2c1950d and 26d882c through `.ci/run`), while other jobs ran on the machine's other cores (`.ci/run` of the same commit on the other six). At 2c1950d the whole run is the sum of its four stages. Its own checks hold the extracted counter_cmp bench, 320 s of the 802 s on one core, and the short run of its planted fault. The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the e068ffa run, and for inv_2, buf_2 and conb_1 those of the 26d882c run.
+The df8696d and a44b14f columns were measured by `taskset -c 0,1 .ci/run` in a clean clone with nothing else running on the machine, so they are not to be compared one for one with the older columns, which ran beside other jobs. At df8696d the characteriser bounds its step by the edges of each point, and the build stage took 755 s against 569 s at a44b14f. The own checks at df8696d add `tests/built/step.test`. The a44b14f own checks add the retargeter's drawn cases (the dense cells, the joint case with its planted patch, the sticky and GDS-read cells, and the ct.4 and licon.9 cases), and they stay past their budget. On 8 cores `.ci/run` of 15cdabf took 34 s, 232 s, 770 s and 48 s. The 2c1950d, 26d882c and abf43c6 columns were measured by `taskset -c 0,1 make test` in a clean clone of each commit (at 2c1950d and 26d882c through `.ci/run`), while other jobs ran on the machine's other cores (`.ci/run` of the same commit on the other six). At 2c1950d the whole run is the sum of its four stages. Its own checks hold the extracted counter_cmp bench, 320 s of the 802 s on one core, and the short run of its planted fault. The 26d882c run holds ten cells per library, eight of them characterised; the build stage has no split by step, so its 775 s is measured against the sum of the three budgets (25 min). Since e068ffa the build stage has taken on the retargeter's dogbone search (about 22 s when timed on its own) and RC extraction, and the own checks are past their 3-minute budget by almost three minutes (pending row `riserows:ci:own_checks_time`). The characterisation times per cell below are those of the df8696d run.
 
 | cell | tt_025C_1v80 | ss_100C_1v60 | tt_025C_0v30 | ss_025C_0v30 |
 |---|---|---|---|---|
-| rrsrc__inv_1 | 12.8 s | 10.7 s | 9.6 s | 8.9 s |
-| rrsrc__nand2_1 | 13.5 s | 13.3 s | 13.4 s | 12.2 s |
-| rrsrc__nor2_1 | 21.6 s | 14.6 s | 14.0 s | 13.9 s |
-| rrsrc__aoi21_1 | 26.5 s | 18.2 s | 17.4 s | 27.1 s |
-| rrsrc__oai21_1 | 20.5 s | 20.1 s | 20.0 s | 18.7 s |
-| rr12t__inv_1 | 9.5 s | 10.1 s | 11.6 s | 8.4 s |
-| rr12t__nand2_1 | 12.6 s | 17.0 s | 14.1 s | 12.2 s |
-| rr12t__nor2_1 | 16.6 s | 14.7 s | 17.8 s | 13.3 s |
-| rr12t__aoi21_1 | 21.0 s | 23.3 s | 18.1 s | 21.8 s |
-| rr12t__oai21_1 | 22.6 s | 25.7 s | 17.0 s | 18.8 s |
-| rrsrc__inv_2 | 15.8 s | 15.7 s | 14.6 s | 14.2 s |
-| rrsrc__buf_2 | 19.4 s | 19.5 s | 18.0 s | 18.2 s |
-| rrsrc__conb_1 | 8.4 s | 8.6 s | 9.1 s | 7.8 s |
-| rr12t__inv_2 | 14.1 s | 13.9 s | 14.3 s | 14.0 s |
-| rr12t__buf_2 | 18.3 s | 16.4 s | 17.2 s | 17.0 s |
-| rr12t__conb_1 | 9.6 s | 10.0 s | 9.7 s | 7.0 s |
+| rrsrc__inv_1 | 9.2 s | 15.6 s | 10.6 s | 10.3 s |
+| rrsrc__nand2_1 | 14.3 s | 16.7 s | 15.2 s | 16.4 s |
+| rrsrc__nor2_1 | 20.9 s | 23.9 s | 19.8 s | 23.7 s |
+| rrsrc__aoi21_1 | 31.4 s | 34.9 s | 27.0 s | 30.4 s |
+| rrsrc__oai21_1 | 31.2 s | 36.2 s | 28.1 s | 45.6 s |
+| rrsrc__inv_2 | 13.1 s | 16.6 s | 17.0 s | 17.1 s |
+| rrsrc__buf_2 | 19.1 s | 20.5 s | 19.8 s | 17.4 s |
+| rrsrc__conb_1 | 6.3 s | 6.2 s | 5.5 s | 8.3 s |
+| rr12t__inv_1 | 11.5 s | 12.4 s | 10.1 s | 10.2 s |
+| rr12t__nand2_1 | 15.7 s | 16.4 s | 16.2 s | 14.3 s |
+| rr12t__nor2_1 | 19.1 s | 25.2 s | 19.2 s | 18.0 s |
+| rr12t__aoi21_1 | 29.2 s | 40.7 s | 34.7 s | 30.0 s |
+| rr12t__oai21_1 | 25.9 s | 38.5 s | 40.1 s | 30.8 s |
+| rr12t__inv_2 | 12.3 s | 15.4 s | 16.3 s | 13.4 s |
+| rr12t__buf_2 | 15.5 s | 19.2 s | 17.4 s | 16.7 s |
+| rr12t__conb_1 | 6.1 s | 6.2 s | 6.8 s | 8.1 s |
 
 Each characterisation time is one ngspice process, of which loading the models takes several seconds; the 64 of today run two at a time. The whole run stays inside its hour. On 8 cores the stages of `.ci/run` at abf43c6 took 20 s, 210 s, 389 s and 49 s, with other jobs on the machine; at 26d882c, on six cores (`taskset -c 2-7`) beside the 2-core run, they took 34 s, 330 s, 459 s and 69 s.
 
