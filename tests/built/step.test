@@ -1,7 +1,7 @@
 # The Liberty tables at their fastest points against benches whose step
 # resolves the output edge.
 source [file join $root char characterise.tcl]
-source [file join $root char libparse.tcl]
+source [file join $root char compare.tcl]
 
 namespace eval step_test {
     variable work [file join $::root build test step]
@@ -9,21 +9,30 @@ namespace eval step_test {
 
 # The committed table entry of one arc at one grid point, in ns.
 proc step_test::entry {library corner cell pin output kind slew load} {
+    set name ${library}__$cell
     set parsed [libparse::load [file join $::root lib ${library}__$corner.lib]]
-    set found [libparse::pin [libparse::cell $parsed ${library}__$cell] $output]
-    foreach {related timing} [libparse::timings $found] {
-        if {$related ne $pin} {
-            continue
-        }
-        set table [libparse::table $timing $kind]
-        set row [lsearch -real [dict get $table index_1] $slew]
-        set column [lsearch -real [dict get $table index_2] $load]
-        if {$row < 0 || $column < 0} {
-            error "$kind of ${library}__$cell has no entry at $slew ns and $load pF"
-        }
-        return [lindex [dict get $table values] $row $column]
+    set found [libparse::pin [libparse::cell $parsed $name] $output]
+    set timing [compare::related [libparse::groups $found timing] $pin "$name pin $output"]
+    set table [compare::liberty_table $timing $kind "$name pin $output"]
+    if {![compare::on_grid $table $slew $load]} {
+        error "$kind of $name has no entry at $slew ns and $load pF"
     }
-    error "${library}__$cell has no arc from $pin to $output"
+    return [compare::lookup $table $slew $load]
+}
+
+# The arc of the cell function from pin to output, and the input edge that
+# gives the output edge asked for.
+proc step_test::arc {name pin output} {
+    foreach arc [logic::arcs [cells::get $name]] {
+        if {[dict get $arc pin] eq $pin && [dict get $arc output] eq $output} {
+            return $arc
+        }
+    }
+    error "$name has no arc from $pin to $output"
+}
+
+proc step_test::input_rising {arc out_rising} {
+    expr {[dict get $arc sense] eq "positive_unate" ? $out_rising : !$out_rising}
 }
 
 # Delay and slew in ns of each point from one run of the second bench, with
@@ -59,16 +68,7 @@ proc step_test::bench {corner points slew load step} {
             }
             lappend nodes $node
         }
-        set sense ""
-        foreach arc [logic::arcs [cells::get $name]] {
-            if {[dict get $arc pin] eq $pin && [dict get $arc output] eq $output} {
-                set sense [dict get $arc sense]
-            }
-        }
-        if {$sense eq ""} {
-            error "$name has no arc from $pin to $output"
-        }
-        set in_rising [expr {$sense eq "positive_unate" ? $out_rising : !$out_rising}]
+        set in_rising [input_rising [arc $name $pin $output] $out_rising]
         set from [expr {$in_rising ? 0 : $vdd}]
         set to [expr {$in_rising ? $vdd : 0}]
         lappend instances "v${pin}_$index ${pin}_$index 0 pwl(0 $from $start $from [expr {$start + $full}] $to)" \
@@ -118,6 +118,14 @@ test step-within-2 "at 10 ps, 2 ps passes although it is past 5%, and just past 
 test step-bench-1 "a cell with a side input is refused, since the bench would leave it floating" -body {
     step_test::bench tt_025C_0v30 {{rr12t nand2_1 A Y 1}} 100 0.0005 0.2e-9
 } -returnCodes error -result {the second bench drives one input and loads one output, and rr12t__nand2_1 has B too}
+
+test step-arc-1 "an arc that the cell function does not have fails" -body {
+    step_test::arc rr12t__inv_2 B Y
+} -returnCodes error -result {rr12t__inv_2 has no arc from B to Y}
+
+test step-arc-2 "a buffer's output edge follows its input, an inverter's opposes it" -body {
+    list [step_test::input_rising [step_test::arc rr12t__buf_2 A X] 1] [step_test::input_rising [step_test::arc rr12t__inv_2 A Y] 1]
+} -result {1 0}
 
 test step-entry-1 "a grid point that the table does not hold fails" -body {
     step_test::entry rr12t tt_025C_0v30 inv_2 A Y cell_rise 101 0.0005
@@ -196,13 +204,8 @@ proc step_test::halved {corner library cell pin output out_rising} {
     set found [corners::get [file join $::root signoff $library.limits.toml] $corner]
     set deck [file join $work halving.$corner.sp]
     char::write_file $deck [char::deck $spec $found [file join $::root build extracted $name.spice]]
-    foreach arc [logic::arcs $spec] {
-        if {[dict get $arc pin] eq $pin && [dict get $arc output] eq $output} {
-            break
-        }
-    }
-    set positive [expr {[dict get $arc sense] eq "positive_unate"}]
-    set rising [expr {$positive ? $out_rising : !$out_rising}]
+    set arc [arc $name $pin $output]
+    set rising [input_rising $arc $out_rising]
     set slew [lindex [dict get $found slews] 0]
     set load [lindex [dict get $found loads] 0]
     set side [lindex [dict get $arc sides] 0]
