@@ -470,3 +470,9 @@ e15d008, before the change, and in every CI run after it.
      - serious
      - Largest step a tenth of the faster edge.
      - ``tests/built/step.test``
+   * - I32
+     - The README said the slew grids hold every output slew and that conb_1
+       recovers within microseconds at 0.30 V; each holds at tt_025C_0v30 only.
+     - minor
+     - Both sentences narrowed to what holds.
+     - none, documents only

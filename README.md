@@ -23,7 +23,7 @@ Each source cell is a Magic Tcl paint script in `cells/rrsrc/`, built on the hel
 
 The areas are the figures of `signoff run signoff/rrsrc.toml` on the files of commit 9e252f6, and for inv_2, buf_2, conb_1 and fill_1 of the same command on the working tree committed as 26d882c. The kit areas are the sizes in the kit's LEF.
 
-inv_2 and buf_2 draw inv_1's devices, so their ratios at 0.30 V are inv_1's (246 and 41,900 at tt, 2,370 and 9,340 at ss on the ratio bench), and the sizing study was not run again for them. buf_2's two stages keep separate diffusion 0.27 um apart, because the inner node of the first drives the second; that takes 11 sites against the 4 of the kit's buf_2. conb_1 is a tie built from devices, since the retargeter carries no resistor layer: each output holds the gate of the device that drives the other. From a start with HI low and LO high it comes right through leakage alone, which takes microseconds at 0.30 V (a one-off transient of its extracted netlist, whose deck was not kept). fill_1 has no device and keeps the rails, the well, the full-width implant bands and the HVTP strip continuous; the source template grows LVTN from devices, so a filler has none. Delay, energy and leakage beside the kit are in `doc/kit_compare.md`.
+inv_2 and buf_2 draw inv_1's devices, so their ratios at 0.30 V are inv_1's (246 and 41,900 at tt, 2,370 and 9,340 at ss on the ratio bench), and the sizing study was not run again for them. buf_2's two stages keep separate diffusion 0.27 um apart, because the inner node of the first drives the second; that takes 11 sites against the 4 of the kit's buf_2. conb_1 is a tie built from devices, since the retargeter carries no resistor layer: each output holds the gate of the device that drives the other. From a start with HI low and LO high it comes right through leakage alone, which took microseconds at tt_025C_0v30 in a one-off transient of its extracted netlist, whose deck was not kept. At ss_025C_0v30 it is slower; no run of the project has timed it there, so no bound on the time is given. fill_1 has no device and keeps the rails, the well, the full-width implant bands and the HVTP strip continuous; the source template grows LVTN from devices, so a filler has none. Delay, energy and leakage beside the kit are in `doc/kit_compare.md`.
 
 Pins are on li1 (A, B, A1, A2, B1, Y) with VPWR and VGND on the met1 rails, and VPB and VNB as labels on the well and the substrate. The site is the kit's unithd. Every rrsrc cell carries a full-width HVTP strip from y = 2.34 to 2.91 um, across its VPWR edge, so the HVTP bands of kit neighbours always join (design review R13), and beside a kit cell at a row's outer VPWR edge, where the kit's band stops, the two bands join along 0.38 um (R15). Its pFET diffusion ends at least 0.36 um below the strip, at y = 1.98 um or lower.
 
@@ -69,7 +69,7 @@ Before any transient, the output level of every input state is taken from an ope
 | tt_025C_0v30 | 100 to 15000 | 0.0005 to 0.04 |
 | ss_025C_0v30 | 300 to 70000 | 0.0005 to 0.04 |
 
-The slew grids reach past the slowest output slew of each corner, so a cell driven by another stays inside the tables. The Liberty files are committed in `lib/`. The Verilog models in `verilog/rrsrc/` are generated from the tt_025C_1v80 Liberty by `char/verilog.tcl`, and each specify delay is the table entry at 0.2 ns and 0.006 pF that its comment names.
+At tt_025C_0v30 the slew grid reaches past the slowest output slew of both libraries (12.94 us, rr12t nor2_1 falling into 0.04 pF). At the other three corners the aoi21_1 rise transition into 0.04 pF, its max_capacitance, lies past the largest slew index in both libraries (up to 5.93 against 5 ns at tt_025C_1v80, 9.24 against 8 ns at ss_100C_1v60 and 84.7 against 70 us at ss_025C_0v30), as does rr12t oai21_1's at ss_025C_0v30 (71.1 us), so a cell that one of them drives at or near that load is timed by extrapolation. These figures are read from the Liberty files of e8a72bf (`make all`). The Liberty files are committed in `lib/`. The Verilog models in `verilog/rrsrc/` are generated from the tt_025C_1v80 Liberty by `char/verilog.tcl`, and each specify delay is the table entry at 0.2 ns and 0.006 pF that its comment names.
 
 ### Whole paths
 
