@@ -195,6 +195,17 @@ proc step_test::candidates {corner} {
     return $found
 }
 
+# A script run with both step counts of the characteriser doubled. The counts
+# are put back as they were, also when the script fails.
+proc step_test::doubled {script} {
+    set saved [list $char::steps_per_edge $char::steps_per_window]
+    set char::steps_per_edge [expr {2 * $char::steps_per_edge}]
+    set char::steps_per_window [expr {2 * $char::steps_per_window}]
+    set status [catch {uplevel 1 $script} message options]
+    lassign $saved char::steps_per_edge char::steps_per_window
+    return -options $options $message
+}
+
 # The point as the characteriser runs it, and again with both step bounds
 # doubled in count, which halves the largest step.
 proc step_test::halved {corner library cell pin output out_rising} {
@@ -212,12 +223,8 @@ proc step_test::halved {corner library cell pin output out_rising} {
     set session [spice::start $deck [file join $work halving.$corner.log]]
     set status [catch {
         set results [list [char::point $session $spec $found $arc $side $rising $slew $load]]
-        set char::steps_per_edge [expr {2 * $char::steps_per_edge}]
-        set char::steps_per_window [expr {2 * $char::steps_per_window}]
-        lappend results [char::point $session $spec $found $arc $side $rising $slew $load]
+        lappend results [doubled {char::point $session $spec $found $arc $side $rising $slew $load}]
     } message options]
-    set char::steps_per_edge [expr {$char::steps_per_edge / 2}]
-    set char::steps_per_window [expr {$char::steps_per_window / 2}]
     spice::stop $session
     if {$status} {
         return -options $options $message
@@ -237,6 +244,15 @@ test step-least-1 "the least transition wins in either order" -body {
 test step-least-2 "no candidate fails" -body {
     step_test::least {}
 } -returnCodes error -result {no candidate point}
+
+test step-doubled-1 "the step counts are doubled inside and put back after a failure" -body {
+    set inside {}
+    set failed [catch {step_test::doubled {
+        set inside [list $char::steps_per_edge $char::steps_per_window]
+        error "a point failed"
+    }} message]
+    list $inside $failed $message $char::steps_per_edge $char::steps_per_window
+} -result {{20 2000} 1 {a point failed} 10 1000}
 
 test step-steady-1 "a move just within 1% holds and one just past it does not, both senses" -body {
     list [step_test::steady 100e-9 100.9e-9] [step_test::steady 100e-9 99.1e-9] \
